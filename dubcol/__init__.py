@@ -1,0 +1,1 @@
+"""dubcol: raw reading, measures and plots of the self-trimming ReRAM column read-out."""

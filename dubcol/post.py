@@ -1,0 +1,146 @@
+"""Post scripts of the benches: `python3 -m dubcol.post BENCH` reads the raw file that the
+bench's deck wrote in $SIGNOFF_DIR and prints its figures as `name = value`.
+
+A damaged or missing raw file, a missing vector, or a waveform the measure cannot decide ends
+the script with a non-zero exit and no figure.
+"""
+from __future__ import annotations
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from dubcol.measures import (MeasureError, digital, double_injection, first_crossing,
+                             mean_power, settling_time, value_at)
+from dubcol.raw import Plot, RawError, read_raw
+from dubcol.schedule import EDGE, I_TEST, PG_RISE, Schedule
+from dubcol.vectors import ROWS, lsb, read_order
+
+
+def _env_float(name: str) -> float:
+    val = os.environ.get(name)
+    if val is None:
+        raise MeasureError(f"{name} is not set (the post script runs under signoff)")
+    return float(val)
+
+
+def _one_plot(path: Path, kind: str) -> Plot:
+    plots = read_raw(path)
+    if len(plots) != 1:
+        raise RawError(f"{path.name}: expected one plot, found {len(plots)}")
+    if kind.lower() not in plots[0].name.lower():
+        raise RawError(f"{path.name}: expected a {kind} plot, found '{plots[0].name}'")
+    return plots[0]
+
+
+def done_time(t: np.ndarray, done: np.ndarray, vdd: float) -> float:
+    return first_crossing(t, done, vdd / 2, rising=True, after=PG_RISE)
+
+
+def column(rundir: Path, period: float) -> dict[str, float]:
+    vdd = _env_float("SIGNOFF_VDD")
+    p = _one_plot(rundir / "column.raw", "transient")
+    t = p.scale
+    sch = Schedule(period)
+    vecs = read_order()
+    t_done = done_time(t, p["v(done)"], vdd)
+    if t_done > sch.done_latest:
+        raise MeasureError(f"DONE rose at {t_done * 1e6:.3f} us, after the first read strobe's "
+                           f"limit {sch.done_latest * 1e6:.3f} us: the schedule does not hold")
+    _, t1, _, t3 = sch.rf_window(len(vecs))
+    vout, vbl = p["v(xtop.out)"], p["v(bl)"]
+    rf = (value_at(t, vout - vbl, t3) - value_at(t, vout - vbl, t1)) / I_TEST
+    if not (1e3 < rf < 1e5):
+        raise MeasureError(f"measured R_F {rf:.4g} Ohm is not a feedback resistance")
+    one = lsb(rf)
+    wrong = 0
+    worst_err = 0.0
+    margin = np.inf
+    rows = []
+    for k, v in enumerate(vecs):
+        lvl = value_at(t, vout, sch.level_sample(k))
+        err = (lvl - v.ideal_level(rf)) / one
+        worst_err = max(worst_err, abs(err))
+        ts = sch.code_sample(k)
+        bits = digital(np.array([value_at(t, p[f"v(d{j})"], ts) for j in range(1, ROWS + 1)]), vdd)
+        want = np.array([1 if j < v.s else 0 for j in range(ROWS)])
+        ok = bool(np.all(bits == want))
+        wrong += 0 if ok else 1
+        taps = np.array([value_at(t, p[f"v(xtop.t{j})"], sch.level_sample(k)) for j in range(1, ROWS + 1)])
+        sign = np.where(want == 1, 1.0, -1.0)
+        margin = min(margin, float(np.min(sign * (lvl - taps)) / one))
+        rows.append((v.name, "".join(str(b) for b in bits[::-1]), lvl, v.ideal_level(rf), err, ok))
+    t_end = t[-1]
+    tap_dist = max(abs(value_at(t, p[f"v(xtop.t{j})"], t_done) - value_at(t, p[f"v(xtop.t{j})"], t_end))
+                   for j in range(1, ROWS + 1))
+    print(f"{'vector':>7} {'code D15..D1':>16} {'V(OUT) V':>10} {'ideal V':>10} {'error LSB':>10}  exact")
+    for name, code, lvl, ideal, err, ok in rows:
+        print(f"{name:>7} {code:>16} {lvl:10.5f} {ideal:10.5f} {err:10.4f}  {'yes' if ok else 'NO'}")
+    return {"codes_wrong": wrong, "level_error_lsb": worst_err, "margin_lsb": margin,
+            "rf_ohm": rf, "lsb_mv": one * 1e3, "done_us": t_done * 1e6,
+            "tap_settle_mv": tap_dist * 1e3}
+
+
+def cal(rundir: Path) -> dict[str, float]:
+    vdd = _env_float("SIGNOFF_VDD")
+    p = _one_plot(rundir / "cal.raw", "transient")
+    t = p.scale
+    t_pg = PG_RISE + EDGE / 2
+    t_done = done_time(t, p["v(done)"], vdd)
+    vout, vref = p["v(xtop.out)"], p["v(ref)"]
+    before = abs(value_at(t, vout - vref, PG_RISE - 2e-9))
+    after = abs(value_at(t, vout - vref, t_done + 0.5e-6 - 2e-9))
+    # Q2..Q15 must stay put while CAL is closed (the review's finding on strobes during calibration)
+    cal_on = (t > t_pg) & (t < t_done)
+    toggles = 0
+    for j in range(2, ROWS + 1):
+        q = p[f"v(d{j})"][cal_on] > vdd / 2
+        toggles += int(np.count_nonzero(np.diff(q.astype(int))))
+    bits = digital(np.array([value_at(t, p[f"v(xtop.trim{b})"], t_done + 10e-9) for b in range(7)]), vdd)
+    mag = int(sum(int(bits[b]) << (b - 1) for b in range(1, 6)))
+    return {"time_us": (t_done - t_pg) * 1e6, "offset_before_mv": before * 1e3,
+            "offset_after_mv": after * 1e3, "cal_toggles": toggles,
+            "trim_code": (-mag if bits[6] else mag), "trim_half": int(bits[0])}
+
+
+def power(rundir: Path) -> dict[str, float]:
+    vdd = _env_float("SIGNOFF_VDD")
+    p = _one_plot(rundir / "power.raw", "transient")
+    t = p.scale
+    sch = Schedule(200e-9)
+    t_done = done_time(t, p["v(done)"], vdd)
+    if t_done > sch.done_latest:
+        raise MeasureError("DONE came after the schedule's limit")
+    # ten conversions at 5 MS/s, from the second read strobe with all rows on
+    t0, t1 = sch.read_strobe(2), sch.read_strobe(12)
+    pw = mean_power(t, p["v(vdd)"], -p["i(vdd)"], t0, t1)
+    return {"total_mw": pw * 1e3}
+
+
+BENCHES = {
+    "column": lambda d: column(d, 200e-9),
+    "column_10m": lambda d: column(d, 100e-9),
+    "cal": cal,
+    "power": power,
+}
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m dubcol.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    rundir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[0]](rundir)
+    except (RawError, MeasureError) as exc:
+        print(f"{argv[0]}: no figure: {exc}", file=sys.stderr)
+        return 1
+    for k, v in figures.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,65 @@
+"""Timing of the top-cell benches (architecture, "Operation and timing").
+
+Power-up: every supply and bench reference ramps from zero in 100 ns from t = 0; PG rises at
+1 us. CLK rises at CLK_DELAY + n * period. Word lines change 30 ns after a strobe; a vector is
+read at the strobe (V(OUT) just before it) and its code at the next falling edge. The first
+read strobe is the first rising edge after the latest DONE the logic can give (checked by the
+measure: a DONE later than that voids the run).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+RAMP = 100e-9
+PG_RISE = 1e-6
+EDGE = 1e-9
+CLK_DELAY = 50e-9      # first rising edge; falling edges sit half a period later
+WL_AFTER_STROBE = 30e-9
+CAL_CYCLES_MAX = 17    # PG synchroniser, polarity, five bits, rounding: at most 17 periods of PG
+I_TEST = 20e-6         # R_F probe current drawn from BL after the reads
+
+
+@dataclass(frozen=True)
+class Schedule:
+    period: float = 200e-9
+
+    def rising(self, n: int) -> float:
+        return CLK_DELAY + n * self.period
+
+    @property
+    def done_latest(self) -> float:
+        """The latest DONE the logic may give: PG plus CAL_CYCLES_MAX periods."""
+        return PG_RISE + CAL_CYCLES_MAX * self.period
+
+    @property
+    def first_read_index(self) -> int:
+        n = 0
+        while self.rising(n) <= self.done_latest + 1e-12:
+            n += 1
+        return n
+
+    def read_strobe(self, k: int) -> float:
+        """Strobe that reads vector k (k = 0..)."""
+        return self.rising(self.first_read_index + k)
+
+    def vector_start(self, k: int) -> float:
+        """Word lines of vector k change 30 ns after the strobe before its own (vector 0 is the
+        all-off state held through calibration)."""
+        return 0.0 if k == 0 else self.read_strobe(k - 1) + WL_AFTER_STROBE
+
+    def code_sample(self, k: int) -> float:
+        """Q is held and read at the falling edge after the strobe."""
+        return self.read_strobe(k) + self.period / 2 - 2e-9
+
+    def level_sample(self, k: int) -> float:
+        """V(OUT) just before the strobe."""
+        return self.read_strobe(k) - 1e-9
+
+    def rf_window(self, nvec: int) -> tuple[float, float, float, float]:
+        """After the reads: all word lines off from t0; V(OUT) - V(BL) read at t1 with no test
+        current; test current on at t2 (edge EDGE); read again at t3 (the run's end)."""
+        t0 = self.read_strobe(nvec - 1) + WL_AFTER_STROBE
+        t1 = t0 + 2 * self.period - 2e-9
+        t2 = t0 + 2 * self.period
+        t3 = t2 + 2 * self.period - 2e-9
+        return t0, t1, t2, t3

@@ -1,0 +1,274 @@
+"""The measures on synthetic waveforms with known codes and figures, and damaged raw files."""
+from __future__ import annotations
+
+import numpy as np
+import pytest
+
+from dubcol import post
+from dubcol.measures import (MeasureError, double_injection, mean_power, settling_time,
+                             thermometer_errors)
+from dubcol.raw import Plot, RawError, read_raw, write_raw
+from dubcol.schedule import EDGE, I_TEST, PG_RISE, Schedule
+from dubcol.vectors import ROWS, lsb, read_order, thermometer
+
+VDD = 1.8
+
+
+def _plot(name: str, data: dict[str, np.ndarray], complex_: bool = False) -> Plot:
+    p = Plot("synthetic", name, complex_, list(data))
+    p.data = {k: np.asarray(v) for k, v in data.items()}
+    return p
+
+
+def _steps(t: np.ndarray, edges: list[tuple[float, float]], start: float = 0.0) -> np.ndarray:
+    """A waveform that holds each level from its time on (1 ns edges)."""
+    v = np.full_like(t, start)
+    prev = start
+    for te, lvl in edges:
+        ramp = np.clip((t - te) / EDGE, 0, 1)
+        v = v + (lvl - prev) * ramp
+        prev = lvl
+    return v
+
+
+# ---------------------------------------------------------------- raw files
+
+def test_raw_round_trip_binary_and_ascii(tmp_path):
+    t = np.linspace(0, 1e-6, 101)
+    p = _plot("Transient Analysis", {"time": t, "v(a)": np.sin(t * 1e7)})
+    for binary in (True, False):
+        f = tmp_path / f"x{binary}.raw"
+        write_raw(f, [p], binary=binary)
+        q = read_raw(f)[0]
+        assert np.allclose(q["v(a)"], p["v(a)"])
+        assert np.allclose(q.scale, t)
+
+
+def test_garbled_raw_fails(tmp_path):
+    t = np.linspace(0, 1e-6, 11)
+    f = tmp_path / "g.raw"
+    write_raw(f, [_plot("Transient Analysis", {"time": t, "v(a)": t})])
+    buf = bytearray(f.read_bytes())
+    buf[buf.index(b"No. Points")] = ord("X")       # a header line nobody writes
+    f.write_bytes(bytes(buf))
+    with pytest.raises(RawError):
+        read_raw(f)
+
+
+def test_truncated_raw_fails(tmp_path):
+    t = np.linspace(0, 1e-6, 11)
+    f = tmp_path / "t.raw"
+    write_raw(f, [_plot("Transient Analysis", {"time": t, "v(a)": t})])
+    f.write_bytes(f.read_bytes()[:-20])
+    with pytest.raises(RawError, match="truncated"):
+        read_raw(f)
+
+
+def test_raw_that_is_not_a_raw_file_fails(tmp_path):
+    f = tmp_path / "n.raw"
+    f.write_bytes(b"\x00\x01garbage" * 40)
+    with pytest.raises(RawError):
+        read_raw(f)
+    with pytest.raises(RawError):
+        read_raw(tmp_path / "missing.raw")
+
+
+def test_nan_in_raw_fails(tmp_path):
+    t = np.linspace(0, 1e-6, 11)
+    v = t.copy()
+    v[3] = np.nan
+    f = tmp_path / "nan.raw"
+    write_raw(f, [_plot("Transient Analysis", {"time": t, "v(a)": v})])
+    with pytest.raises(RawError, match="finite"):
+        read_raw(f)
+
+
+# ---------------------------------------------------------------- column
+
+def _column_raw(path, rf: float, level_err_lsb: dict[str, float], wrong: set[str],
+                done_at: float, period: float = 200e-9) -> None:
+    sch = Schedule(period)
+    vecs = read_order()
+    _, t1, t2, t3 = sch.rf_window(len(vecs))
+    t = np.arange(0, t3 + 4e-9, 0.5e-9)
+    one = lsb(rf)
+    out_edges, bit_edges = [], {j: [] for j in range(1, ROWS + 1)}
+    for k, v in enumerate(vecs):
+        lvl = v.ideal_level(rf) + level_err_lsb.get(v.name, 0.0) * one
+        out_edges.append((sch.vector_start(k) + 5e-9 if k else 0.0, lvl))
+        code = list(thermometer(v.s))
+        if v.name in wrong:
+            code[v.s if v.s < ROWS else ROWS - 1] ^= 1
+        for j in range(1, ROWS + 1):
+            bit_edges[j].append((sch.read_strobe(k) + 2e-9, VDD * code[j - 1]))
+    t0 = sch.rf_window(len(vecs))[0]
+    out_edges += [(t0 + 5e-9, 0.4), (t2, 0.4 + I_TEST * rf)]   # word lines off, then the R_F probe
+    out = _steps(t, out_edges, start=0.4)
+    bl = np.full_like(t, 0.4)
+    data = {"time": t, "v(xtop.out)": out, "v(bl)": bl, "v(ref)": np.full_like(t, 0.4),
+            "v(done)": _steps(t, [(done_at, VDD)]), "v(clk)": np.zeros_like(t)}
+    for j in range(1, ROWS + 1):
+        data[f"v(d{j})"] = _steps(t, bit_edges[j])
+    for j in range(1, ROWS + 1):
+        data[f"v(xtop.t{j})"] = np.full_like(t, 0.4 + (49.5 * j - 17) * 1e-3 * rf / 5e3)
+    write_raw(path / "column.raw", [_plot("Transient Analysis", data)])
+
+
+def test_column_exact_codes_and_known_level_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    _column_raw(tmp_path, 5.1e3, {"S9b": 0.21, "S3a": -0.12}, set(), done_at=4.3e-6)
+    fig = post.column(tmp_path, 200e-9)
+    assert fig["codes_wrong"] == 0
+    assert fig["rf_ohm"] == pytest.approx(5.1e3, rel=1e-6)
+    assert fig["level_error_lsb"] == pytest.approx(0.21, abs=1e-6)
+    assert fig["margin_lsb"] > 0.1
+
+
+def test_column_counts_wrong_codes(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    _column_raw(tmp_path, 4.2e3, {}, {"S0b", "S15a", "S7b"}, done_at=4.3e-6)
+    fig = post.column(tmp_path, 200e-9)
+    assert fig["codes_wrong"] == 3
+    assert fig["level_error_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_column_late_done_gives_no_figure(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    _column_raw(tmp_path, 5e3, {}, set(), done_at=4.41e-6)
+    with pytest.raises(MeasureError, match="DONE"):
+        post.column(tmp_path, 200e-9)
+
+
+def test_column_post_script_fails_on_garbled_raw(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    _column_raw(tmp_path, 5e3, {}, set(), done_at=4.3e-6)
+    f = tmp_path / "column.raw"
+    f.write_bytes(f.read_bytes()[: len(f.read_bytes()) // 2])
+    assert post.main(["column"]) == 1
+    out = capsys.readouterr()
+    assert " = " not in out.out
+    assert "no figure" in out.err
+
+
+def test_thermometer_errors():
+    sums = np.array([0, 3, 15])
+    codes = np.array([thermometer(s) for s in sums])
+    assert not thermometer_errors(codes, sums).any()
+    codes[1, 5] = 1
+    assert list(thermometer_errors(codes, sums)) == [False, True, False]
+
+
+def test_undecided_logic_level_fails():
+    from dubcol.measures import digital
+    with pytest.raises(MeasureError):
+        digital(np.array([0.0, 0.9, 1.8]), VDD)
+
+
+# ---------------------------------------------------------------- cal and power
+
+def _cal_raw(path, done_at: float, before: float, after: float, toggles: bool = False) -> None:
+    t = np.arange(0, done_at + 0.6e-6, 0.5e-9)
+    out = np.where(t < done_at, 0.4 + before, 0.4 + after)
+    data = {"time": t, "v(xtop.out)": out, "v(ref)": np.full_like(t, 0.4),
+            "v(done)": _steps(t, [(done_at, VDD)]), "v(xtop.cal)": np.zeros_like(t)}
+    code = [1, 1, 0, 1, 0, 0, 1]            # half unit, magnitude 0b00101 = 5, polarity 1
+    for b in range(7):
+        data[f"v(xtop.trim{b})"] = _steps(t, [(done_at - 50e-9, VDD * code[b])])
+    for j in range(1, ROWS + 1):
+        edges = [(2e-6, VDD), (2.4e-6, 0)] if (toggles and j == 5) else []
+        data[f"v(d{j})"] = _steps(t, edges)
+    write_raw(path / "cal.raw", [_plot("Transient Analysis", data)])
+
+
+def test_cal_figures(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    _cal_raw(tmp_path, 4.2e-6, -7.5e-3, 0.6e-3)
+    fig = post.cal(tmp_path)
+    assert fig["time_us"] == pytest.approx(4.2 + EDGE * 1e6 / 2 - PG_RISE * 1e6 - EDGE * 1e6 / 2
+                                           + 0.0005, abs=2e-3)
+    assert fig["offset_before_mv"] == pytest.approx(7.5, abs=1e-6)
+    assert fig["offset_after_mv"] == pytest.approx(0.6, abs=1e-6)
+    assert fig["cal_toggles"] == 0
+    assert fig["trim_code"] == -5 and fig["trim_half"] == 1
+
+
+def test_cal_counts_strobes_during_calibration(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    _cal_raw(tmp_path, 4.2e-6, 3e-3, 0.2e-3, toggles=True)
+    assert post.cal(tmp_path)["cal_toggles"] == 2
+
+
+def test_mean_power_of_known_waveform():
+    t = np.linspace(0, 2e-6, 2001)
+    v = np.full_like(t, 1.8)
+    i = 1e-3 + 0.5e-3 * np.sin(2 * np.pi * 5e6 * t)   # whole periods in the window average out
+    assert mean_power(t, v, i, 0.2e-6, 1.2e-6) == pytest.approx(1.8e-3, rel=1e-4)
+
+
+# ---------------------------------------------------------------- settling and phase margin
+
+def test_settling_time_of_known_exponential():
+    tau, step, tol = 20e-9, 0.8, 0.012
+    t = np.linspace(0, 400e-9, 40001)
+    t_edge = 10e-9
+    v = np.where(t < t_edge, 0.4, 1.2 - step * np.exp(-(t - t_edge) / tau))
+    want = tau * np.log(step / tol)
+    got = settling_time(t, v, t_edge, 400e-9, tol)
+    assert got == pytest.approx(want, rel=2e-3)
+
+
+def test_settling_time_of_ringing_output():
+    # underdamped: the last exit from the band, not the first entry, counts
+    t = np.linspace(0, 400e-9, 80001)
+    wn, zeta, tol = 2 * np.pi * 30e6, 0.3, 0.01
+    wd = wn * np.sqrt(1 - zeta ** 2)
+    v = 1 - np.exp(-zeta * wn * t) * (np.cos(wd * t) + zeta / np.sqrt(1 - zeta ** 2) * np.sin(wd * t))
+    got = settling_time(t, v, 0.0, 400e-9, tol)
+    err = np.abs(v - 1)
+    assert err[t > got + 1e-12].max() <= tol
+    assert err[(t > got - 1e-9) & (t < got)].max() > tol * 0.9
+
+
+def test_settling_time_undecided_when_still_moving():
+    t = np.linspace(0, 100e-9, 1001)
+    v = t * 1e7
+    with pytest.raises(MeasureError):
+        settling_time(t, v, 0.0, 100e-9, 0.01)
+
+
+def _probe_data(f, t_loop, yo, yi):
+    """What a double-injection probe reads for a loop of return ratio t_loop, with output and
+    input admittances yo, yi at the break (g chosen so that T = -g / (yo + yi))."""
+    g = -t_loop * (yo + yi)
+    den = yo + yi - g
+    return yo / den, yi / den
+
+
+@pytest.mark.parametrize("p2_over_fu", [0.7, 1.2, 2.0, 4.0])
+def test_phase_margin_of_known_two_pole_loop(p2_over_fu):
+    f = np.logspace(2, 10, 4001)
+    s = 2j * np.pi * f
+    t0 = 10 ** (80 / 20)
+    p1 = 2 * np.pi * 1e3
+    # place p2 relative to the crossover of the one-pole part
+    fu1 = t0 * 1e3
+    p2 = 2 * np.pi * fu1 * p2_over_fu
+    t_loop = t0 / ((1 + s / p1) * (1 + s / p2))
+    yo = 1 / 2e3 + s * 50e-15
+    yi = 1 / 5e3 + s * 300e-15
+    a, d = _probe_data(f, t_loop, yo, yi)
+    pm, fu, dc = double_injection(f, a, d)
+    k = np.argmin(np.abs(np.abs(t_loop) - 1))
+    want = 180 + np.degrees(np.angle(t_loop[k]))
+    assert pm == pytest.approx(want, abs=0.3)
+    assert dc == pytest.approx(20 * np.log10(abs(t_loop[0])), abs=0.01)
+    assert fu == pytest.approx(f[k], rel=0.01)
+
+
+def test_phase_margin_needs_a_crossover():
+    f = np.logspace(2, 6, 50)
+    t_loop = np.full(len(f), 100.0 + 0j)
+    a, d = _probe_data(f, t_loop, 1e-3, 1e-3)
+    with pytest.raises(MeasureError):
+        double_injection(f, a, d)
