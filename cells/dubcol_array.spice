@@ -2,8 +2,8 @@
 * Row i: BL -- cell_i -- access nfet_01v8 (gate WLi, source SL).
 * Cell: 1 MOhm always, in parallel with 20.41 kOhm closed by an ideal switch when Wi is high,
 * so a weight-1 cell is 20.0 kOhm and a weight-0 cell 1 MOhm (the specification's cell model).
-* Access device: W = 16 um, L = 0.15 um (4 fingers of 4 um), sized for R_on <= 80 Ohm at ss_hot,
-* 1.62 V, Vgs = 1.42 V (threshold budget line 0.061 LSB); its drain capacitance is seen at BL
+* Access device: W = 20 um, L = 0.15 um (5 devices of 4 um), R_on 67 Ohm at ss_hot, 1.62 V (84 Ohm with 16 um),
+* against the budget R_on <= 80 Ohm (threshold line 0.061 LSB); its drain capacitance is seen at BL
 * through every weight-1 cell (phase-margin case of the review, no row on, weights 1).
 * Wire: 30 fF of bitline.
 .subckt dubcol_array VSS BL SL WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15
@@ -11,77 +11,77 @@
 Roff1 BL d1 1e6
 Ron1 BL s1 20.41e3
 Sw1 s1 d1 W1 VSS dubcol_wsw
-XMA1 d1 WL1 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA1 d1 WL1 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * row 2
 Roff2 BL d2 1e6
 Ron2 BL s2 20.41e3
 Sw2 s2 d2 W2 VSS dubcol_wsw
-XMA2 d2 WL2 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA2 d2 WL2 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * row 3
 Roff3 BL d3 1e6
 Ron3 BL s3 20.41e3
 Sw3 s3 d3 W3 VSS dubcol_wsw
-XMA3 d3 WL3 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA3 d3 WL3 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * row 4
 Roff4 BL d4 1e6
 Ron4 BL s4 20.41e3
 Sw4 s4 d4 W4 VSS dubcol_wsw
-XMA4 d4 WL4 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA4 d4 WL4 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * row 5
 Roff5 BL d5 1e6
 Ron5 BL s5 20.41e3
 Sw5 s5 d5 W5 VSS dubcol_wsw
-XMA5 d5 WL5 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA5 d5 WL5 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * row 6
 Roff6 BL d6 1e6
 Ron6 BL s6 20.41e3
 Sw6 s6 d6 W6 VSS dubcol_wsw
-XMA6 d6 WL6 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA6 d6 WL6 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * row 7
 Roff7 BL d7 1e6
 Ron7 BL s7 20.41e3
 Sw7 s7 d7 W7 VSS dubcol_wsw
-XMA7 d7 WL7 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA7 d7 WL7 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * row 8
 Roff8 BL d8 1e6
 Ron8 BL s8 20.41e3
 Sw8 s8 d8 W8 VSS dubcol_wsw
-XMA8 d8 WL8 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA8 d8 WL8 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * row 9
 Roff9 BL d9 1e6
 Ron9 BL s9 20.41e3
 Sw9 s9 d9 W9 VSS dubcol_wsw
-XMA9 d9 WL9 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA9 d9 WL9 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * row 10
 Roff10 BL d10 1e6
 Ron10 BL s10 20.41e3
 Sw10 s10 d10 W10 VSS dubcol_wsw
-XMA10 d10 WL10 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA10 d10 WL10 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * row 11
 Roff11 BL d11 1e6
 Ron11 BL s11 20.41e3
 Sw11 s11 d11 W11 VSS dubcol_wsw
-XMA11 d11 WL11 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA11 d11 WL11 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * row 12
 Roff12 BL d12 1e6
 Ron12 BL s12 20.41e3
 Sw12 s12 d12 W12 VSS dubcol_wsw
-XMA12 d12 WL12 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA12 d12 WL12 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * row 13
 Roff13 BL d13 1e6
 Ron13 BL s13 20.41e3
 Sw13 s13 d13 W13 VSS dubcol_wsw
-XMA13 d13 WL13 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA13 d13 WL13 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * row 14
 Roff14 BL d14 1e6
 Ron14 BL s14 20.41e3
 Sw14 s14 d14 W14 VSS dubcol_wsw
-XMA14 d14 WL14 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA14 d14 WL14 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * row 15
 Roff15 BL d15 1e6
 Ron15 BL s15 20.41e3
 Sw15 s15 d15 W15 VSS dubcol_wsw
-XMA15 d15 WL15 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA15 d15 WL15 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cbl BL VSS 30f
 * ideal weight switch: closed above 0.9 V control (W at VDD), open at 0 V
 .model dubcol_wsw sw vt=0.6 vh=0.05 ron=0.01 roff=1e13
