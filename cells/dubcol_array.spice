@@ -10,79 +10,81 @@
 * row 1
 Roff1 BL d1 1e6
 Ron1 BL s1 20.41e3
-Sw1 s1 d1 W1 VSS dubcol_wsw
+Bsw1 s1 d1 I = V(s1,d1) * dubcol_g(V(W1,VSS))
 XMA1 d1 WL1 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * row 2
 Roff2 BL d2 1e6
 Ron2 BL s2 20.41e3
-Sw2 s2 d2 W2 VSS dubcol_wsw
+Bsw2 s2 d2 I = V(s2,d2) * dubcol_g(V(W2,VSS))
 XMA2 d2 WL2 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * row 3
 Roff3 BL d3 1e6
 Ron3 BL s3 20.41e3
-Sw3 s3 d3 W3 VSS dubcol_wsw
+Bsw3 s3 d3 I = V(s3,d3) * dubcol_g(V(W3,VSS))
 XMA3 d3 WL3 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * row 4
 Roff4 BL d4 1e6
 Ron4 BL s4 20.41e3
-Sw4 s4 d4 W4 VSS dubcol_wsw
+Bsw4 s4 d4 I = V(s4,d4) * dubcol_g(V(W4,VSS))
 XMA4 d4 WL4 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * row 5
 Roff5 BL d5 1e6
 Ron5 BL s5 20.41e3
-Sw5 s5 d5 W5 VSS dubcol_wsw
+Bsw5 s5 d5 I = V(s5,d5) * dubcol_g(V(W5,VSS))
 XMA5 d5 WL5 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * row 6
 Roff6 BL d6 1e6
 Ron6 BL s6 20.41e3
-Sw6 s6 d6 W6 VSS dubcol_wsw
+Bsw6 s6 d6 I = V(s6,d6) * dubcol_g(V(W6,VSS))
 XMA6 d6 WL6 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * row 7
 Roff7 BL d7 1e6
 Ron7 BL s7 20.41e3
-Sw7 s7 d7 W7 VSS dubcol_wsw
+Bsw7 s7 d7 I = V(s7,d7) * dubcol_g(V(W7,VSS))
 XMA7 d7 WL7 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * row 8
 Roff8 BL d8 1e6
 Ron8 BL s8 20.41e3
-Sw8 s8 d8 W8 VSS dubcol_wsw
+Bsw8 s8 d8 I = V(s8,d8) * dubcol_g(V(W8,VSS))
 XMA8 d8 WL8 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * row 9
 Roff9 BL d9 1e6
 Ron9 BL s9 20.41e3
-Sw9 s9 d9 W9 VSS dubcol_wsw
+Bsw9 s9 d9 I = V(s9,d9) * dubcol_g(V(W9,VSS))
 XMA9 d9 WL9 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * row 10
 Roff10 BL d10 1e6
 Ron10 BL s10 20.41e3
-Sw10 s10 d10 W10 VSS dubcol_wsw
+Bsw10 s10 d10 I = V(s10,d10) * dubcol_g(V(W10,VSS))
 XMA10 d10 WL10 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * row 11
 Roff11 BL d11 1e6
 Ron11 BL s11 20.41e3
-Sw11 s11 d11 W11 VSS dubcol_wsw
+Bsw11 s11 d11 I = V(s11,d11) * dubcol_g(V(W11,VSS))
 XMA11 d11 WL11 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * row 12
 Roff12 BL d12 1e6
 Ron12 BL s12 20.41e3
-Sw12 s12 d12 W12 VSS dubcol_wsw
+Bsw12 s12 d12 I = V(s12,d12) * dubcol_g(V(W12,VSS))
 XMA12 d12 WL12 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * row 13
 Roff13 BL d13 1e6
 Ron13 BL s13 20.41e3
-Sw13 s13 d13 W13 VSS dubcol_wsw
+Bsw13 s13 d13 I = V(s13,d13) * dubcol_g(V(W13,VSS))
 XMA13 d13 WL13 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * row 14
 Roff14 BL d14 1e6
 Ron14 BL s14 20.41e3
-Sw14 s14 d14 W14 VSS dubcol_wsw
+Bsw14 s14 d14 I = V(s14,d14) * dubcol_g(V(W14,VSS))
 XMA14 d14 WL14 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * row 15
 Roff15 BL d15 1e6
 Ron15 BL s15 20.41e3
-Sw15 s15 d15 W15 VSS dubcol_wsw
+Bsw15 s15 d15 I = V(s15,d15) * dubcol_g(V(W15,VSS))
 XMA15 d15 WL15 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cbl BL VSS 30f
-* ideal weight switch: closed above 0.9 V control (W at VDD), open at 0 V
-.model dubcol_wsw sw vt=0.6 vh=0.05 ron=0.01 roff=1e13
+* Ideal weight switch as a conductance of W: 100 S (10 mOhm) with W at VDD, 1e-13 S at 0 V,
+* smooth about 0.6 V. A behavioural source, not the sw element, because ngspice's sw stays open
+* in .ac whatever its control (seen in the loop bench; docs/notes/array-switch-in-ac.md).
+.func dubcol_g(vw) {1e-13 + 100/(1 + exp(-(vw - 0.6)*100))}
 .ends dubcol_array

@@ -82,23 +82,27 @@ def settling_time(t: np.ndarray, v: np.ndarray, t_edge: float, t_end: float, tol
     return float(ts[k] + frac * (ts[k + 1] - ts[k]) - t_edge)
 
 
-def double_injection(f: np.ndarray, a: np.ndarray, d: np.ndarray) -> tuple[float, float, float]:
-    """Phase margin from a double-injection probe (Middlebrook's general feedback theorem).
+def double_injection(a: np.ndarray, d: np.ndarray) -> np.ndarray:
+    """Loop gain from a double-injection probe (Middlebrook's general feedback theorem).
 
     Run 1, voltage injection: a = V(load side) / V(inject). Run 2, current injection:
     d = I(into the load side) / I(inject). Then T_v = 1/a - 1, T_i = 1/d - 1 and
     T = (T_v T_i - 1) / (T_v + T_i + 2) = (1 - a - d) / (a + d).
-    Returns (margin in degrees = 180 + phase of T at |T| = 1, unity-gain frequency, |T| at the
-    lowest frequency in dB).
     """
-    f = np.asarray(f, dtype=float)
-    if len(f) < 3 or np.any(np.diff(f) <= 0):
-        raise MeasureError("frequency axis is empty or not increasing")
     a = np.asarray(a, dtype=complex)
     d = np.asarray(d, dtype=complex)
     if np.any(np.abs(a + d) == 0):
         raise MeasureError("double-injection data is degenerate (a + d = 0)")
-    t = (1 - a - d) / (a + d)
+    return (1 - a - d) / (a + d)
+
+
+def loop_margin(f: np.ndarray, t: np.ndarray) -> tuple[float, float, float]:
+    """(margin in degrees = 180 + phase of T at |T| = 1, unity-gain frequency, |T| at the
+    lowest frequency in dB) of a negative-feedback loop gain T (positive at low frequency)."""
+    f = np.asarray(f, dtype=float)
+    t = np.asarray(t, dtype=complex)
+    if len(f) < 3 or len(t) != len(f) or np.any(np.diff(f) <= 0):
+        raise MeasureError("frequency axis is empty or not increasing")
     mag = np.abs(t)
     if mag[0] <= 1:
         raise MeasureError("loop gain is below 1 at the lowest frequency")
@@ -111,7 +115,6 @@ def double_injection(f: np.ndarray, a: np.ndarray, d: np.ndarray) -> tuple[float
     frac = (0 - lm[k - 1]) / (lm[k] - lm[k - 1])
     fu = 10 ** (lf[k - 1] + frac * (lf[k] - lf[k - 1]))
     ph = np.unwrap(np.angle(t))
-    # the loop gain of a negative-feedback loop starts near 0 deg (T positive at DC)
     ph -= 2 * np.pi * np.round(ph[0] / (2 * np.pi))
     phu = ph[k - 1] + frac * (ph[k] - ph[k - 1])
     return float(180 + np.degrees(phu)), float(fu), float(20 * np.log10(mag[0]))

@@ -12,8 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from dubcol.measures import (MeasureError, digital, double_injection, first_crossing,
-                             mean_power, settling_time, value_at)
+from dubcol.measures import (MeasureError, digital, first_crossing, loop_margin, mean_power,
+                             settling_time, value_at)
 from dubcol.raw import Plot, RawError, read_raw
 from dubcol.schedule import EDGE, I_TEST, PG_RISE, Schedule
 from dubcol.vectors import ROWS, lsb, read_order
@@ -119,7 +119,55 @@ def power(rundir: Path) -> dict[str, float]:
     return {"total_mw": pw * 1e3}
 
 
+def trim(rundir: Path) -> dict[str, float]:
+    """Trim reach and step: the unity-gain offset at the 63 signed settings -31..31."""
+    plots = read_raw(rundir / "trim.raw")
+    if len(plots) != 1:
+        raise RawError(f"trim.raw: expected one plot, found {len(plots)}")
+    code = np.round(plots[0]["v(code)"]).astype(int)
+    off = plots[0]["offset"] * 1e3
+    if list(code) != list(range(-31, 32)):
+        raise MeasureError("trim.raw does not hold the 63 settings -31..31 in order")
+    zero = off[31]
+    return {"range_mv": min(abs(off[62] - zero), abs(off[0] - zero)),
+            "step_mv": float(np.max(np.abs(np.diff(off))))}
+
+
+def loop(rundir: Path) -> dict[str, float]:
+    """Phase margins from the loop gain T of each case (double-injection probe)."""
+    p = _one_plot(rundir / "loop.raw", "ac")
+    f = p.scale
+    out: dict[str, float] = {}
+    for case in ("all", "none_w1", "none_w0"):
+        pm, fu, t0 = loop_margin(f, p[f"t_{case}"])
+        out[f"pm_{case}_deg"] = pm
+        out[f"fu_{case}_mhz"] = fu / 1e6
+        out[f"gain_{case}_db"] = t0
+    out["pm_none_deg"] = min(out["pm_none_w1_deg"], out["pm_none_w0_deg"])
+    return out
+
+
+SETTLE_EDGES = (10e-9, 260e-9)   # word lines 0 -> 15 on, then back (benches/settle.sp)
+SETTLE_FINAL = (258e-9, 508e-9)  # the end of each window
+
+
+def settle(rundir: Path) -> dict[str, float]:
+    """Settling within 0.25 LSB after the full-scale word-line step, the worse edge."""
+    p = _one_plot(rundir / "settle.raw", "transient")
+    t, vout = p.scale, p["v(out)"]
+    rf = float(np.mean(p["rf"]))
+    if not (1e3 < rf < 1e5) or np.ptp(p["rf"]) > 0:
+        raise MeasureError(f"settle.raw's R_F ({rf:.4g} Ohm) is not one feedback resistance")
+    tol = 0.25 * lsb(rf)
+    rise = settling_time(t, vout, SETTLE_EDGES[0], SETTLE_FINAL[0], tol)
+    fall = settling_time(t, vout, SETTLE_EDGES[1], SETTLE_FINAL[1], tol)
+    return {"time_ns": max(rise, fall) * 1e9, "rise_ns": rise * 1e9, "fall_ns": fall * 1e9}
+
+
 BENCHES = {
+    "trim": trim,
+    "loop": loop,
+    "settle": settle,
     "column": lambda d: column(d, 200e-9),
     "column_10m": lambda d: column(d, 100e-9),
     "cal": cal,

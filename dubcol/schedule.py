@@ -15,7 +15,7 @@ PG_RISE = 1e-6
 EDGE = 1e-9
 CLK_DELAY = 50e-9      # first rising edge; falling edges sit half a period later
 WL_AFTER_STROBE = 30e-9
-CAL_CYCLES_MAX = 17    # PG synchroniser, polarity, five bits, rounding: at most 17 periods of PG
+CAL_CYCLES_MAX = 16    # PG synchroniser (2), settle (1), polarity and five bits (12), end (1): 16 falling edges
 I_TEST = 20e-6         # R_F probe current drawn from BL after the reads
 
 

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from dubcol import post
-from dubcol.measures import (MeasureError, double_injection, mean_power, settling_time,
-                             thermometer_errors)
+from dubcol.measures import (MeasureError, double_injection, loop_margin, mean_power,
+                             settling_time, thermometer_errors)
 from dubcol.raw import Plot, RawError, read_raw, write_raw
 from dubcol.schedule import EDGE, I_TEST, PG_RISE, Schedule
 from dubcol.vectors import ROWS, lsb, read_order, thermometer
@@ -116,7 +116,7 @@ def _column_raw(path, rf: float, level_err_lsb: dict[str, float], wrong: set[str
 
 def test_column_exact_codes_and_known_level_error(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    _column_raw(tmp_path, 5.1e3, {"S9b": 0.21, "S3a": -0.12}, set(), done_at=4.3e-6)
+    _column_raw(tmp_path, 5.1e3, {"S9b": 0.21, "S3a": -0.12}, set(), done_at=4.15e-6)
     fig = post.column(tmp_path, 200e-9)
     assert fig["codes_wrong"] == 0
     assert fig["rf_ohm"] == pytest.approx(5.1e3, rel=1e-6)
@@ -126,7 +126,7 @@ def test_column_exact_codes_and_known_level_error(tmp_path, monkeypatch):
 
 def test_column_counts_wrong_codes(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    _column_raw(tmp_path, 4.2e3, {}, {"S0b", "S15a", "S7b"}, done_at=4.3e-6)
+    _column_raw(tmp_path, 4.2e3, {}, {"S0b", "S15a", "S7b"}, done_at=4.15e-6)
     fig = post.column(tmp_path, 200e-9)
     assert fig["codes_wrong"] == 3
     assert fig["level_error_lsb"] == pytest.approx(0.0, abs=1e-6)
@@ -134,7 +134,7 @@ def test_column_counts_wrong_codes(tmp_path, monkeypatch):
 
 def test_column_late_done_gives_no_figure(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    _column_raw(tmp_path, 5e3, {}, set(), done_at=4.41e-6)
+    _column_raw(tmp_path, 5e3, {}, set(), done_at=4.21e-6)
     with pytest.raises(MeasureError, match="DONE"):
         post.column(tmp_path, 200e-9)
 
@@ -142,7 +142,7 @@ def test_column_late_done_gives_no_figure(tmp_path, monkeypatch):
 def test_column_post_script_fails_on_garbled_raw(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    _column_raw(tmp_path, 5e3, {}, set(), done_at=4.3e-6)
+    _column_raw(tmp_path, 5e3, {}, set(), done_at=4.15e-6)
     f = tmp_path / "column.raw"
     f.write_bytes(f.read_bytes()[: len(f.read_bytes()) // 2])
     assert post.main(["column"]) == 1
@@ -258,7 +258,7 @@ def test_phase_margin_of_known_two_pole_loop(p2_over_fu):
     yo = 1 / 2e3 + s * 50e-15
     yi = 1 / 5e3 + s * 300e-15
     a, d = _probe_data(f, t_loop, yo, yi)
-    pm, fu, dc = double_injection(f, a, d)
+    pm, fu, dc = loop_margin(f, double_injection(a, d))
     k = np.argmin(np.abs(np.abs(t_loop) - 1))
     want = 180 + np.degrees(np.angle(t_loop[k]))
     assert pm == pytest.approx(want, abs=0.3)
@@ -271,4 +271,4 @@ def test_phase_margin_needs_a_crossover():
     t_loop = np.full(len(f), 100.0 + 0j)
     a, d = _probe_data(f, t_loop, 1e-3, 1e-3)
     with pytest.raises(MeasureError):
-        double_injection(f, a, d)
+        loop_margin(f, double_injection(a, d))

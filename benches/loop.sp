@@ -1,0 +1,127 @@
+* dubcol loop: loop gain of the TIA in the column, Tian/Middlebrook double injection at OUT-FB
+* The loop is broken between the core's OUT (driver side) and FB (load side):
+*   Vz FB OUT: 0 V DC; AC 1 in the voltage-injection run, so v(FB) = v(OUT) + Vz
+*   Iz 0 FB:   AC 1 into FB in the current-injection run
+* Tv = -v(OUT)/v(FB) (voltage run); Ti = -ia/(ia + 1), ia = -i(Vz) = the driver's current into
+* the probe (current run); T = (Tv*Ti - 1)/(Tv + Ti + 2) (Middlebrook's double injection, the
+* same T as Tian's formula). margin = 180 deg + phase(T) where |T| = 1.
+* Cases: all 15 word lines on, weights 1 (pm_all); no word line on, weights 1 and weights 0
+* (pm_none = the worse of the two). CAL = 0, trim code zero, SL = 0.2 V, REF = 0.4 V.
+Vdd VDD 0 {vdd}
+Vref REF 0 0.4
+Vsl SL 0 0.2
+Ibias 0 IBIAS 10u
+Vcal CAL 0 0
+* trim code zero
+Vt6 TRIM6 0 0
+Vt5 TRIM5 0 0
+Vt4 TRIM4 0 0
+Vt3 TRIM3 0 0
+Vt2 TRIM2 0 0
+Vt1 TRIM1 0 0
+Vt0 TRIM0 0 0
+* word lines and weights: all rows driven together, set per case below
+Vwl WL 0 {vdd}
+Vw W 0 {vdd}
+Xcore VDD 0 BL REF OUT FB IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 dubcol_core
+Xarr 0 BL SL WL WL WL WL WL WL WL WL WL WL WL WL WL WL WL W W W W W W W W W W W W W W W dubcol_array
+* STAND-IN: 150 fF for the 15 comparator inputs on OUT, until the comparators land
+Ccmp_standin OUT 0 150f
+* loop probe
+Vz FB OUT dc 0 ac 1
+Iz 0 FB dc 0 ac 0
+.control
+set num_threads=1
+op
+let vddv = v(vdd)
+set vddv = "$&vddv"
+* ---- case all: all 15 word lines on, weights 1
+alter vwl dc = $vddv
+alter vw dc = $vddv
+alter vz acmag = 1
+alter iz acmag = 0
+ac dec 40 10 10g
+set pv = $curplot
+alter vz acmag = 0
+alter iz acmag = 1
+ac dec 40 10 10g
+set pall = $curplot
+let tv = -{$pv}.v(out)/{$pv}.v(fb)
+let ia = -i(vz)
+let ti = -ia/(ia + 1)
+let tloop = (tv*ti - 1)/(tv + ti + 2)
+let tmag = mag(tloop)
+let tph = 180/pi*cph(tloop)
+meas ac fu when tmag=1 fall=1
+meas ac phu find tph at=fu
+meas ac t0 find tmag at=10
+let pmk = 180 + phu
+let t0db = 20*log10(t0)
+let fumhz = fu/1e6
+set pm_all = "$&pmk"
+echo "t0_all_db = $&t0db"
+echo "fu_all_mhz = $&fumhz"
+* ---- case none_w1: no word line on, weights 1
+alter vwl dc = 0
+alter vw dc = $vddv
+alter vz acmag = 1
+alter iz acmag = 0
+ac dec 40 10 10g
+set pv = $curplot
+alter vz acmag = 0
+alter iz acmag = 1
+ac dec 40 10 10g
+set pnone_w1 = $curplot
+let tv = -{$pv}.v(out)/{$pv}.v(fb)
+let ia = -i(vz)
+let ti = -ia/(ia + 1)
+let tloop = (tv*ti - 1)/(tv + ti + 2)
+let tmag = mag(tloop)
+let tph = 180/pi*cph(tloop)
+meas ac fu when tmag=1 fall=1
+meas ac phu find tph at=fu
+meas ac t0 find tmag at=10
+let pmk = 180 + phu
+let t0db = 20*log10(t0)
+let fumhz = fu/1e6
+set pm_none_w1 = "$&pmk"
+echo "t0_none_w1_db = $&t0db"
+echo "fu_none_w1_mhz = $&fumhz"
+* ---- case none_w0: no word line on, weights 0
+alter vwl dc = 0
+alter vw dc = 0
+alter vz acmag = 1
+alter iz acmag = 0
+ac dec 40 10 10g
+set pv = $curplot
+alter vz acmag = 0
+alter iz acmag = 1
+ac dec 40 10 10g
+set pnone_w0 = $curplot
+let tv = -{$pv}.v(out)/{$pv}.v(fb)
+let ia = -i(vz)
+let ti = -ia/(ia + 1)
+let tloop = (tv*ti - 1)/(tv + ti + 2)
+let tmag = mag(tloop)
+let tph = 180/pi*cph(tloop)
+meas ac fu when tmag=1 fall=1
+meas ac phu find tph at=fu
+meas ac t0 find tmag at=10
+let pmk = 180 + phu
+let t0db = 20*log10(t0)
+let fumhz = fu/1e6
+set pm_none_w0 = "$&pmk"
+echo "t0_none_w0_db = $&t0db"
+echo "fu_none_w0_mhz = $&fumhz"
+* ---- the worse no-row margin (the row figures pm_all_deg, pm_none_deg are printed by dubcol.post loop from loop.raw)
+let pmn = $pm_none_w1
+if $pm_none_w0 < $pm_none_w1
+  let pmn = $pm_none_w0
+end
+* raw: the complex loop gain T of each case against frequency (last case's plot holds all three)
+let t_all = {$pall}.tloop
+let t_none_w1 = {$pnone_w1}.tloop
+let t_none_w0 = tloop
+write loop.raw t_all t_none_w1 t_none_w0
+.endc
+.end

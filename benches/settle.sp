@@ -1,0 +1,67 @@
+* dubcol settle: output settling after a full-scale word-line step, both edges
+* Core + column (weights all 1), CAL = 0, trim code zero, stand-in comparator load on OUT.
+* R_F is measured first in this run: all word lines off, test current into BL of 0 and 20 uA,
+* R_F = |change of V(OUT) - V(BL)| / 20 uA; the test source is then 0 for the transient.
+* LSB = R_F * 0.2 V * (1/20 kOhm - 1/1 MOhm). Word lines 0 -> 15 on at 10 ns (1 ns edge), back
+* at 260 ns; time_ns = the worse of the two times, counted from the edge's start, after which
+* V(OUT) stays within 0.25 LSB of its final value (taken 2 ns before the next edge / the end).
+Vdd VDD 0 {vdd}
+Vref REF 0 0.4
+Vsl SL 0 0.2
+Ibias 0 IBIAS 10u
+Vcal CAL 0 0
+* trim code zero
+Vt6 TRIM6 0 0
+Vt5 TRIM5 0 0
+Vt4 TRIM4 0 0
+Vt3 TRIM3 0 0
+Vt2 TRIM2 0 0
+Vt1 TRIM1 0 0
+Vt0 TRIM0 0 0
+Vwl WL 0 pwl(0 0 10n 0 11n {vdd} 260n {vdd} 261n 0)
+Vw W 0 {vdd}
+* test current into BL for the R_F measurement (0 during the transient)
+Itest 0 BL dc 0
+Xcore VDD 0 BL REF OUT OUT IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 dubcol_core
+Xarr 0 BL SL WL WL WL WL WL WL WL WL WL WL WL WL WL WL WL W W W W W W W W W W W W W W W dubcol_array
+* STAND-IN: 150 fF for the 15 comparator inputs on OUT, until the comparators land
+Ccmp_standin OUT 0 150f
+.control
+set num_threads=1
+op
+let d0 = v(out) - v(bl)
+alter itest dc = 20u
+op
+let d1 = v(out) - v(bl)
+let rf_ohm = abs(d1 - op1.d0)/20e-6
+let lsb_mv = 1000*rf_ohm*0.2*(1/20e3 - 1/1e6)
+echo "rf_ohm = $&rf_ohm"
+echo "lsb_mv = $&lsb_mv"
+set rfv = "$&rf_ohm"
+set tolv = "$&lsb_mv"
+alter itest dc = 0
+tran 0.05n 510n 0 0.1n
+let tol = 0.25e-3*$tolv
+meas tran vfin1 find v(out) at=258n
+meas tran vfin2 find v(out) at=508n
+let err1 = abs(v(out) - vfin1)
+let err2 = abs(v(out) - vfin2)
+meas tran tl1 when err1=tol cross=last from=10n to=258n
+meas tran tl2 when err2=tol cross=last from=260n to=508n
+let ts_rise = (tl1 - 10e-9)*1e9
+let ts_fall = (tl2 - 260e-9)*1e9
+let time_ns = ts_rise
+if ts_fall > ts_rise
+  let time_ns = ts_fall
+end
+let step_mv = 1000*(vfin1 - vfin2)
+echo "step_mv = $&step_mv"
+echo "time_rise_ns = $&ts_rise"
+echo "time_fall_ns = $&ts_fall"
+* raw: time, out = V(OUT), rf = R_F of this run (constant vector, Ohm)
+let out = v(out)
+let rf = 0*time + $rfv
+* the row figure time_ns is printed by dubcol.post settle from settle.raw
+write settle.raw out rf
+.endc
+.end
