@@ -72,8 +72,8 @@ def column(rundir: Path, period: float) -> dict[str, float]:
         sign = np.where(want == 1, 1.0, -1.0)
         margin = min(margin, float(np.min(sign * (lvl - taps)) / one))
         rows.append((v.name, "".join(str(b) for b in bits[::-1]), lvl, v.ideal_level(rf), err, ok))
-    t_end = t[-1]
-    tap_dist = max(abs(value_at(t, p[f"v(xtop.t{j})"], t_done) - value_at(t, p[f"v(xtop.t{j})"], t_end))
+    # each tap's distance at DONE from its final value (just before the last strobe of the run)
+    tap_dist = max(abs(value_at(t, p[f"v(xtop.t{j})"], t_done) - value_at(t, p[f"v(xtop.t{j})"], t3))
                    for j in range(1, ROWS + 1))
     print(f"{'vector':>7} {'code D15..D1':>16} {'V(OUT) V':>10} {'ideal V':>10} {'error LSB':>10}  exact")
     for name, code, lvl, ideal, err, ok in rows:
