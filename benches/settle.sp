@@ -1,5 +1,5 @@
 * dubcol settle: output settling after a full-scale word-line step, both edges
-* Core + column (weights all 1), CAL = 0, trim code zero, stand-in comparator load on OUT.
+* Core + column (weights all 1), CAL = 0, trim code zero, the 15 idle comparators on OUT.
 * R_F is measured first in this run: all word lines off, test current into BL of 0 and 20 uA,
 * R_F = |change of V(OUT) - V(BL)| / 20 uA; the test source is then 0 for the transient.
 * LSB = R_F * 0.2 V * (1/20 kOhm - 1/1 MOhm). Word lines 0 -> 15 on at 10 ns (1 ns edge), back
@@ -24,8 +24,25 @@ Vw W 0 {vdd}
 Itest 0 BL dc 0
 Xcore VDD 0 BL REF OUT OUT IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 dubcol_core
 Xarr 0 BL SL WL WL WL WL WL WL WL WL WL WL WL WL WL WL WL W W W W W W W W W W W W W W W dubcol_array
-* STAND-IN: 150 fF for the 15 comparator inputs on OUT, until the comparators land
-Ccmp_standin OUT 0 150f
+* OUT's load: the 15 comparators, idle (CLK low), on the ladder's taps, as in the top cell
+Vclk0 CLK0 0 0
+Iref 0 T15 9.9u
+xlad REF 0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 dubcol_ladder
+xc1 VDD 0 CLK0 OUT T1 D1 dubcol_cmp_p
+xc2 VDD 0 CLK0 OUT T2 D2 dubcol_cmp_p
+xc3 VDD 0 CLK0 OUT T3 D3 dubcol_cmp_p
+xc4 VDD 0 CLK0 OUT T4 D4 dubcol_cmp_p
+xc5 VDD 0 CLK0 OUT T5 D5 dubcol_cmp_p
+xc6 VDD 0 CLK0 OUT T6 D6 dubcol_cmp_p
+xc7 VDD 0 CLK0 OUT T7 D7 dubcol_cmp_p
+xc8 VDD 0 CLK0 OUT T8 D8 dubcol_cmp_n
+xc9 VDD 0 CLK0 OUT T9 D9 dubcol_cmp_n
+xc10 VDD 0 CLK0 OUT T10 D10 dubcol_cmp_n
+xc11 VDD 0 CLK0 OUT T11 D11 dubcol_cmp_n
+xc12 VDD 0 CLK0 OUT T12 D12 dubcol_cmp_n
+xc13 VDD 0 CLK0 OUT T13 D13 dubcol_cmp_n
+xc14 VDD 0 CLK0 OUT T14 D14 dubcol_cmp_n
+xc15 VDD 0 CLK0 OUT T15 D15 dubcol_cmp_n
 .control
 set num_threads=1
 op
