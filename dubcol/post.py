@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from dubcol.measures import (MeasureError, digital, first_crossing, loop_margin, mean_power,
-                             settling_time, value_at)
+                             settle_remaining, settling_time, value_at)
 from dubcol.raw import Plot, RawError, read_raw
 from dubcol.schedule import EDGE, I_TEST, PG_RISE, Schedule
 from dubcol.vectors import ROWS, lsb, read_order
@@ -70,17 +70,28 @@ def column(rundir: Path, period: float) -> dict[str, float]:
         wrong += 0 if ok else 1
         taps = np.array([value_at(t, p[f"v(xtop.t{j})"], sch.level_sample(k)) for j in range(1, ROWS + 1)])
         sign = np.where(want == 1, 1.0, -1.0)
-        margin = min(margin, float(np.min(sign * (lvl - taps)) / one))
-        rows.append((v.name, "".join(str(b) for b in bits[::-1]), lvl, v.ideal_level(rf), err, ok))
-    # each tap's distance at DONE from its final value (just before the last strobe of the run)
-    tap_dist = max(abs(value_at(t, p[f"v(xtop.t{j})"], t_done) - value_at(t, p[f"v(xtop.t{j})"], t3))
-                   for j in range(1, ROWS + 1))
-    print(f"{'vector':>7} {'code D15..D1':>16} {'V(OUT) V':>10} {'ideal V':>10} {'error LSB':>10}  exact")
-    for name, code, lvl, ideal, err, ok in rows:
-        print(f"{name:>7} {code:>16} {lvl:10.5f} {ideal:10.5f} {err:10.4f}  {'yes' if ok else 'NO'}")
+        vmargin = float(np.min(sign * (lvl - taps)) / one)
+        margin = min(margin, vmargin)
+        rows.append((v.name, "".join(str(b) for b in bits[::-1]), lvl, v.ideal_level(rf), err,
+                     vmargin, ok))
+    # Each tap's distance at DONE from the value it settles to, before comparators 2..15 strobe
+    # (they start after DONE): extrapolated from the taps' last two changes over two clock
+    # periods each, sampled at one phase of the clock, 2 ns before DONE (when CAL opens, the
+    # reference switch shares its charge with T1 for a few ns).
+    taps_at = lambda tq: np.array([value_at(t, p[f"v(xtop.t{j})"], tq) for j in range(1, ROWS + 1)])
+    te = t_done - 2e-9
+    tap_dist = float(np.max(settle_remaining(taps_at(te - 4 * period), taps_at(te - 2 * period),
+                                             taps_at(te), floor=10e-6)))
+    # and how far the taps move once all 15 comparators strobe (kickback's mean current)
+    tap_kick = float(np.max(np.abs(taps_at(t3) - taps_at(t_done))))
+    print(f"{'vector':>7} {'code D15..D1':>16} {'V(OUT) V':>10} {'ideal V':>10} {'error LSB':>10}"
+          f" {'margin LSB':>10}  exact")
+    for name, code, lvl, ideal, err, vm, ok in rows:
+        print(f"{name:>7} {code:>16} {lvl:10.5f} {ideal:10.5f} {err:10.4f} {vm:10.4f}  "
+              f"{'yes' if ok else 'NO'}")
     return {"codes_wrong": wrong, "level_error_lsb": worst_err, "margin_lsb": margin,
             "rf_ohm": rf, "lsb_mv": one * 1e3, "done_us": t_done * 1e6,
-            "tap_settle_mv": tap_dist * 1e3}
+            "tap_settle_mv": tap_dist * 1e3, "tap_kick_mv": tap_kick * 1e3}
 
 
 def cal(rundir: Path) -> dict[str, float]:

@@ -230,6 +230,17 @@ def test_settling_time_of_ringing_output():
     assert err[(t > got - 1e-9) & (t < got)].max() > tol * 0.9
 
 
+def test_settle_remaining_of_known_exponential():
+    from dubcol.measures import settle_remaining
+    tau, eps = 2e-6, 0.1                    # 100 mV left at DONE with tau = 2 us (the review's case)
+    v = lambda tq: 1.0 - eps * np.exp(-(tq - 4e-6) / tau)
+    got = settle_remaining(v(3e-6), v(3.5e-6), v(4e-6))
+    assert got[0] == pytest.approx(eps, rel=1e-9)
+    assert settle_remaining(np.array([1.0]), np.array([1.0]), np.array([1.0]))[0] == 0.0
+    with pytest.raises(MeasureError):
+        settle_remaining(np.array([0.0]), np.array([0.01]), np.array([0.03]))   # growing
+
+
 def test_settling_time_undecided_when_still_moving():
     t = np.linspace(0, 100e-9, 1001)
     v = t * 1e7
