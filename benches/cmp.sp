@@ -1,13 +1,16 @@
 * dubcol comparator bench: both types (P for taps 1..7, N for taps 8..15) at each end of their
 * common-mode range. Instances 1-4 (P 0.43 V, P 0.79 V, N 0.72 V, N 1.26 V): both inputs stiff,
 * INP - INN = +0.5, -0.5, +0.5, -0.5, +0.5 mV on the strobes at 0.3, 0.5, 0.7, 0.9, 1.1 us (Q
-* toggles each time). tdec = CLK rising 50 % to Q crossing VDD/2 (strobes 2-5); wrong counts
-* decisions read at the next CLK falling that differ from the sign of the overdrive.
-* Instances 5-8 (same cases): INN fed from a 72 kOhm source with 0.5 pF (the tap's decoupling),
-* INP stiff: kick_mv is the largest |V(INN) - V_tap| over three strobe periods, kick_dec_mv the
-* largest between CLK rising and the decision. power_uw: VDD power of all 15 (7 P + 8 N, the
-* worse case of each type), clk_uw what the 15 draw from CLK, both averaged over three periods.
-* tail_n_v, tail_p_v: voltage across the preamp tail at the low end (N, 0.72 V) and high end (P, 0.79 V).
+* toggles each time). Instances 5-8 (same cases): INN fed from a 72 kOhm source with 0.5 pF (the
+* tap's decoupling), INP stiff.
+* The row figures are measured from cmp.raw by `python3 -m dubcol.blocks cmp` (the bench's post):
+* tdec_p_ns, tdec_n_ns (CLK rising at VDD/2 to Q crossing VDD/2, worst over strobes 2-5), wrong
+* (decisions read 10 ns before CLK falls that differ from the sign of INP - INN at the strobe),
+* kick_mv (largest |V(INN) - V_tap| of instances 5-8 over three periods from strobe 2) and power_uw
+* (VDD power of all 15, 7 x the worse P + 8 x the worse N, mean over those three periods).
+* This deck still prints: kick_dec_mv, the largest kick between CLK rising and the decision;
+* clk_uw, what the 15 draw from CLK; tail_n_v, tail_p_v: voltage across the preamp tail at the low
+* end (N, 0.72 V) and high end (P, 0.79 V).
 .param od=0.5m
 * supplies ramp from zero in 100 ns; one source per measured instance for its power
 Vdd1 vdd1 0 pwl(0 0 100n {vdd})
@@ -65,81 +68,22 @@ Cq7 q7 0 5f
 Cq8 q8 0 5f
 .control
 set num_threads=1
-save v(clk1) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(inn5) v(inn6) v(inn7) v(inn8) v(cm1) v(cm2) v(cm3) v(cm4) v(d) v(vdd1) i(vdd1) i(vdd2) i(vdd3) i(vdd4) i(vck1) i(vck2) i(vck3) i(vck4) v(x1.op) v(x1.on) v(x3.op) v(x3.on) v(x3.cs) v(x2.cs)
+save v(clk1) v(inp1) v(inp2) v(inp3) v(inp4) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(inn5) v(inn6) v(inn7) v(inn8) v(cm1) v(cm2) v(cm3) v(cm4) v(d) v(vdd1) i(vdd1) i(vdd2) i(vdd3) i(vdd4) i(vck1) i(vck2) i(vck3) i(vck4) v(x1.op) v(x1.on) v(x3.op) v(x3.on) v(x3.cs) v(x2.cs)
 tran 0.05n 1.2u 0 0.1n uic
 meas tran vddv find v(vdd1) at=1.15u
 let half = vddv/2
-* ---- decision time, stiff cases, strobes 2..5 (Q toggles)
-let tdp = 0
-let tdn = 0
-let wrong = 0
-let i = 1
-while i <= 8
-  let k = 2
-  while k <= 5
-    let tedge = 100n + 200n*k + 0.5n
-    meas tran tq when v(q{$&i})=half td=$&tedge
-    let dt = (tq - tedge)*1e9
-    if i = 1 | i = 2
-      if dt > tdp
-        let tdp = dt
-      end
-    end
-    if i = 3 | i = 4
-      if dt > tdn
-        let tdn = dt
-      end
-    end
-    let k = k + 1
-  end
-  * read at CLK falling, expected 1 0 1 0 1
-  let k = 1
-  while k <= 5
-    let tr = 100n + 200n*k + 90n
-    meas tran qv find v(q{$&i}) at=$&tr
-    let exp = 1 - (k - 2*floor(k/2)) * 0
-    let e1 = k - 2*floor(k/2)
-    if e1 = 1
-      if qv < half
-        if i <= 4
-          let wrong = wrong + 1
-        end
-        echo "case $&i strobe $&k wrong (expected 1)"
-      end
-    else
-      if qv > half
-        if i <= 4
-          let wrong = wrong + 1
-        end
-        echo "case $&i strobe $&k wrong (expected 0)"
-      end
-    end
-    let k = k + 1
-  end
-  let i = i + 1
-end
-echo "tdec_p_ns = $&tdp"
-echo "tdec_n_ns = $&tdn"
-echo "wrong = $&wrong"
 * ---- headroom at the range ends: voltage left across each preamp tail (N at 0.72 V, P at 0.79 V)
 meas tran vcsn find v(x3.cs) at=490n
 meas tran vcsp find v(x2.cs) at=490n
 let tailp = vddv - vcsp
 echo "tail_n_v = $&vcsn"
 echo "tail_p_v = $&tailp"
-* ---- kickback at INN (instances 5..8 over strobes 3..5)
-let kick = 0
+* ---- kickback at INN between CLK rising and the decision (instances 5..8, strobes 3..5)
 let kickd = 0
 let i = 5
 while i <= 8
   let j = i - 4
   let dv = v(inn{$&i}) - v(cm{$&j})
-  meas tran kmax max dv from=500n to=1.1u
-  meas tran kmin min dv from=500n to=1.1u
-  let km = max(abs(kmax), abs(kmin))*1000
-  if km > kick
-    let kick = km
-  end
   let k = 3
   while k <= 5
     let tedge = 100n + 200n*k + 0.5n
@@ -152,28 +96,19 @@ while i <= 8
     end
     let k = k + 1
   end
-  echo "kick case $&i: $&km mV peak"
   let i = i + 1
 end
-echo "kick_mv = $&kick"
 echo "kick_dec_mv = $&kickd"
-* ---- power over three periods (0.5 to 1.1 us)
-let p = 0
+* ---- what the measured instances draw from CLK over three periods (0.5 to 1.1 us)
 let i = 1
 while i <= 4
-  let pv = -v(vdd1)*i(vdd{$&i})
   let pc = -v(clk1)*i(vck{$&i})
-  meas tran pavg avg pv from=500n to=1.1u
   meas tran cavg avg pc from=500n to=1.1u
-  echo "case $&i vdd_uw $&pavg clk_uw $&cavg"
-  let pw{$&i} = pavg*1e6
   let cw{$&i} = cavg*1e6
   let i = i + 1
 end
-let ptot = 7*max(pw1, pw2) + 8*max(pw3, pw4)
 let ctot = 7*max(cw1, cw2) + 8*max(cw3, cw4)
-echo "power_uw = $&ptot"
 echo "clk_uw = $&ctot"
-write cmp.raw v(clk1) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(inn5) v(inn6) v(inn7) v(inn8) v(cm1) v(cm2) v(cm3) v(cm4) i(vdd1) i(vdd2) i(vdd3) i(vdd4) i(vck1) i(vck2) i(vck3) i(vck4)
+write cmp.raw v(clk1) v(vdd1) v(inp1) v(inp2) v(inp3) v(inp4) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(inn5) v(inn6) v(inn7) v(inn8) v(cm1) v(cm2) v(cm3) v(cm4) i(vdd1) i(vdd2) i(vdd3) i(vdd4) i(vck1) i(vck2) i(vck3) i(vck4)
 .endc
 .end

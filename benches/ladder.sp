@@ -1,7 +1,9 @@
 * dubcol ladder bench: tap accuracy against T_S (scaled by this corner's R_F) and settling at DONE
-* REF and IREF ramp from zero in 100 ns at t = 0 (as at power-up). tap_error_mv: largest
-* |V(T_S) - V(REF) - (49.5 S - 17) mV x R_F / 5 kOhm| once settled (t = 8 us); tap_settle_mv:
-* largest |V(T_S, 3.4 us) - V(T_S, 8 us)|. R_F is measured on a separate pair of resistor units.
+* REF and IREF ramp from zero in 100 ns at t = 0 (as at power-up). R_F is measured on a separate
+* pair of resistor units carrying the same current. The row figures are measured from ladder.raw by
+* `python3 -m dubcol.blocks ladder` (the bench's post): tap_error_mv, the largest
+* |V(T_S) - V(REF) - (49.5 S - 17) mV x R_F / 5 kOhm| once settled (t = 7.99 us); tap_settle_mv,
+* the largest |V(T_S, 3.4 us) - V(T_S, 7.99 us)|. This deck still prints rf_kohm.
 * the supply ramps with the references (the ladder itself draws nothing from it)
 Vdd vdd 0 pwl(0 0 100n {vdd})
 Rdd vdd 0 1meg
@@ -20,27 +22,6 @@ let rf = (v(rft)-v(ref))/9.9e-6
 meas tran rf_fin find rf at=7.99u
 let rfk = rf_fin/1000
 echo "rf_kohm = $&rfk"
-let errmax = 0
-let setmax = 0
-let s = 1
-while s <= 15
-  let tgt = (49.5*s - 17)*1e-3*rf_fin/5000
-  let vt = v(t{$&s}) - v(ref)
-  meas tran vfin find vt at=7.99u
-  meas tran v34 find vt at=3.4u
-  let e = abs(vfin - tgt)*1000
-  let d = abs(v34 - vfin)*1000
-  if e > errmax
-    let errmax = e
-  end
-  if d > setmax
-    let setmax = d
-  end
-  echo "tap $&s err_mv $&e settle_mv $&d"
-  let s = s + 1
-end
-echo "tap_error_mv = $&errmax"
-echo "tap_settle_mv = $&setmax"
 write ladder.raw v(ref) v(rft) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
 .endc
 .end

@@ -1,0 +1,264 @@
+"""Measures of the block benches (comparators, ladder): `python3 -m dubcol.blocks BENCH` reads
+the raw file that benches/BENCH.sp wrote in $SIGNOFF_DIR and prints its figures as `name = value`.
+
+cmp         benches/cmp.sp: decision time of each comparator type, wrong decisions, kickback at a
+            tap, power of all 15 comparators.
+ladder      benches/ladder.sp: tap error against T_S (scaled by this corner's R_F) and settling at
+            DONE.
+cmp_offset  benches/cmp_offset.sp: input-referred offset of each type at both ends of its range,
+            from a successive-approximation search closed around each comparator.
+
+The definitions are the decks' own (see their header comments). Every level is judged against
+half the supply read from the run. A damaged or missing raw file, a missing vector or a waveform
+the measure cannot decide ends the script with a non-zero exit and no figure.
+"""
+from __future__ import annotations
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from dubcol.measures import MeasureError, crossings, mean_power, value_at
+from dubcol.raw import Plot, RawError, read_raw
+
+# ---- comparator bench (benches/cmp.sp)
+# The comparators' bias settles within about 0.3 us of the supply ramp: decisions are timed, and
+# kick and power taken, from the first strobe after T_SETTLED on (strobe 2, at 0.5 us).
+T_SETTLED = 0.45e-6
+READ_BEFORE_FALL = 10e-9     # Q is read 10 ns before CLK falls (VDD/2), latched since the decision
+N_PERIODS = 3                # kick and power windows: three whole clock periods
+CMP_STIFF = {               # instance: (type, input node, INN node) with both inputs stiff
+    1: ("p", "v(inp1)", "v(cm1)"),
+    2: ("p", "v(inp2)", "v(cm2)"),
+    3: ("n", "v(inp3)", "v(cm3)"),
+    4: ("n", "v(inp4)", "v(cm4)"),
+}
+CMP_KICK = {5: "v(cm1)", 6: "v(cm2)", 7: "v(cm3)", 8: "v(cm4)"}   # INN behind 72 kOhm, 0.5 pF
+N_P, N_N = 7, 8              # comparators of each type in the column (taps 1..7, 8..15)
+
+# ---- ladder bench (benches/ladder.sp)
+T_FINAL = 7.99e-6            # settled taps
+T_DONE = 3.4e-6              # taps at DONE
+STEP_UNITS = 49.5            # mV a tap at R_F = 5 kOhm; the R_F copy (two units) drops the same
+OFFSET_UNITS = 17.0          # mV below S x 49.5 (T_S = REF + (49.5 S - 17) mV x R_F / 5 kOhm)
+N_TAPS = 15
+
+# ---- offset bench (benches/cmp_offset.sp)
+OS_READ_AFTER = 70e-9        # Q read 70 ns after CLK rises: latched, and before the search moves D
+OS_RESOLUTION = 0.1e-3       # the bracket must close to 0.1 mV or better
+OS_CASES = {                 # figure suffix: (instance, type)
+    "p_lo": (1, "p"),        # P at 0.43 V
+    "p_hi": (2, "p"),        # P at 0.79 V
+    "n_lo": (3, "n"),        # N at 0.72 V
+    "n_hi": (4, "n"),        # N at 1.26 V
+}
+
+
+def _one_plot(path: Path) -> Plot:
+    plots = read_raw(path)
+    if len(plots) != 1:
+        raise RawError(f"{path.name}: expected one plot, found {len(plots)}")
+    if "transient" not in plots[0].name.lower():
+        raise RawError(f"{path.name}: expected a transient plot, found '{plots[0].name}'")
+    t = plots[0].scale
+    if plots[0].variables[0] != "time" or len(t) < 2 or np.any(np.diff(t) < 0):
+        raise RawError(f"{path.name}: time axis missing or not monotonic")
+    return plots[0]
+
+
+def _supply(t: np.ndarray, vdd: np.ndarray, t0: float) -> float:
+    """The settled supply from t0 to the end of the run; it must be flat there."""
+    sel = t >= t0
+    if sel.sum() < 2:
+        raise MeasureError(f"the run ends before {t0 * 1e6:.3g} us")
+    v = vdd[sel]
+    if np.ptp(v) > 1e-3 * np.max(np.abs(v)) or np.max(v) < 0.5:
+        raise MeasureError(f"supply not settled after {t0 * 1e6:.3g} us ({v.min():.4g} to {v.max():.4g} V)")
+    return float(np.mean(v))
+
+
+def strobes(t: np.ndarray, clk: np.ndarray, half: float) -> tuple[np.ndarray, float]:
+    """CLK rising crossings of half the supply, and the clock period (from the rising edges)."""
+    tr = crossings(t, clk, half, rising=True)
+    if len(tr) < 2:
+        raise MeasureError(f"fewer than two CLK rising edges ({len(tr)})")
+    per = np.diff(tr)
+    if np.ptp(per) > 1e-3 * per.mean():
+        raise MeasureError("CLK period is not constant")
+    return tr, float(per.mean())
+
+
+def read_q(t: np.ndarray, q: np.ndarray, tq: float, half: float) -> int | None:
+    """Q at tq as 1 or 0; None where it sits in the middle third of the supply (no decision)."""
+    v = value_at(t, q, tq)
+    if half * 2 / 3 < v < half * 4 / 3:
+        return None
+    return int(v >= half)
+
+
+def decision_time(t: np.ndarray, q: np.ndarray, t_edge: float, t_read: float, half: float) -> float | None:
+    """CLK edge to the last crossing of half the supply by Q before the read; None where Q held."""
+    tc = np.concatenate([crossings(t, q, half, rising=True), crossings(t, q, half, rising=False)])
+    tc = tc[(tc >= t_edge) & (tc <= t_read)]
+    if len(tc) == 0:
+        return None
+    return float(tc.max() - t_edge)
+
+
+# ---------------------------------------------------------------- cmp
+
+def cmp(rundir: Path) -> dict[str, float]:
+    p = _one_plot(rundir / "cmp.raw")
+    t = p.scale
+    vdd = _supply(t, p["v(vdd1)"], T_SETTLED)
+    half = vdd / 2
+    tr, per = strobes(t, p["v(clk1)"], half)
+    t_read = tr + per / 2 - READ_BEFORE_FALL
+    inside = t_read <= t[-1]
+    tr, t_read = tr[inside], t_read[inside]
+    late = tr >= T_SETTLED
+    if late.sum() < 2:
+        raise MeasureError("fewer than two strobes after the bias has settled")
+
+    tdec = {"p": [], "n": []}
+    wrong = 0
+    detail: list[str] = []
+    for i, (kind, inp, inn) in CMP_STIFF.items():
+        q = p[f"v(q{i})"]
+        diff = p[inp] - p[inn]
+        for k, (te, tq) in enumerate(zip(tr, t_read)):
+            want = value_at(t, diff, te)
+            if want == 0:
+                raise MeasureError(f"case {i}, strobe at {te * 1e9:.1f} ns: INP - INN is zero")
+            got = read_q(t, q, tq, half)
+            if got != int(want > 0):
+                wrong += 1
+                detail.append(f"# case {i} strobe {k + 1} at {te * 1e9:.1f} ns wrong: "
+                              f"INP - INN {want * 1e3:+.3f} mV, Q {value_at(t, q, tq):.3f} V")
+            if late[k]:
+                d = decision_time(t, q, te, tq, half)
+                if d is not None:
+                    tdec[kind].append(d)
+    for kind in ("p", "n"):
+        if not tdec[kind]:
+            raise MeasureError(f"no decision of the {kind.upper()} type moved Q: no decision time")
+
+    # kickback and power over three whole periods from the first settled strobe
+    t0 = float(tr[late][0])
+    t1 = t0 + N_PERIODS * per
+    if t1 > t[-1]:
+        raise MeasureError("the run ends before three whole periods after the first settled strobe")
+    sel = (t >= t0) & (t <= t1)
+    kick = {}
+    for i, cm in CMP_KICK.items():
+        dv = p[f"v(inn{i})"] - p[cm]
+        edges = [value_at(t, dv, t0), value_at(t, dv, t1)]
+        kick[i] = float(np.max(np.abs(np.concatenate([dv[sel], edges]))))
+    pw = {}
+    for i in CMP_STIFF:
+        pw[i] = mean_power(t, p["v(vdd1)"], -p[f"i(vdd{i})"], t0, t1)
+    p_p = max(pw[i] for i, c in CMP_STIFF.items() if c[0] == "p")
+    p_n = max(pw[i] for i, c in CMP_STIFF.items() if c[0] == "n")
+    if p_p <= 0 or p_n <= 0:
+        raise MeasureError("a comparator's supply power is not positive")
+    for line in detail:
+        print(line)
+    out = {"tdec_p_ns": max(tdec["p"]) * 1e9, "tdec_n_ns": max(tdec["n"]) * 1e9,
+           "wrong": float(wrong), "kick_mv": max(kick.values()) * 1e3,
+           "power_uw": (N_P * p_p + N_N * p_n) * 1e6}
+    for i in CMP_KICK:
+        out[f"kick{i}_mv"] = kick[i] * 1e3
+    for i in CMP_STIFF:
+        out[f"vdd{i}_uw"] = pw[i] * 1e6
+    return out
+
+
+# ---------------------------------------------------------------- ladder
+
+def ladder(rundir: Path) -> dict[str, float]:
+    p = _one_plot(rundir / "ladder.raw")
+    t = p.scale
+    ref, rft = p["v(ref)"], p["v(rft)"]
+    v_rf = value_at(t, rft - ref, T_FINAL)        # two units: 49.5 mV at R_F = 5 kOhm
+    if not (0.02 < v_rf < 0.1):
+        raise MeasureError(f"the R_F copy drops {v_rf * 1e3:.4g} mV, not about 49.5 mV")
+    err, settle = [], []
+    for s in range(1, N_TAPS + 1):
+        vt = p[f"v(t{s})"] - ref
+        fin = value_at(t, vt, T_FINAL)
+        target = (STEP_UNITS * s - OFFSET_UNITS) / STEP_UNITS * v_rf
+        err.append(abs(fin - target))
+        settle.append(abs(value_at(t, vt, T_DONE) - fin))
+    worst = int(np.argmax(err))
+    return {"tap_error_mv": max(err) * 1e3, "tap_settle_mv": max(settle) * 1e3,
+            "tap_error_tap": float(worst + 1), "rf_copy_mv": v_rf * 1e3}
+
+
+# ---------------------------------------------------------------- cmp_offset
+
+def search_offset(d: np.ndarray, q: list[int | None]) -> tuple[float, float]:
+    """Offset (middle of the bracket) and bracket width from inputs d and decisions q (1 when
+    INP - INN > offset). Raises where a decision is missing, the decisions contradict each other
+    (a 1 below a 0), or the offset lies outside the inputs tried."""
+    if any(x is None for x in q):
+        raise MeasureError("a search decision is between logic levels")
+    d = np.asarray(d, dtype=float)
+    qa = np.asarray(q, dtype=int)
+    if not np.any(qa == 1) or not np.any(qa == 0):
+        side = "above" if not np.any(qa == 1) else "below"
+        raise MeasureError(f"offset {side} the searched range "
+                           f"({d.min() * 1e3:+.3f} to {d.max() * 1e3:+.3f} mV)")
+    lo = float(d[qa == 0].max())
+    hi = float(d[qa == 1].min())
+    if lo >= hi:
+        raise MeasureError(f"decisions contradict: 0 at {lo * 1e3:+.4f} mV, 1 at {hi * 1e3:+.4f} mV")
+    return (lo + hi) / 2, hi - lo
+
+
+def cmp_offset(rundir: Path) -> dict[str, float]:
+    p = _one_plot(rundir / "cmp_offset.raw")
+    t = p.scale
+    vdd = _supply(t, p["v(vdd)"], T_SETTLED)
+    half = vdd / 2
+    tr, _ = strobes(t, p["v(clk)"], half)
+    tr = tr[(tr >= T_SETTLED) & (tr + OS_READ_AFTER <= t[-1])]
+    if len(tr) < 3:
+        raise MeasureError(f"only {len(tr)} strobes of the search in the run")
+    out: dict[str, float] = {}
+    worst = {"p": 0.0, "n": 0.0}
+    for name, (i, kind) in OS_CASES.items():
+        diff = p[f"v(inp{i})"] - p[f"v(cm{i})"]
+        d = np.array([value_at(t, diff, te) for te in tr])
+        q = [read_q(t, p[f"v(q{i})"], te + OS_READ_AFTER, half) for te in tr]
+        os_, width = search_offset(d, q)
+        if width > OS_RESOLUTION:
+            raise MeasureError(f"{name}: the search closed only to {width * 1e3:.3f} mV")
+        out[f"offset_{name}_mv"] = os_ * 1e3
+        if abs(os_) > abs(worst[kind]):
+            worst[kind] = os_
+    out = {"offset_p_mv": worst["p"] * 1e3, "offset_n_mv": worst["n"] * 1e3, **out}
+    return out
+
+
+BENCHES = {"cmp": cmp, "ladder": ladder, "cmp_offset": cmp_offset}
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m dubcol.blocks {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    rundir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[0]](rundir)
+    except (RawError, MeasureError) as exc:
+        print(f"{argv[0]}: no figure: {exc}", file=sys.stderr)
+        return 1
+    for k, v in figures.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
