@@ -6,13 +6,14 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 PYTHON  ?= python3
 export TMPDIR := /tmp
 
-.PHONY: typ corners mc layout pex model datasheet test decks pytest signoff clean
+.PHONY: typ corners mc layout pex model datasheet test decks plots pytest signoff clean
 
 -include rtl/rtl.mk
 
 ## typ: the whole column at tt: calibration, then all 31 vectors of the 16 sums
 typ: rtl
 	signoff sim $(CONFIG) column --corner tt
+	@cat build/signoff/dubcol.sim.column/spec/column/tt/post.log
 
 ## corners: the column at every corner
 corners: rtl
@@ -29,6 +30,10 @@ layout pex model datasheet:
 ## decks: write the generated top-cell decks again
 decks:
 	$(PYTHON) benches/gen_decks.py
+
+## plots: docs/img/*.png from the raw files of the last signoff run (build/signoff/dubcol/spec)
+plots:
+	$(PYTHON) -m dubcol.plots
 
 pytest:
 	$(PYTHON) -m pytest

@@ -23,6 +23,13 @@
 // So done rises 16 falling edges after pg: 3.0 to 3.2 us, under the 4 us of the specification.
 // pg low is the only reset: it clears everything asynchronously (trim code zero, CAL open).
 //
+// Not built yet (signoff/pending, key retrim): a request that reruns the search between reads.
+// The code is held for good, but a trim unit is worth I_unit / gm1, and gm1 of the input pair
+// falls as it warms: the trim bench at tt gives a reach of 24.2 mV at 0 C and 29.4 mV at 85 C, so
+// a code that cancels 12 mV at 0 C is worth about 14.6 mV at 85 C. The rule for the part: a
+// retrim is due once the temperature has moved far enough that the code's change in worth
+// (code x step change) passes the offset budget left after calibration.
+//
 // In ngspice (XSPICE d_cosim, Icarus): inputs [clk pg cmp], outputs [cal trim6 .. trim0 done], in
 // port order, a vector MSB first.
 

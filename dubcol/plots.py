@@ -1,0 +1,115 @@
+"""The datasheet's curves, from the raw files of a sign-off run at tt.
+
+`python3 -m dubcol.plots [RUN_DIR]` reads the run folders of `signoff run signoff/dubcol.toml`
+(default build/signoff/dubcol/spec) and writes docs/img/*.png. Each picture names its run.
+"""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from dubcol.measures import value_at  # noqa: E402
+from dubcol.raw import read_raw  # noqa: E402
+from dubcol.schedule import Schedule  # noqa: E402
+from dubcol.vectors import ROWS, read_order  # noqa: E402
+
+OUT = Path("docs/img")
+
+
+def _save(fig, name: str, source: str) -> None:
+    fig.text(0.01, 0.005, f"run: {source}", fontsize=6, color="0.4")
+    fig.tight_layout(rect=(0, 0.02, 1, 1))
+    OUT.mkdir(parents=True, exist_ok=True)
+    fig.savefig(OUT / name, dpi=90)
+    plt.close(fig)
+
+
+def column(run: Path) -> None:
+    src = run / "column" / "tt" / "column.raw"
+    p = read_raw(src)[0]
+    t = p.scale
+    sch = Schedule()
+    vecs = read_order()
+    fig, ax = plt.subplots(1, 2, figsize=(9, 3.4))
+    sel = t > 3.8e-6
+    ax[0].plot(t[sel] * 1e6, p["v(xtop.out)"][sel], lw=0.8, label="V(OUT)")
+    for j in (1, 8, 15):
+        ax[0].plot(t[sel] * 1e6, p[f"v(xtop.t{j})"][sel], lw=0.6, ls="--", label=f"T{j}")
+    ax[0].set_xlabel("time (us)")
+    ax[0].set_ylabel("V")
+    ax[0].set_title("column at tt: the 31 vectors")
+    ax[0].legend(fontsize=6, loc="upper right")
+    for v, k in zip(vecs, range(len(vecs))):
+        lvl = value_at(t, p["v(xtop.out)"], sch.level_sample(k))
+        ax[1].plot(v.s, lvl, "o" if not v.all_on else "x", color="C0" if not v.all_on else "C3", ms=4)
+    for j in range(1, ROWS + 1):
+        ax[1].axhline(value_at(t, p[f"v(xtop.t{j})"], sch.level_sample(0)), color="0.8", lw=0.5)
+    ax[1].set_xlabel("sum S")
+    ax[1].set_ylabel("V(OUT) before the strobe (V)")
+    ax[1].set_title("levels (o: no other line on, x: all on) and taps")
+    _save(fig, "column_tt.png", "signoff run, column bench at tt")
+
+
+def loop(run: Path) -> None:
+    src = run / "loop" / "tt" / "loop.raw"
+    p = read_raw(src)[0]
+    f = p.scale
+    fig, ax = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
+    for case, lab in (("t_all", "all rows on"), ("t_none_w1", "none on, weights 1"),
+                      ("t_none_w0", "none on, weights 0")):
+        tl = p[case]
+        ax[0].semilogx(f, 20 * np.log10(np.abs(tl)), lw=0.9, label=lab)
+        ph = np.degrees(np.unwrap(np.angle(tl)))
+        ax[1].semilogx(f, ph - 360 * np.round(ph[0] / 360), lw=0.9)
+    ax[0].axhline(0, color="0.6", lw=0.5)
+    ax[0].set_ylabel("|T| (dB)")
+    ax[0].set_ylim(-40, 100)
+    ax[0].legend(fontsize=7)
+    ax[0].set_title("loop gain at the OUT-FB boundary, tt")
+    ax[1].axhline(-180, color="0.6", lw=0.5)
+    ax[1].set_ylabel("phase (deg)")
+    ax[1].set_xlabel("frequency (Hz)")
+    ax[1].set_ylim(-270, 10)
+    _save(fig, "loop_tt.png", "signoff run, loop bench at tt")
+
+
+def trim(run: Path) -> None:
+    src = run / "trim" / "tt" / "trim.raw"
+    p = read_raw(src)[0]
+    fig, ax = plt.subplots(figsize=(5, 3.2))
+    ax.plot(p["v(code)"], p["offset"] * 1e3, ".-", lw=0.6, ms=3)
+    ax.set_xlabel("signed trim code (TRIM6 = 1 negative)")
+    ax.set_ylabel("offset in unity gain (mV)")
+    ax.set_title("trim DAC at tt")
+    ax.grid(lw=0.3)
+    _save(fig, "trim_tt.png", "signoff run, trim bench at tt")
+
+
+def settle(run: Path) -> None:
+    src = run / "settle" / "tt" / "settle.raw"
+    p = read_raw(src)[0]
+    t = p.scale
+    fig, ax = plt.subplots(figsize=(5, 3.2))
+    ax.plot(t * 1e9, p["v(out)"], lw=0.9)
+    ax.set_xlabel("time (ns)")
+    ax.set_ylabel("V(OUT) (V)")
+    ax.set_title("full-scale word-line step (0 -> 15 rows) and back, tt")
+    ax.grid(lw=0.3)
+    _save(fig, "settle_tt.png", "signoff run, settle bench at tt")
+
+
+def main(argv: list[str]) -> int:
+    run = Path(argv[0]) if argv else Path("build/signoff/dubcol/spec")
+    for f in (column, loop, trim, settle):
+        f(run)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
