@@ -144,6 +144,32 @@ def trim(rundir: Path) -> dict[str, float]:
             "step_mv": float(np.max(np.abs(np.diff(off))))}
 
 
+CAL_RESIDUE_MV = 1.43   # the calibration budget's residue (architecture, "Calibration accuracy")
+OFFSET_ROW_MV = 2.0     # the offset row
+DRIFT_CASE_MV = 12.0    # 3 sigma of the plan's 4 mV offset before trim
+
+
+def trim_drift(rundir: Path) -> dict[str, float]:
+    """A code held from 0 C to 85 C: how far its worth moves, and when a retrim is due."""
+    plots = read_raw(rundir / "trim_drift.raw")
+    if len(plots) != 2:
+        raise RawError(f"trim_drift.raw: expected two sweeps (0 C, 85 C), found {len(plots)}")
+    cold, hot = plots
+    for pl in plots:
+        if list(np.round(pl["v(code)"]).astype(int)) != list(range(-31, 32)):
+            raise MeasureError("trim_drift.raw does not hold the 63 settings -31..31 in order")
+    worth_cold = (cold["offset"] - cold["offset"][31]) * 1e3
+    worth_hot = (hot["offset"] - hot["offset"][31]) * 1e3
+    # the code whose worth at 0 C is nearest 12 mV, in each polarity: the worse drift
+    drift = 0.0
+    for sign in (1, -1):
+        k = int(np.argmin(np.abs(worth_cold - sign * DRIFT_CASE_MV)))
+        drift = max(drift, abs(worth_hot[k] - worth_cold[k]))
+    room = OFFSET_ROW_MV - CAL_RESIDUE_MV
+    return {"drift_12mv_mv": drift, "retrim_dt_k": room / (drift / 85.0),
+            "worth_ratio": float(np.max(np.abs(worth_hot)) / np.max(np.abs(worth_cold)))}
+
+
 def loop(rundir: Path) -> dict[str, float]:
     """Phase margins from the loop gain T of each case (double-injection probe)."""
     p = _one_plot(rundir / "loop.raw", "ac")
@@ -177,6 +203,7 @@ def settle(rundir: Path) -> dict[str, float]:
 
 BENCHES = {
     "trim": trim,
+    "trim_drift": trim_drift,
     "loop": loop,
     "settle": settle,
     "column": lambda d: column(d, 200e-9),

@@ -283,3 +283,39 @@ def test_phase_margin_needs_a_crossover():
     a, d = _probe_data(f, t_loop, 1e-3, 1e-3)
     with pytest.raises(MeasureError):
         loop_margin(f, double_injection(a, d))
+
+
+# ---------------------------------------------------------------- trim benches
+
+def _trim_plot(step_mv: float, off0_mv: float = 0.0) -> Plot:
+    code = np.arange(-31, 32, dtype=float)
+    return _plot("DC transfer characteristic",
+                 {"v(v-sweep)": code, "v(code)": code, "offset": (off0_mv + step_mv * code) * 1e-3})
+
+
+def test_trim_range_and_step(tmp_path):
+    p = _trim_plot(0.8, off0_mv=-0.2)
+    p.data["offset"][40] += 0.3e-3                    # one step of 1.1 mV and one of 0.5 mV
+    write_raw(tmp_path / "trim.raw", [p])
+    fig = post.trim(tmp_path)
+    assert fig["range_mv"] == pytest.approx(24.8, abs=1e-9)
+    assert fig["step_mv"] == pytest.approx(1.1, abs=1e-9)
+
+
+def test_trim_needs_all_63_codes(tmp_path):
+    p = _trim_plot(0.8)
+    p.data["v(code)"] = p.data["v(code)"][::-1].copy()
+    write_raw(tmp_path / "trim.raw", [p])
+    with pytest.raises(MeasureError):
+        post.trim(tmp_path)
+
+
+def test_trim_drift_of_known_worths(tmp_path):
+    write_raw(tmp_path / "trim_drift.raw", [_trim_plot(0.75), _trim_plot(0.9)])
+    fig = post.trim_drift(tmp_path)
+    # 12 mV at 0.75 mV a unit is code 16: 14.4 mV at 85 C, a drift of 2.4 mV
+    assert fig["drift_12mv_mv"] == pytest.approx(2.4, abs=1e-9)
+    assert fig["retrim_dt_k"] == pytest.approx(0.57 / (2.4 / 85), rel=1e-9)
+    with pytest.raises(RawError):
+        write_raw(tmp_path / "trim_drift.raw", [_trim_plot(0.75)])
+        post.trim_drift(tmp_path)
