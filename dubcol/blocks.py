@@ -14,13 +14,13 @@ the measure cannot decide ends the script with a non-zero exit and no figure.
 """
 from __future__ import annotations
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from dubcol.measures import MeasureError, crossings, mean_power, value_at
+from dubcol.post import run
 from dubcol.raw import Plot, RawError, read_raw
 
 # ---- comparator bench (benches/cmp.sp)
@@ -246,18 +246,7 @@ BENCHES = {"cmp": cmp, "ladder": ladder, "cmp_offset": cmp_offset}
 
 
 def main(argv: list[str]) -> int:
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m dubcol.blocks {{{','.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    rundir = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = BENCHES[argv[0]](rundir)
-    except (RawError, MeasureError) as exc:
-        print(f"{argv[0]}: no figure: {exc}", file=sys.stderr)
-        return 1
-    for k, v in figures.items():
-        print(f"{k} = {v:.6g}")
-    return 0
+    return run(BENCHES, argv, "dubcol.blocks")
 
 
 if __name__ == "__main__":

@@ -213,19 +213,24 @@ BENCHES = {
 }
 
 
-def main(argv: list[str]) -> int:
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m dubcol.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+def run(benches: dict, argv: list[str], prog: str) -> int:
+    """Run one bench's measure on $SIGNOFF_DIR and print its figures; no figure on any error."""
+    if len(argv) != 1 or argv[0] not in benches:
+        print(f"usage: python3 -m {prog} {{{','.join(benches)}}}", file=sys.stderr)
         return 2
     rundir = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures = BENCHES[argv[0]](rundir)
+        figures = benches[argv[0]](rundir)
     except (RawError, MeasureError) as exc:
         print(f"{argv[0]}: no figure: {exc}", file=sys.stderr)
         return 1
     for k, v in figures.items():
         print(f"{k} = {v:.6g}")
     return 0
+
+
+def main(argv: list[str]) -> int:
+    return run(BENCHES, argv, "dubcol.post")
 
 
 if __name__ == "__main__":
