@@ -5,8 +5,8 @@
 * taps with channel charge: only a small common-mode kick reaches the inputs through the preamp
 * input devices' Cgd, and since both preamp outputs see the same impedance it stays common mode.
 * The preamp gain (I x R_L / (n Ut), 6.5 measured at tt) divides the StrongARM's own offset.
-* Measured (benches/cmp.sp; build/dev/cmp offset deck, 30 mismatch samples at tt): decision 0.85 ns at tt,
-* 1.26 ns at ss_cold for 0.5 mV; kick at a 72 kOhm / 0.5 pF tap <= 1.3 mV (ff); offset sigma 2.1 mV;
+* Measured (cmp bench; cmp_offset bench, 30 mismatch samples, the worse end of 0.72/1.26 V): decision 0.85 ns at tt,
+* 1.26 ns at ss_cold for 0.5 mV; kick at a 72 kOhm / 0.5 pF tap <= 1.3 mV (ff); offset sigma 3.19 mV (tt), 3.75 (ss_cold), 3.88 (ss_hot);
 * VDD power 8.4 uW at tt; INP input capacitance about 60 fF (CLK low).
 * Bias: a gate-grounded long PMOS sets about 0.8 uA, mirrored 1:4 into the preamp tail (about 3 uA).
 * Each preamp output carries 30 fF: it holds the StrongARM's gates against their own Cgd kick

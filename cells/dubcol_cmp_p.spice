@@ -5,8 +5,8 @@
 * taps with channel charge; what reaches the inputs is a small common-mode kick through Cgd.
 * Bias: a gate-at-VDD long NMOS stack sets about 0.5 uA, mirrored 1:6 into the preamp tail (about 2.8 uA).
 * Each preamp output carries 30 fF: it holds the StrongARM's gates against their own Cgd kick.
-* Measured (benches/cmp.sp; build/dev/cmp offset deck, 30 mismatch samples at tt): decision 5.6 ns at tt,
-* 9.6 ns at ss_cold for 0.5 mV; kick at a 72 kOhm / 0.5 pF tap <= 1.3 mV (ff); offset sigma 2.3 mV;
+* Measured (cmp bench; cmp_offset bench, 30 mismatch samples, the worse end of 0.43/0.79 V): decision 5.6 ns at tt,
+* 9.6 ns at ss_cold for 0.5 mV; kick at a 72 kOhm / 0.5 pF tap <= 1.3 mV (ff); offset sigma 1.91 mV (tt), 2.00 (ss_cold), 2.27 (ss_hot);
 * VDD power 6.9 uW at tt; INP input capacitance about 140 fF (CLK low).
 .subckt dubcol_cmp_p VDD VSS CLK INP INN Q
 * ---- clock complement (PMOS tail and NMOS resets)
