@@ -1,6 +1,6 @@
 # Ladder taps disturbed by the comparators' preamplifiers after a large step
 
-- Seen: in the column bench at ff_hot (first full run), the least margin of OUT to a threshold fell to
+- Seen: in the column bench at ff_hot (the full sign-off runs), the least margin of OUT to a threshold fell to
   0.119 LSB (S = 15 read right after S = 0), against about 0.3 LSB for the other vectors. T15 stood
   15 mV above its settled 643.8 mV 290 ns after the step (4.44 us), and 6.5 mV below it 5 us later;
   before DONE it sat within 0.03 mV of the ladder bench's value. All 31 codes were still exact.
