@@ -85,6 +85,6 @@ XMA15 d15 WL15 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.1
 Cbl BL VSS 30f
 * Ideal weight switch as a conductance of W: 100 S (10 mOhm) with W at VDD, 1e-13 S at 0 V,
 * smooth about 0.6 V. A behavioural source, not the sw element, because ngspice's sw stays open
-* in .ac whatever its control (seen in the loop bench; docs/notes/array-switch-in-ac.md).
+* in .ac whatever its control (seen in the loop bench; design note "The array's weight switch was open in the small-signal analysis").
 .func dubcol_g(vw) {1e-13 + 100/(1 + exp(-(vw - 0.6)*100))}
 .ends dubcol_array

@@ -74,7 +74,7 @@ built. Everything not met or not built stands in signoff/pending, which CI print
 
 - `dubcol:spec:model_agreement`: not built yet: no real-number model and no model bench; the row has no figure
 - `codes_10msps`: stretch row, missed: 1 to 27 of 31 codes wrong at 10 MS/s over the corners (27 at ss_hot; the full run of .ci/run); calibration and reads were sized for 5 MS/s
-- `dubcol:spec:cmp_offset_n`: missed: N-type offset sigma 3.19 mV (tt), 3.75 (ss_cold), 3.88 (ss_hot) against 2 mV; attempt 1 (larger pair, more preamp gain) reached 1.88 to 2.00 mV but cost the no-row phase margin at ff_hot (51.8 deg): docs/notes/cmp-offset-second-pass.md
+- `dubcol:spec:cmp_offset_n`: missed: N-type offset sigma 3.19 mV (tt), 3.75 (ss_cold), 3.88 (ss_hot) against 2 mV; attempt 1 (larger pair, more preamp gain) reached 1.88 to 2.00 mV but cost the no-row phase margin at ff_hot (51.8 deg): design note "Comparators: random offset against the 2 mV rows, second pass not kept"
 - `dubcol:spec:cmp_offset_p`: missed: P-type offset sigma 1.91 mV (tt) but 2.00 (ss_cold) and 2.27 (ss_hot) against 2 mV; the same attempt as the N type
 - `model`: not built yet: the real-number SystemVerilog model with parameters from the block benches (make model fails and says so)
 - `model_mc`: not built yet: the model's 200-sample Monte Carlo bench for the DNL stretch row
@@ -83,7 +83,7 @@ built. Everything not met or not built stands in signoff/pending, which CI print
 - `datasheet`: not built yet (make datasheet fails and says so); the README's table and docs/img stand for it
 - `logic-flow`: not built yet: the OpenROAD flow of the logic and its slack and violation rows; the encoder and output register
 - `retrim`: not built yet: no request that reruns the search between reads (second review, case 1); the trim_drift bench shows the need: a code that cancels 12 mV at 0 C is worth 2.5 mV more at 85 C (tt), so a retrim is due about every 19 K
-- `tap-disturbance`: open: ladder taps move up to 15 mV after a 0 -> 15 step at ff_hot (least threshold margin 0.119 LSB); docs/notes/tap-disturbance-by-preamp.md
+- `tap-disturbance`: open: ladder taps move up to 15 mV after a 0 -> 15 step at ff_hot (least threshold margin 0.119 LSB); design note "Ladder taps disturbed by the comparators' preamplifiers after a large step"
 
 Power: the power row counts the read-out's supply (TIA, trim DAC, bias, reference switch,
 comparators and their clocking); the calibration logic runs in Icarus and draws nothing in the

@@ -17,5 +17,6 @@
   OUT).
 - Way out: offset by area costs the same factor in input capacitance and tap injection; the next
   pass needs input isolation ahead of the pair (followers with a constant Vgs, or a sampled input),
-  which also answers the tap disturbance (tap-disturbance-by-preamp.md), or an offset trim of the
+  which also answers the tap disturbance (design note on the ladder taps disturbed by the
+  preamplifiers), or an offset trim of the
   comparators.

@@ -5,4 +5,4 @@
   unit current does not, so the reach is least where gm1 is highest.
 - Fix: unit length 16 to 14.8 um (8 % more unit current): 21.3 mV at ss_cold; the largest step is
   then 1.085 mV at ff_hot (limit 1.3 mV, plan 0.65 to 1.0 mV). The same temperature dependence is
-  the second review's case 1 (docs/review.md).
+  the second review's case 1 (the project's review table).
