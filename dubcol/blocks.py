@@ -20,8 +20,8 @@ from pathlib import Path
 import numpy as np
 
 from dubcol.measures import MeasureError, crossings, mean_power, value_at
-from dubcol.post import run
-from dubcol.raw import Plot, RawError, read_raw
+from dubcol.post import one_plot, run
+from dubcol.raw import Plot, RawError
 
 # ---- comparator bench (benches/cmp.sp)
 # The comparators' bias settles within about 0.3 us of the supply ramp: decisions are timed, and
@@ -57,15 +57,11 @@ OS_CASES = {                 # figure suffix: (instance, type)
 
 
 def _one_plot(path: Path) -> Plot:
-    plots = read_raw(path)
-    if len(plots) != 1:
-        raise RawError(f"{path.name}: expected one plot, found {len(plots)}")
-    if "transient" not in plots[0].name.lower():
-        raise RawError(f"{path.name}: expected a transient plot, found '{plots[0].name}'")
-    t = plots[0].scale
-    if plots[0].variables[0] != "time" or len(t) < 2 or np.any(np.diff(t) < 0):
+    plot = one_plot(path, "transient")
+    t = plot.scale
+    if plot.variables[0] != "time" or len(t) < 2 or np.any(np.diff(t) < 0):
         raise RawError(f"{path.name}: time axis missing or not monotonic")
-    return plots[0]
+    return plot
 
 
 def _supply(t: np.ndarray, vdd: np.ndarray, t0: float) -> float:

@@ -26,7 +26,8 @@ def _env_float(name: str) -> float:
     return float(val)
 
 
-def _one_plot(path: Path, kind: str) -> Plot:
+def one_plot(path: Path, kind: str) -> Plot:
+    """The single plot of a raw file, of the analysis named (transient, ac)."""
     plots = read_raw(path)
     if len(plots) != 1:
         raise RawError(f"{path.name}: expected one plot, found {len(plots)}")
@@ -41,7 +42,7 @@ def done_time(t: np.ndarray, done: np.ndarray, vdd: float) -> float:
 
 def column(rundir: Path, period: float) -> dict[str, float]:
     vdd = _env_float("SIGNOFF_VDD")
-    p = _one_plot(rundir / "column.raw", "transient")
+    p = one_plot(rundir / "column.raw", "transient")
     t = p.scale
     sch = Schedule(period)
     vecs = read_order()
@@ -96,7 +97,7 @@ def column(rundir: Path, period: float) -> dict[str, float]:
 
 def cal(rundir: Path) -> dict[str, float]:
     vdd = _env_float("SIGNOFF_VDD")
-    p = _one_plot(rundir / "cal.raw", "transient")
+    p = one_plot(rundir / "cal.raw", "transient")
     t = p.scale
     t_pg = PG_RISE + EDGE / 2
     t_done = done_time(t, p["v(done)"], vdd)
@@ -118,7 +119,7 @@ def cal(rundir: Path) -> dict[str, float]:
 
 def power(rundir: Path) -> dict[str, float]:
     vdd = _env_float("SIGNOFF_VDD")
-    p = _one_plot(rundir / "power.raw", "transient")
+    p = one_plot(rundir / "power.raw", "transient")
     t = p.scale
     sch = Schedule(200e-9)
     t_done = done_time(t, p["v(done)"], vdd)
@@ -172,7 +173,7 @@ def trim_drift(rundir: Path) -> dict[str, float]:
 
 def loop(rundir: Path) -> dict[str, float]:
     """Phase margins from the loop gain T of each case (double-injection probe)."""
-    p = _one_plot(rundir / "loop.raw", "ac")
+    p = one_plot(rundir / "loop.raw", "ac")
     f = p.scale
     out: dict[str, float] = {}
     for case in ("all", "none_w1", "none_w0"):
@@ -190,7 +191,7 @@ SETTLE_FINAL = (258e-9, 508e-9)  # the end of each window
 
 def settle(rundir: Path) -> dict[str, float]:
     """Settling within 0.25 LSB after the full-scale word-line step, the worse edge."""
-    p = _one_plot(rundir / "settle.raw", "transient")
+    p = one_plot(rundir / "settle.raw", "transient")
     t, vout = p.scale, p["v(out)"]
     rf = float(np.mean(p["rf"]))
     if not (1e3 < rf < 1e5) or np.ptp(p["rf"]) > 0:
