@@ -86,6 +86,16 @@ def strobes(t: np.ndarray, clk: np.ndarray, half: float) -> tuple[np.ndarray, fl
     return tr, float(per.mean())
 
 
+def _clocked_run(path: Path, vdd_name: str, clk_name: str):
+    """A clocked bench's plot, its time axis, half the settled supply, the CLK rising edges and
+    the clock period."""
+    p = _one_plot(path)
+    t = p.scale
+    half = _supply(t, p[vdd_name], T_SETTLED) / 2
+    tr, per = strobes(t, p[clk_name], half)
+    return p, t, half, tr, per
+
+
 def read_q(t: np.ndarray, q: np.ndarray, tq: float, half: float) -> int | None:
     """Q at tq as 1 or 0; None where it sits in the middle third of the supply (no decision)."""
     v = value_at(t, q, tq)
@@ -106,11 +116,7 @@ def decision_time(t: np.ndarray, q: np.ndarray, t_edge: float, t_read: float, ha
 # ---------------------------------------------------------------- cmp
 
 def cmp(rundir: Path) -> dict[str, float]:
-    p = _one_plot(rundir / "cmp.raw")
-    t = p.scale
-    vdd = _supply(t, p["v(vdd1)"], T_SETTLED)
-    half = vdd / 2
-    tr, per = strobes(t, p["v(clk1)"], half)
+    p, t, half, tr, per = _clocked_run(rundir / "cmp.raw", "v(vdd1)", "v(clk1)")
     t_read = tr + per / 2 - READ_BEFORE_FALL
     inside = t_read <= t[-1]
     tr, t_read = tr[inside], t_read[inside]
@@ -214,11 +220,7 @@ def search_offset(d: np.ndarray, q: list[int | None]) -> tuple[float, float]:
 
 
 def cmp_offset(rundir: Path) -> dict[str, float]:
-    p = _one_plot(rundir / "cmp_offset.raw")
-    t = p.scale
-    vdd = _supply(t, p["v(vdd)"], T_SETTLED)
-    half = vdd / 2
-    tr, _ = strobes(t, p["v(clk)"], half)
+    p, t, half, tr, _ = _clocked_run(rundir / "cmp_offset.raw", "v(vdd)", "v(clk)")
     tr = tr[(tr >= T_SETTLED) & (tr + OS_READ_AFTER <= t[-1])]
     if len(tr) < 3:
         raise MeasureError(f"only {len(tr)} strobes of the search in the run")

@@ -56,6 +56,10 @@ def column(rundir: Path, period: float) -> dict[str, float]:
     if not (1e3 < rf < 1e5):
         raise MeasureError(f"measured R_F {rf:.4g} Ohm is not a feedback resistance")
     one = lsb(rf)
+
+    def taps_at(tq: float) -> np.ndarray:
+        return np.array([value_at(t, p[f"v(xtop.t{j})"], tq) for j in range(1, ROWS + 1)])
+
     wrong = 0
     worst_err = 0.0
     margin = np.inf
@@ -69,7 +73,7 @@ def column(rundir: Path, period: float) -> dict[str, float]:
         want = np.array([1 if j < v.s else 0 for j in range(ROWS)])
         ok = bool(np.all(bits == want))
         wrong += 0 if ok else 1
-        taps = np.array([value_at(t, p[f"v(xtop.t{j})"], sch.level_sample(k)) for j in range(1, ROWS + 1)])
+        taps = taps_at(sch.level_sample(k))
         sign = np.where(want == 1, 1.0, -1.0)
         vmargin = float(np.min(sign * (lvl - taps)) / one)
         margin = min(margin, vmargin)
@@ -79,7 +83,6 @@ def column(rundir: Path, period: float) -> dict[str, float]:
     # (they start after DONE): extrapolated from the taps' last two changes over two clock
     # periods each, sampled at one phase of the clock, 2 ns before DONE (when CAL opens, the
     # reference switch shares its charge with T1 for a few ns).
-    taps_at = lambda tq: np.array([value_at(t, p[f"v(xtop.t{j})"], tq) for j in range(1, ROWS + 1)])
     te = t_done - 2e-9
     tap_dist = float(np.max(settle_remaining(taps_at(te - 4 * period), taps_at(te - 2 * period),
                                              taps_at(te), floor=10e-6)))
@@ -131,15 +134,21 @@ def power(rundir: Path) -> dict[str, float]:
     return {"total_mw": pw * 1e3}
 
 
+def trim_sweeps(path: Path, count: int) -> list[Plot]:
+    """The sweeps of a trim raw file: count plots, each over the 63 signed codes -31..31."""
+    plots = read_raw(path)
+    if len(plots) != count:
+        raise RawError(f"{path.name}: expected {count} sweeps, found {len(plots)}")
+    for pl in plots:
+        if list(np.round(pl["v(code)"]).astype(int)) != list(range(-31, 32)):
+            raise MeasureError(f"{path.name} does not hold the 63 settings -31..31 in order")
+    return plots
+
+
 def trim(rundir: Path) -> dict[str, float]:
     """Trim reach and step: the unity-gain offset at the 63 signed settings -31..31."""
-    plots = read_raw(rundir / "trim.raw")
-    if len(plots) != 1:
-        raise RawError(f"trim.raw: expected one plot, found {len(plots)}")
-    code = np.round(plots[0]["v(code)"]).astype(int)
-    off = plots[0]["offset"] * 1e3
-    if list(code) != list(range(-31, 32)):
-        raise MeasureError("trim.raw does not hold the 63 settings -31..31 in order")
+    (sweep,) = trim_sweeps(rundir / "trim.raw", 1)
+    off = sweep["offset"] * 1e3
     zero = off[31]
     return {"range_mv": min(abs(off[62] - zero), abs(off[0] - zero)),
             "step_mv": float(np.max(np.abs(np.diff(off))))}
@@ -152,13 +161,7 @@ DRIFT_CASE_MV = 12.0    # 3 sigma of the plan's 4 mV offset before trim
 
 def trim_drift(rundir: Path) -> dict[str, float]:
     """A code held from 0 C to 85 C: how far its worth moves, and when a retrim is due."""
-    plots = read_raw(rundir / "trim_drift.raw")
-    if len(plots) != 2:
-        raise RawError(f"trim_drift.raw: expected two sweeps (0 C, 85 C), found {len(plots)}")
-    cold, hot = plots
-    for pl in plots:
-        if list(np.round(pl["v(code)"]).astype(int)) != list(range(-31, 32)):
-            raise MeasureError("trim_drift.raw does not hold the 63 settings -31..31 in order")
+    cold, hot = trim_sweeps(rundir / "trim_drift.raw", 2)
     worth_cold = (cold["offset"] - cold["offset"][31]) * 1e3
     worth_hot = (hot["offset"] - hot["offset"][31]) * 1e3
     # the code whose worth at 0 C is nearest 12 mV, in each polarity: the worse drift
