@@ -31,7 +31,7 @@ layout pex model datasheet:
 decks:
 	$(PYTHON) benches/gen_decks.py
 
-## plots: docs/img/*.png from the raw files of the last signoff run (build/signoff/dubcol/spec)
+## plots: doc/img/*.png from the raw files of the last signoff run (build/signoff/dubcol/spec)
 plots:
 	$(PYTHON) -m dubcol.plots
 

@@ -23,27 +23,27 @@ Vt0 TRIM0 0 0
 * word lines and weights: all rows driven together, set per case below
 Vwl WL 0 {vdd}
 Vw W 0 {vdd}
-Xcore VDD 0 BL REF OUT FB IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 dubcol_core
+Xcore VDD 0 BL REF OUT FB IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BIASP BIASN dubcol_core
 Xarr 0 BL SL WL WL WL WL WL WL WL WL WL WL WL WL WL WL WL W W W W W W W W W W W W W W W dubcol_array
 * OUT's load: the 15 comparators, idle (CLK low), on the ladder's taps, as in the top cell
 Vclk0 CLK0 0 0
 Iref 0 T15 9.9u
 xlad REF 0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 dubcol_ladder
-xc1 VDD 0 CLK0 OUT T1 D1 dubcol_cmp_p
-xc2 VDD 0 CLK0 OUT T2 D2 dubcol_cmp_p
-xc3 VDD 0 CLK0 OUT T3 D3 dubcol_cmp_p
-xc4 VDD 0 CLK0 OUT T4 D4 dubcol_cmp_p
-xc5 VDD 0 CLK0 OUT T5 D5 dubcol_cmp_p
-xc6 VDD 0 CLK0 OUT T6 D6 dubcol_cmp_p
-xc7 VDD 0 CLK0 OUT T7 D7 dubcol_cmp_p
-xc8 VDD 0 CLK0 OUT T8 D8 dubcol_cmp_n
-xc9 VDD 0 CLK0 OUT T9 D9 dubcol_cmp_n
-xc10 VDD 0 CLK0 OUT T10 D10 dubcol_cmp_n
-xc11 VDD 0 CLK0 OUT T11 D11 dubcol_cmp_n
-xc12 VDD 0 CLK0 OUT T12 D12 dubcol_cmp_n
-xc13 VDD 0 CLK0 OUT T13 D13 dubcol_cmp_n
-xc14 VDD 0 CLK0 OUT T14 D14 dubcol_cmp_n
-xc15 VDD 0 CLK0 OUT T15 D15 dubcol_cmp_n
+xc1 VDD 0 CLK0 OUT T1 D1 BIASP dubcol_cmp_p
+xc2 VDD 0 CLK0 OUT T2 D2 BIASP dubcol_cmp_p
+xc3 VDD 0 CLK0 OUT T3 D3 BIASP dubcol_cmp_p
+xc4 VDD 0 CLK0 OUT T4 D4 BIASP dubcol_cmp_p
+xc5 VDD 0 CLK0 OUT T5 D5 BIASP dubcol_cmp_p
+xc6 VDD 0 CLK0 OUT T6 D6 BIASP dubcol_cmp_p
+xc7 VDD 0 CLK0 OUT T7 D7 BIASP dubcol_cmp_p
+xc8 VDD 0 CLK0 OUT T8 D8 BIASN dubcol_cmp_n
+xc9 VDD 0 CLK0 OUT T9 D9 BIASN dubcol_cmp_n
+xc10 VDD 0 CLK0 OUT T10 D10 BIASN dubcol_cmp_n
+xc11 VDD 0 CLK0 OUT T11 D11 BIASN dubcol_cmp_n
+xc12 VDD 0 CLK0 OUT T12 D12 BIASN dubcol_cmp_n
+xc13 VDD 0 CLK0 OUT T13 D13 BIASN dubcol_cmp_n
+xc14 VDD 0 CLK0 OUT T14 D14 BIASN dubcol_cmp_n
+xc15 VDD 0 CLK0 OUT T15 D15 BIASN dubcol_cmp_n
 * loop probe
 Vz FB OUT dc 0 ac 1
 Iz 0 FB dc 0 ac 0

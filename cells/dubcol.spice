@@ -10,28 +10,28 @@
 * model dubcol_cal_logic (build/rtl/cosim_model.spice, made by make rtl).
 .subckt dubcol VDD VSS BL REF IBIAS IREF CLK PG D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 DONE
 * amplifier core: OUT and FB are separate ports of the core, joined here
-xcore VDD VSS BL REF OUT OUT IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 dubcol_core
+xcore VDD VSS BL REF OUT OUT IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BIASP BIASN dubcol_core
 * reference ladder, T15 fed by IREF
 xlad REF VSS T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 IREF dubcol_ladder
 Vt15 T15 IREF 0
 * comparator 1's reference: REF in calibration, T1 otherwise
 xmux VDD VSS CAL T1 REF Y dubcol_refmux
 * comparator 1 strobes on CLK always; 2..15 on CLKG, which runs only once DONE is high
-xc1 VDD VSS CLK OUT Y D1 dubcol_cmp_p
-xc2 VDD VSS CLKG OUT T2 D2 dubcol_cmp_p
-xc3 VDD VSS CLKG OUT T3 D3 dubcol_cmp_p
-xc4 VDD VSS CLKG OUT T4 D4 dubcol_cmp_p
-xc5 VDD VSS CLKG OUT T5 D5 dubcol_cmp_p
-xc6 VDD VSS CLKG OUT T6 D6 dubcol_cmp_p
-xc7 VDD VSS CLKG OUT T7 D7 dubcol_cmp_p
-xc8 VDD VSS CLKG OUT T8 D8 dubcol_cmp_n
-xc9 VDD VSS CLKG OUT T9 D9 dubcol_cmp_n
-xc10 VDD VSS CLKG OUT T10 D10 dubcol_cmp_n
-xc11 VDD VSS CLKG OUT T11 D11 dubcol_cmp_n
-xc12 VDD VSS CLKG OUT T12 D12 dubcol_cmp_n
-xc13 VDD VSS CLKG OUT T13 D13 dubcol_cmp_n
-xc14 VDD VSS CLKG OUT T14 D14 dubcol_cmp_n
-xc15 VDD VSS CLKG OUT T15 D15 dubcol_cmp_n
+xc1 VDD VSS CLK OUT Y D1 BIASP dubcol_cmp_p
+xc2 VDD VSS CLKG OUT T2 D2 BIASP dubcol_cmp_p
+xc3 VDD VSS CLKG OUT T3 D3 BIASP dubcol_cmp_p
+xc4 VDD VSS CLKG OUT T4 D4 BIASP dubcol_cmp_p
+xc5 VDD VSS CLKG OUT T5 D5 BIASP dubcol_cmp_p
+xc6 VDD VSS CLKG OUT T6 D6 BIASP dubcol_cmp_p
+xc7 VDD VSS CLKG OUT T7 D7 BIASP dubcol_cmp_p
+xc8 VDD VSS CLKG OUT T8 D8 BIASN dubcol_cmp_n
+xc9 VDD VSS CLKG OUT T9 D9 BIASN dubcol_cmp_n
+xc10 VDD VSS CLKG OUT T10 D10 BIASN dubcol_cmp_n
+xc11 VDD VSS CLKG OUT T11 D11 BIASN dubcol_cmp_n
+xc12 VDD VSS CLKG OUT T12 D12 BIASN dubcol_cmp_n
+xc13 VDD VSS CLKG OUT T13 D13 BIASN dubcol_cmp_n
+xc14 VDD VSS CLKG OUT T14 D14 BIASN dubcol_cmp_n
+xc15 VDD VSS CLKG OUT T15 D15 BIASN dubcol_cmp_n
 * ---- calibration logic (d_cosim) and its bridges
 * CLK, PG and comparator 1's Q into the logic: threshold VDD/2
 alogic_in [CLK PG D1] [clk_d pg_d d1_d] dubcol_logic_in

@@ -11,11 +11,9 @@
 * Bias: a gate-grounded long PMOS sets about 0.8 uA, mirrored 1:4 into the preamp tail (about 3 uA).
 * Each preamp output carries 30 fF: it holds the StrongARM's gates against their own Cgd kick
 * (without it the falling D node drags its gate down and inverts the decision at 0.5 mV).
-.subckt dubcol_cmp_n VDD VSS CLK INP INN Q
+.subckt dubcol_cmp_n VDD VSS CLK INP INN Q VB
 * ---- bias
-XMB1 nb VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78  $ gate at VSS, saturated: about 0.8 uA at tt; the longest L the model bins allow keeps it small without a bias pin (W = 0.42-0.55 at L = 8-20 is a broken bin at ss)
-XMB2 nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08  $ mirror diode, long L for a low Vdsat so the tail works at 0.21 V
-XMTL cs nb VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ preamp tail, 4 x the diode: about 3 uA; keeps 0.21 V across it at CM 0.72 V, ss_cold (tail_n_v)
+XMTL cs VB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ preamp tail on the core's NMOS bias line: 3 uA
 * ---- preamp: low-Vt pair (0.2 V over Vt at CM 0.72 V, ss_cold), resistor loads
 XM1 oP INP cs VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ INP device: WL = 20 um^2, Pelgrom 1.41 x 5.46 / sqrt(20) = 1.73 mV pair sigma; weak inversion for gm/I
 XM2 oN INN cs VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ INN device, same

@@ -8,17 +8,12 @@
 * Measured (cmp bench; cmp_offset bench, 30 mismatch samples, the worse end of 0.43/0.79 V): decision 5.6 ns at tt,
 * 9.6 ns at ss_cold for 0.5 mV; kick at a 72 kOhm / 0.5 pF tap <= 1.3 mV (ff); offset sigma 1.91 mV (tt), 2.00 (ss_cold), 2.27 (ss_hot);
 * VDD power 6.9 uW at tt; INP input capacitance about 140 fF (CLK low).
-.subckt dubcol_cmp_p VDD VSS CLK INP INN Q
+.subckt dubcol_cmp_p VDD VSS CLK INP INN Q VB
 * ---- clock complement (PMOS tail and NMOS resets)
 XMCP clkb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ inverter: drives one tail and four reset gates
 XMCN clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ inverter pull-down
 * ---- bias
-XMB1 pb VDD nb1 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78  $ gate at VDD, four in series (L = 80 in all; the model bins stop at L = 20, and W = 0.42-0.55 at L = 8-20 is broken at ss): about 0.5 uA at tt
-XMB1b nb1 VDD nb2 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78  $ second of the stack
-XMB1c nb2 VDD nb3 VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78  $ third of the stack
-XMB1d nb3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.17 as=0.17 pd=1.78 ps=1.78  $ fourth of the stack
-XMB2 pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ mirror diode; small gate area so the bias settles within 0.1 us of the supply
-XMTL cs pb VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ preamp tail, 6 x the diode: about 2.8 uA; keeps 0.22 V across it at CM 0.79 V, ss_cold (tail_p_v)
+XMTL cs VB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ preamp tail on the core's PMOS bias line: 3 uA
 * ---- preamp: low-Vt PMOS pair, resistor loads to VSS. INP > INN: oP low, oN high
 XM1 oP INP cs VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ INP device: WL = 80 um^2, Pelgrom 1.41 x 10.9 / sqrt(80) = 1.72 mV pair sigma; W/L = 20 for weak inversion (gm/I); low Vt for headroom at 0.79 V, 1.62 V
 XM2 oN INN cs VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ INN device, same

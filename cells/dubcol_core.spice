@@ -19,7 +19,7 @@
 *   Calibration: 556 Ohm (Rf / 9: nine parallel pairs of the project unit) from BL to REF
 *   through an NMOS switch driven by CAL.
 * Units: sky130 scale 1e-6 (w, l in um). Junctions: ad = as = 0.29*W, pd = ps = 2*(W + 0.29).
-.subckt dubcol_core VDD VSS BL REF OUT FB IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt dubcol_core VDD VSS BL REF OUT FB IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BIASP BIASN
 
 * ---------------------------------------------------------------- bias
 * IBIAS: the bench pushes 10 uA into the pin; long diode (Vov ~ 0.2 V, strong inversion) so the
@@ -42,6 +42,13 @@ XMB4 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 p
 * mirror 0.06 V more, +0.5 dB at ss_hot with OUT at 1.32 V)
 XMB5 VBPC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMB6 VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* ---------------------------------------------------------------- bias lines out
+* 2 uA diodes at 1 uA/um: a comparator or ladder tail of width k x 2 um (same L) carries k x 2 uA
+XMB7 BIASP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB8 BIASP BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB9 BIASN BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB10 BIASN BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---------------------------------------------------------------- first stage (folded cascode)
 * tail 20 uA (2 x MB2): 10 uA a side puts the pair in moderate inversion (gm1 ~ 0.14 mS);

@@ -1,7 +1,7 @@
 """The datasheet's curves, from the raw files of a sign-off run at tt.
 
 `python3 -m dubcol.plots [RUN_DIR]` reads the run folders of `signoff run signoff/dubcol.toml`
-(default build/signoff/dubcol/spec) and writes docs/img/*.png. Each picture names its run.
+(default build/signoff/dubcol/spec) and writes doc/img/*.png. Each picture names its run.
 """
 from __future__ import annotations
 
@@ -19,7 +19,7 @@ from dubcol.raw import read_raw  # noqa: E402
 from dubcol.schedule import Schedule  # noqa: E402
 from dubcol.vectors import ROWS, read_order  # noqa: E402
 
-OUT = Path("docs/img")
+OUT = Path("doc/img")
 
 
 def _save(fig, name: str, source: str) -> None:

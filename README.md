@@ -80,7 +80,7 @@ built. Everything not met or not built stands in signoff/pending, which CI print
 - `model_mc`: not built yet: the model's 200-sample Monte Carlo bench for the DNL stretch row
 - `layout-dubcol_core`: not drawn yet: no klayout.db script, no common-centroid pair; every row holds on the schematic only (make layout fails and says so)
 - `pex-dubcol_core`: not built yet: no extraction, LVS or re-simulation (make pex fails and says so); codes, level error, settling and phase margin are to hold on the extracted core
-- `datasheet`: not built yet (make datasheet fails and says so); the README's table and docs/img stand for it
+- `datasheet`: not built yet (make datasheet fails and says so); the README's table and doc/img stand for it
 - `logic-flow`: not built yet: the OpenROAD flow of the logic and its slack and violation rows; the encoder and output register
 - `retrim`: not built yet: no request that reruns the search between reads (second review, case 1); the trim_drift bench shows the need: a code that cancels 12 mV at 0 C is worth 2.5 mV more at 85 C (tt), so a retrim is due about every 19 K
 - `tap-disturbance`: open: ladder taps move up to 15 mV after a 0 -> 15 step at ff_hot (least threshold margin 0.119 LSB); design note "Ladder taps disturbed by the comparators' preamplifiers after a large step"
@@ -93,8 +93,8 @@ Curves of the same run at tt (made by `make plots`, dubcol/plots.py, from that r
 
 | | |
 |---|---|
-| ![column](docs/img/column_tt.png) | ![loop gain](docs/img/loop_tt.png) |
-| ![trim](docs/img/trim_tt.png) | ![settling](docs/img/settle_tt.png) |
+| ![column](doc/img/column_tt.png) | ![loop gain](doc/img/loop_tt.png) |
+| ![trim](doc/img/trim_tt.png) | ![settling](doc/img/settle_tt.png) |
 
 Simulation cost of that run (dubcol/runtimes.py; wall-clock seconds from each run's deck to its
 last output, on 8 cores running the run's parallel jobs, so an upper bound of each bench's cost):
@@ -159,6 +159,6 @@ the logic is rtl/dubcol_cal.sv.
 ```
 cells/      one block a file (hand-written SPICE)     benches/   ngspice decks
 rtl/        SystemVerilog logic and its make rules    dubcol/    Python: raw reading, measures
-tests/      pytest, the logic's testbench, faults     docs/      review table, design notes
+tests/      pytest, the logic's testbench, faults     doc/       review table, design notes
 signoff/    configuration, locked limits, pending     .ci/run    CI
 ```

@@ -5,7 +5,7 @@ review (cases 1 to 3), each with the test or run that shows it, its result at th
 and what is still open. Unless a row names another, every figure is from the full
 `signoff run signoff/dubcol.toml` of `.ci/run` on a clean clone whose table stands in the README
 (schematic, all five corners); "the second pass" is the core designer's and the comparator
-designer's own runs, recorded in docs/notes.
+designer's own runs, recorded in doc/notes.
 
 ## Plan review, R1 to R9
 
