@@ -17,6 +17,7 @@ from dubcol.vectors import ROWS, read_order, vector  # noqa: E402
 
 IBIAS = 10e-6
 IREF = 9.9e-6
+R_DRIVER = 1e3
 
 
 def pwl_steps(levels: list[tuple[float, str]]) -> str:
@@ -62,9 +63,12 @@ def header(title: str, what: str, sch: Schedule) -> list[str]:
         f"Vsl sl 0 pwl(0 0 {RAMP * 1e9:g}n 0.2)",
         f"Ibias 0 ibias pwl(0 0 {RAMP * 1e9:g}n {IBIAS:g})",
         f"Iref 0 iref pwl(0 0 {RAMP * 1e9:g}n {IREF:g})",
-        f"Vclk clk 0 pulse(0 {{vdd}} {CLK_DELAY * 1e9:g}n {EDGE * 1e9:g}n {EDGE * 1e9:g}n "
+        "* CLK and PG from a driver with 1 kOhm output resistance and 1 ns edges",
+        f"Vclk clk_drv 0 pulse(0 {{vdd}} {CLK_DELAY * 1e9:g}n {EDGE * 1e9:g}n {EDGE * 1e9:g}n "
         f"{(p / 2 - EDGE) * 1e9:g}n {p * 1e9:g}n)",
-        f"Vpg pg 0 pwl(0 0 {PG_RISE * 1e9:g}n 0 {(PG_RISE + EDGE) * 1e9:g}n {{vdd}})",
+        f"Rclk clk_drv clk {R_DRIVER:g}",
+        f"Vpg pg_drv 0 pwl(0 0 {PG_RISE * 1e9:g}n 0 {(PG_RISE + EDGE) * 1e9:g}n {{vdd}})",
+        f"Rpg pg_drv pg {R_DRIVER:g}",
     ]
 
 

@@ -1,27 +1,47 @@
-* dubcol ladder bench: tap accuracy against T_S (scaled by this corner's R_F) and settling at DONE
-* REF and IREF ramp from zero in 100 ns at t = 0 (as at power-up). R_F is measured on a separate
-* pair of resistor units carrying the same current. The row figures are measured from ladder.raw by
-* `python3 -m dubcol.blocks ladder` (the bench's post): tap_error_mv, the largest
-* |V(T_S) - V(REF) - (49.5 S - 17) mV x R_F / 5 kOhm| once settled (t = 7.99 us); tap_settle_mv,
-* the largest |V(T_S, 3.4 us) - V(T_S, 7.99 us)|. This deck still prints rf_kohm.
-* the supply ramps with the references (the ladder itself draws nothing from it)
-Vdd vdd 0 pwl(0 0 100n {vdd})
-Rdd vdd 0 1meg
-Vref REF 0 pwl(0 0 100n 0.4)
-* bench reference current into the top tap (9.9 uA: two units make 49.5 mV at 5 kOhm)
-Iref 0 T15 pwl(0 0 100n 9.9u)
-Xlad REF 0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 dubcol_ladder
-* R_F replica: two units in series from REF, carrying the same 9.9 uA
+dubcol ladder
+* POWER-UP: supply, references and bias ramp from zero
+Vdd VDD 0 dc {vdd} pwl(0 0 100n {vdd})
+Vref REF 0 dc 0.4 pwl(0 0 100n 0.4)
+Ibias 0 IBIAS dc 10u pwl(0 0 100n 10u)
+Iref 0 IREF dc 9.9u pwl(0 0 100n 9.9u)
+
+* BIAS SOURCE: the core in unity gain, trim code zero
+Vcal CAL 0 0
+Vt6 TRIM6 0 0
+Vt5 TRIM5 0 0
+Vt4 TRIM4 0 0
+Vt3 TRIM3 0 0
+Vt2 TRIM2 0 0
+Vt1 TRIM1 0 0
+Vt0 TRIM0 0 0
+Xcore VDD 0 OUT REF OUT OUT IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BIASP BIASN dubcol_core
+
+* LADDER, regulator loop opened at SNS for a double injection
+Xlad VDD 0 REF IREF BIASN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 SNS dubcol_ladder
+Vz SNS T15 dc 0 ac 0
+Iz 0 SNS dc 0 ac 0
+
+* R_F COPY: two units carrying IREF
 XRF1 REF rfm 0 sky130_fd_pr__res_high_po w=1.41 l=9.65
 XRF2 rfm RFT 0 sky130_fd_pr__res_high_po w=1.41 l=9.65
-Irf 0 RFT pwl(0 0 100n 9.9u)
+Irf 0 RFT dc 9.9u pwl(0 0 100n 9.9u)
+
 .control
 set num_threads=1
+save v(ref) v(rft) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(iref) i(vdd) v(sns) i(vz)
 tran 5n 8u 0 20n
-let rf = (v(rft)-v(ref))/9.9e-6
-meas tran rf_fin find rf at=7.99u
-let rfk = rf_fin/1000
-echo "rf_kohm = $&rfk"
-write ladder.raw v(ref) v(rft) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
+write ladder.raw v(ref) v(rft) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(iref) i(vdd)
+* regulator loop gain, settled sources
+alter vz acmag = 1
+ac dec 40 1k 1g
+set pv = $curplot
+alter vz acmag = 0
+alter iz acmag = 1
+ac dec 40 1k 1g
+let tv = -{$pv}.v(t15)/{$pv}.v(sns)
+let ia = -i(vz)
+let ti = -ia/(ia + 1)
+let treg = (tv*ti - 1)/(tv + ti + 2)
+write ladreg.raw treg
 .endc
 .end

@@ -1,23 +1,18 @@
-* dubcol (top): the self-trimming read-out of one 15-row 1T1R ReRAM column.
-* Not a listed cell: the decks include this file; signoff includes the leaf blocks.
-*   BL      bitline from the column (held at REF by the TIA)
-*   REF     bitline reference, 0.4 V (bench)
-*   IBIAS   amplifier bias current in (bench, <= 10 uA)
-*   IREF    ladder reference current in (bench, <= 10 uA): it is the ladder's top tap T15
-*   CLK     read clock, 5 MS/s (bench); PG power-good (bench)
-*   D1..D15 comparator outputs (thermometer code); DONE calibration over
-* The calibration logic (rtl/dubcol_cal.sv) runs in Icarus through d_cosim: the deck defines its
-* model dubcol_cal_logic (build/rtl/cosim_model.spice, made by make rtl).
+* dubcol top cell: the decks include it; signoff includes the leaf blocks
 .subckt dubcol VDD VSS BL REF IBIAS IREF CLK PG D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 DONE
-* amplifier core: OUT and FB are separate ports of the core, joined here
+
+* AMPLIFIER CORE: OUT and FB joined here
 xcore VDD VSS BL REF OUT OUT IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BIASP BIASN dubcol_core
-* reference ladder, T15 fed by IREF
-xlad REF VSS T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 IREF dubcol_ladder
-Vt15 T15 IREF 0
-* comparator 1's reference: REF in calibration, T1 otherwise
+
+* REFERENCE LADDER, regulated from IREF
+* its 50 uA return to the REF pin on a line of their own, so the core's REF carries none of it
+xlad VDD VSS REFL IREF BIASN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T15 dubcol_ladder
+
+* COMPARATOR 1's REFERENCE: REF in calibration, T1 otherwise
 xmux VDD VSS CAL T1 REF Y dubcol_refmux
-* comparator 1 strobes on CLK always; 2..15 on CLKG, which runs only once DONE is high
-xc1 VDD VSS CLK OUT Y D1 BIASP dubcol_cmp_p
+
+* COMPARATORS: 1 strobes on CLKB always, 2..15 on CLKG once DONE is high
+xc1 VDD VSS CLKB OUT Y D1 BIASP dubcol_cmp_p
 xc2 VDD VSS CLKG OUT T2 D2 BIASP dubcol_cmp_p
 xc3 VDD VSS CLKG OUT T3 D3 BIASP dubcol_cmp_p
 xc4 VDD VSS CLKG OUT T4 D4 BIASP dubcol_cmp_p
@@ -32,22 +27,69 @@ xc12 VDD VSS CLKG OUT T12 D12 BIASN dubcol_cmp_n
 xc13 VDD VSS CLKG OUT T13 D13 BIASN dubcol_cmp_n
 xc14 VDD VSS CLKG OUT T14 D14 BIASN dubcol_cmp_n
 xc15 VDD VSS CLKG OUT T15 D15 BIASN dubcol_cmp_n
-* ---- calibration logic (d_cosim) and its bridges
-* CLK, PG and comparator 1's Q into the logic: threshold VDD/2
-alogic_in [CLK PG D1] [clk_d pg_d d1_d] dubcol_logic_in
+
+* DIGITAL INTERFACE: input buffers, strobe gate, the logic's output stages
+xio VDD VSS BIASP BIASN CLK PG cal_l trim6_l trim5_l trim4_l trim3_l trim2_l trim1_l trim0_l done_l
++ CLKB PGB CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DONE CLKG dubcol_io
+
+* CALIBRATION LOGIC (rtl/dubcol_cal.sv in Icarus; the deck defines dubcol_cal_logic)
+alogic_in [CLKB PGB D1] [clk_d pg_d d1_d] dubcol_logic_in
 .model dubcol_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-* the sequencer (rtl/dubcol_cal.sv; model dubcol_cal_logic, defined by the deck)
 acal [clk_d pg_d d1_d] [cal_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d] dubcol_cal_logic
-* CAL, TRIM6..TRIM0 and DONE out at 0/VDD, 200 ps edges
+* the bridges stand for the registers' internal nodes; dubcol_io is their output stage
 alogic_out [cal_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d]
-+ [CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DONE] dubcol_logic_out
++ [cal_l trim6_l trim5_l trim4_l trim3_l trim2_l trim1_l trim0_l done_l] dubcol_logic_out
 .model dubcol_logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15
-+ t_rise=200p t_fall=200p
-* strobe of comparators 2..15: CLK AND DONE; DONE moves only at CLK falling edges, so CLKG has no
-* glitch; 1 ns edges as CLK's
-agate [clk_d done_d] clkg_d dubcol_strobe_and
-.model dubcol_strobe_and d_and rise_delay=10p fall_delay=10p input_load=1e-15
-aclkg [clkg_d] [CLKG] dubcol_strobe_out
-.model dubcol_strobe_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15
-+ t_rise=1n t_fall=1n
++ t_rise=100p t_fall=100p
+
+* WIRE LOADS: floorplan estimates (doc/wire-loads.md), 0.1 fF/um of minimum-width metal
+Rw_refl REF REFL 6
+Cw_refl REFL VSS 40f
+Cw_out OUT VSS 40f
+Cw_clkg CLKG VSS 40f
+Cw_clkb CLKB VSS 10f
+Cw_ref REF VSS 40f
+Cw_cal CAL VSS 20f
+Cw_iref IREF VSS 10f
+Cw_biasp BIASP VSS 40f
+Cw_biasn BIASN VSS 40f
+Cw_done DONE VSS 5f
+Cw_y Y VSS 2f
+Cw_trim0 TRIM0 VSS 10f
+Cw_trim1 TRIM1 VSS 10f
+Cw_trim2 TRIM2 VSS 10f
+Cw_trim3 TRIM3 VSS 10f
+Cw_trim4 TRIM4 VSS 10f
+Cw_trim5 TRIM5 VSS 10f
+Cw_trim6 TRIM6 VSS 10f
+Cw_t1 T1 VSS 10f
+Cw_t2 T2 VSS 10f
+Cw_t3 T3 VSS 10f
+Cw_t4 T4 VSS 10f
+Cw_t5 T5 VSS 10f
+Cw_t6 T6 VSS 10f
+Cw_t7 T7 VSS 10f
+Cw_t8 T8 VSS 10f
+Cw_t9 T9 VSS 10f
+Cw_t10 T10 VSS 10f
+Cw_t11 T11 VSS 10f
+Cw_t12 T12 VSS 10f
+Cw_t13 T13 VSS 10f
+Cw_t14 T14 VSS 10f
+Cw_t15 T15 VSS 10f
+Cw_d1 D1 VSS 20f
+Cw_d2 D2 VSS 20f
+Cw_d3 D3 VSS 20f
+Cw_d4 D4 VSS 20f
+Cw_d5 D5 VSS 20f
+Cw_d6 D6 VSS 20f
+Cw_d7 D7 VSS 20f
+Cw_d8 D8 VSS 20f
+Cw_d9 D9 VSS 20f
+Cw_d10 D10 VSS 20f
+Cw_d11 D11 VSS 20f
+Cw_d12 D12 VSS 20f
+Cw_d13 D13 VSS 20f
+Cw_d14 D14 VSS 20f
+Cw_d15 D15 VSS 20f
 .ends dubcol

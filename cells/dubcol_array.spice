@@ -1,12 +1,6 @@
-* dubcol_array: bench model of the 15-row 1T1R ReRAM column (the test column, not product IP).
-* Row i: BL -- cell_i -- access nfet_01v8 (gate WLi, source SL).
-* Cell: 1 MOhm always, in parallel with 20.41 kOhm closed by an ideal switch when Wi is high,
-* so a weight-1 cell is 20.0 kOhm and a weight-0 cell 1 MOhm (the specification's cell model).
-* Access device: W = 20 um, L = 0.15 um (5 devices of 4 um), R_on 67 Ohm at ss_hot, 1.62 V (84 Ohm with 16 um),
-* against the budget R_on <= 80 Ohm (threshold line 0.061 LSB); its drain capacitance is seen at BL
-* through every weight-1 cell (phase-margin case of the review, no row on, weights 1).
-* Wire: 30 fF of bitline.
 .subckt dubcol_array VSS BL SL WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 W1 W2 W3 W4 W5 W6 W7 W8 W9 W10 W11 W12 W13 W14 W15
+* The bench's column, not product IP: a weight-1 cell is 1 MOhm || 20.41 kOhm = 20.0 kOhm.
+* Access devices W = 20 um (5 x 4 um): R_on 67 Ohm at ss_hot, 1.62 V, against 80 Ohm (84 Ohm at 16 um).
 * row 1
 Roff1 BL d1 1e6
 Ron1 BL s1 20.41e3
@@ -82,9 +76,8 @@ Roff15 BL d15 1e6
 Ron15 BL s15 20.41e3
 Bsw15 s15 d15 I = V(s15,d15) * dubcol_g(V(W15,VSS))
 XMA15 d15 WL15 SL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Cbl BL VSS 30f
-* Ideal weight switch as a conductance of W: 100 S (10 mOhm) with W at VDD, 1e-13 S at 0 V,
-* smooth about 0.6 V. A behavioural source, not the sw element, because ngspice's sw stays open
-* in .ac whatever its control (seen in the loop bench; design note "The array's weight switch was open in the small-signal analysis").
+Cbl BL VSS 30f  $ bitline wire
+* Weight switch as a conductance of W (100 S at VDD, 1e-13 S at 0 V): a behavioural source,
+* because ngspice's sw element stays open in .ac whatever its control.
 .func dubcol_g(vw) {1e-13 + 100/(1 + exp(-(vw - 0.6)*100))}
 .ends dubcol_array

@@ -8,7 +8,9 @@
   steps by 0.66 V the pair's common source follows OUT, and the tap-side device's gate capacitance
   injects charge into the tap, which the ladder (tens of kOhm, 0.5 pF a tap) takes microseconds to
   remove. The ladder's own settling and its error against T_S are small (ladder bench).
-- State: open. The 1 mV ladder line of the threshold budget is exceeded at the read, which the
-  project's row on the tap shift (taken at the end of the run) does not see. Ways out for the next
-  pass: input isolation ahead of the preamplifier's pair (a sampled input, or a cascode that holds
-  the common source), more tap capacitance within the settling limit, or a lower ladder impedance.
+- Fix: the ladder was made regulated and four times lower in impedance. The bench current now
+  flows through a replica string of R_F units, and an OTA holds the top tap of a ladder of 5.73 um
+  units (about 40 uA, 18 kOhm in all) at the replica's top, so every tap sees a low impedance at
+  both ends. A 100 fC kick into T8 leaves 0.4 mV after 150 ns (tt), and the nominal least margin
+  over the 31 vectors went from 0.12-0.25 LSB to 0.35 LSB at tt, ss_hot and ff_hot (column bench,
+  build/dev runs of the ladder's first pass; the final figures are in the README's table).
