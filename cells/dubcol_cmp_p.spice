@@ -1,56 +1,48 @@
-* dubcol_cmp_p: comparator for taps 1..7 (common mode 0.43-0.79 V), PMOS input.
-* Q = 1 when INP > INN at CLK rising; Q held by an SR latch through the reset phase.
-* Structure: static PMOS preamplifier (input isolation) -> PMOS StrongARM -> buffers -> NAND SR latch.
-* The preamp keeps its input channels formed all the time, so the clocked stage never kicks the
-* taps with channel charge; what reaches the inputs is a small common-mode kick through Cgd.
-* Bias: a gate-at-VDD long NMOS stack sets about 0.5 uA, mirrored 1:6 into the preamp tail (about 2.8 uA).
-* Each preamp output carries 30 fF: it holds the StrongARM's gates against their own Cgd kick.
-* Measured (cmp bench; cmp_offset bench, 30 mismatch samples, the worse end of 0.43/0.79 V): decision 5.6 ns at tt,
-* 9.6 ns at ss_cold for 0.5 mV; kick at a 72 kOhm / 0.5 pF tap <= 1.3 mV (ff); offset sigma 1.91 mV (tt), 2.00 (ss_cold), 2.27 (ss_hot);
-* VDD power 6.9 uW at tt; INP input capacitance about 140 fF (CLK low).
 .subckt dubcol_cmp_p VDD VSS CLK INP INN Q VB
-* ---- clock complement (PMOS tail and NMOS resets)
-XMCP clkb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ inverter: drives one tail and four reset gates
-XMCN clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ inverter pull-down
-* ---- bias
-XMTL cs VB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ preamp tail on the core's PMOS bias line: 3 uA
-* ---- preamp: low-Vt PMOS pair, resistor loads to VSS. INP > INN: oP low, oN high
-XM1 oP INP cs VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ INP device: WL = 80 um^2, Pelgrom 1.41 x 10.9 / sqrt(80) = 1.72 mV pair sigma; W/L = 20 for weak inversion (gm/I); low Vt for headroom at 0.79 V, 1.62 V
-XM2 oN INN cs VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ INN device, same
-XRL1 oP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=300  $ load 300 kOhm: about 1.2 uA gives 0.37 V, gain 6 (the StrongARM's offset divided by it); poly matches to 0.2 %
-XRL2 oN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=300  $ load, same
-XCP oP VSS sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9  $ 30 fF: holds the StrongARM gates against their common-mode kick; preamp tau = 300k x 45 fF = 13 ns
-XCN oN VSS sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9  $ 30 fF, same
-* ---- PMOS StrongARM (inputs at the preamp outputs, about 0.25-0.5 V). The lower gate (oP when INP > INN) wins: Z1 rises
-XMT cs2 clkb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ clocked tail, kept weak: a slower integration phase lets the input difference build before the latch engages
-XMS1 d1 oP cs2 VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ regular Vt (gates near 0.3 V); WL = 4: 4.1 mV pair sigma, /6 by the preamp
-XMS2 d2 oN cs2 VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ other input, same
-* neutralising dummies: a MOS capacitor from each input's gate to the other side's D node, half the
-* input's area (S and D both on D): it copies the input's Cgd in saturation (overlaps) and in triode
-* (half the channel), so the D nodes' swing reaches the preamp outputs as common mode only.
-XMD1 d2 oP d2 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ cancels XMS1's Cgd (oP-d1) with oP-d2
-XMD2 d1 oN d1 VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ cancels XMS2's Cgd (oN-d2) with oN-d1
-XMP3 z1 z2 d1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cross-coupled PMOS; L = 0.3 halves its Vt mismatch against minimum length, still ns regeneration
-XMP4 z2 z1 d2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cross-coupled PMOS
-XMN5 z1 z2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ cross-coupled NMOS, L = 0.3 for matching
-XMN6 z2 z1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ cross-coupled NMOS
-XMR1 z1 clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ reset Z1 low while CLK is low
-XMR2 z2 clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ reset Z2
-XMR3 d1 clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ reset D1
-XMR4 d2 clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ reset D2
-* ---- buffers: equal, state-independent loads on Z1 and Z2 (an SR latch hung on them directly loads
-* the two sides differently with Q, which outweighed a 0.5 mV input and kept the old state)
-XMI1P zb1 z1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ inverter on Z1, small: Z1 stays light for fast regeneration
-XMI1N zb1 z1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ inverter on Z1
-XMI2P zb2 z2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ inverter on Z2, same
-XMI2N zb2 z2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ inverter on Z2
-* ---- NAND SR latch: ZB1 low (Z1 rose: INP > INN) sets Q, ZB2 low resets; both high (reset phase) holds
-XMLA1 Q zb1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ NAND(ZB1, QB) pull-up
-XMLA2 Q qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ pull-up
-XMLA3 Q zb1 la VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ stacked pull-down
-XMLA4 la qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ stacked pull-down
-XMLB1 qb zb2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ NAND(ZB2, Q)
-XMLB2 qb Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ pull-up
-XMLB3 qb zb2 lb VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ stacked pull-down
-XMLB4 lb Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ stacked pull-down
+* ---- CLOCK COMPLEMENT
+XMCP clkb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives one tail and four reset gates
+XMCN clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ---- PREAMPLIFIER
+* INP > INN: oP low, oN high
+XMTL cs VB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 6 uA: three times the core's 2 uA BIASP diode (same L)
+XM1 oP INP cs VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ WL = 128 um^2: 1.36 mV pair sigma, most of the offset; low Vt for headroom at 0.79 V, 1.62 V; area costs INP capacitance (1.7 fF/um^2)
+XM2 oN INN cs VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ same as XM1
+XRL1 oP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200  $ 200 kOhm: 0.6 V at 3 uA, gain 7, which divides the StrongARM's share; the pair keeps 0.4 V at 0.43 V, ss_cold
+XRL2 oN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200  $ same as XRL1
+XCP oP VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5  $ 40 fF: holds the StrongARM gates and the tap against the StrongARM's kick; preamp tau 16 ns (tt), 20 ns (ss_cold)
+XCN oN VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5  $ same as XCP
+* ---- STRONGARM
+* PMOS, inputs at the preamplifier outputs (0.4 to 0.7 V); the lower gate wins and Z1 rises when INP > INN
+XMT cs2 clkb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak: a slow integration lets the input difference build before the latch engages
+XMS1 d1 oP cs2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ low Vt: a regular device is barely on with its gate at 0.5 V at ss_cold (26 ns decisions); 5.4 mV pair sigma, /7 by the preamplifier
+XMS2 d2 oN cs2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same as XMS1
+* Neutralising dummies: half an input device from each gate to the other side's D node (S and D
+* both on D), so the D nodes' swing reaches the preamplifier outputs as common mode only.
+XMD1 d2 oP d2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cancels XMS1's Cgd (oP-d1) with oP-d2
+XMD2 d1 oN d1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ cancels XMS2's Cgd (oN-d2) with oN-d1
+XMP3 z1 z2 d1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ L = 0.3: half the Vt mismatch of minimum length, still ns regeneration
+XMP4 z2 z1 d2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as XMP3
+XMN5 z1 z2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L = 0.3 for matching
+XMN6 z2 z1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as XMN5
+XMR1 z1 clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ reset, CLK low
+XMR2 z2 clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMR3 d1 clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMR4 d2 clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ---- BUFFERS
+* Equal, state-independent loads on Z1 and Z2: an SR latch hung on them directly loads the two
+* sides differently with Q, which outweighs a 0.5 mV input and keeps the old state.
+XMI1P zb1 z1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ small: Z1 stays light for fast regeneration
+XMI1N zb1 z1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMI2P zb2 z2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMI2N zb2 z2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ---- NAND SR LATCH
+* ZB1 low sets Q, ZB2 low resets it; both high (reset phase) hold
+XMLA1 Q zb1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMLA2 Q qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMLA3 Q zb1 la VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ stacked: twice the width
+XMLA4 la qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMLB1 qb zb2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMLB2 qb Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMLB3 qb zb2 lb VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMLB4 lb Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends dubcol_cmp_p
