@@ -5,8 +5,10 @@ CONFIG  := signoff/dubcol.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 PYTHON  ?= python3
 export TMPDIR := /tmp
+COMMA   := ,
+SPACE   := $(subst ,, )
 
-.PHONY: typ corners mc layout pex model datasheet test decks plots pytest signoff clean
+.PHONY: typ corners mc mc-column crossings layout pex model datasheet test decks plots pytest signoff clean
 
 -include rtl/rtl.mk
 
@@ -23,8 +25,40 @@ corners: rtl
 mc: rtl
 	for c in $(CORNERS); do signoff sim $(CONFIG) cal --corner $$c --samples 30 || exit 1; done
 
-## layout, pex, model, datasheet: not built yet (signoff/pending lists them)
-layout pex model datasheet:
+## mc-column: the whole column over mismatch, 30 fixed-seed samples at every corner (outside CI)
+mc-column: rtl
+	signoff sim $(CONFIG) column --corner $(subst $(SPACE),$(COMMA),$(CORNERS)) --samples 30 --out build/mc-column
+	$(PYTHON) -m dubcol.mcsummary build/mc-column/spec/column
+
+## crossings: each block's shortest bench at the crossings the five corners miss (outside CI);
+## signoff's own table of each crossing, one after the other, in build/crossings/table.md
+XING_CORNERS := ff_lv_hot ss_hv_cold sf_lv_hot fs_lv_hot ss_rlow_hot ss_rlow_cold ff_rhigh_cold
+XING_BENCHES := loop settle trim headroom cmp ladder cal column
+crossings: rtl
+	rm -f build/crossings/table.md
+	for c in $(XING_CORNERS); do \
+	  signoff sim benches/crossings.toml $(XING_BENCHES) --corner $$c --out build/crossings/$$c; rc=$$?; \
+	  { echo; echo "## $$c (build/crossings/$$c, signoff sim exit status $$rc)"; echo; \
+	    cat build/crossings/$$c/spec/table.md || echo "no table: the run did not finish"; } >> build/crossings/table.md; \
+	done
+
+## layout: the drawn core, build/gds/dubcol_core.gds (kit device cells from Magic, placed by klayout.db),
+## and its picture doc/img/layout.png
+LAYOUT_PY := $(or $(PYTHON_EXE),python3)
+layout:
+	$(LAYOUT_PY) layout/dubcol_core.py --png doc/img/layout.png
+
+## pex: extraction and LVS of the core, then the loop and settle benches at every corner on the
+## extracted core (signoff/dubcol.toml holds its layout key) and on the schematic, side by side
+PEX_JOBS ?= 2
+pex: layout
+	signoff extract signoff/dubcol_core.toml dubcol_core
+	signoff run signoff/dubcol_core.toml --only lvs,pex --out build/pex/signoff
+	signoff sim $(CONFIG) loop settle -j $(PEX_JOBS) --out build/pex/extracted
+	signoff sim $(CONFIG) loop settle --schematic -j $(PEX_JOBS) --out build/pex/schematic
+
+## model, datasheet: not built yet (signoff/pending lists them)
+model datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 ## decks: write the generated top-cell decks again
@@ -38,10 +72,14 @@ plots:
 pytest:
 	$(PYTHON) -m pytest
 
-signoff: rtl
+## signoff: the drawn core alone (DRC, LVS, extraction), then the column on the extracted core,
+## then the phase-margin rows once more on the core's schematic (both views must hold them)
+signoff: rtl layout
+	signoff run signoff/dubcol_core.toml
 	signoff run $(CONFIG)
+	signoff sim $(CONFIG) loop --schematic --out build/signoff/schematic-loop
 
-## test: the measures' tests, then the sign-off run (the README's test command)
+## test: the measures' tests, then the sign-off runs (the README's test command)
 test: pytest signoff
 
 clean:

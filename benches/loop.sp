@@ -1,12 +1,4 @@
-* dubcol loop: loop gain of the TIA in the column, Tian/Middlebrook double injection at OUT-FB
-* The loop is broken between the core's OUT (driver side) and FB (load side):
-*   Vz FB OUT: 0 V DC; AC 1 in the voltage-injection run, so v(FB) = v(OUT) + Vz
-*   Iz 0 FB:   AC 1 into FB in the current-injection run
-* Tv = -v(OUT)/v(FB) (voltage run); Ti = -ia/(ia + 1), ia = -i(Vz) = the driver's current into
-* the probe (current run); T = (Tv*Ti - 1)/(Tv + Ti + 2) (Middlebrook's double injection, the
-* same T as Tian's formula). margin = 180 deg + phase(T) where |T| = 1.
-* Cases: all 15 word lines on, weights 1 (pm_all); no word line on, weights 1 and weights 0
-* (pm_none = the worse of the two). CAL = 0, trim code zero, SL = 0.2 V, REF = 0.4 V.
+* dubcol loop: loop gain of the TIA in the column, double injection at the core's OUT-FB boundary
 Vdd VDD 0 {vdd}
 Vref REF 0 0.4
 Vsl SL 0 0.2
@@ -27,8 +19,8 @@ Xcore VDD 0 BL REF OUT FB IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BI
 Xarr 0 BL SL WL WL WL WL WL WL WL WL WL WL WL WL WL WL WL W W W W W W W W W W W W W W W dubcol_array
 * OUT's load: the 15 comparators, idle (CLK low), on the ladder's taps, as in the top cell
 Vclk0 CLK0 0 0
-Iref 0 T15 9.9u
-xlad REF 0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 dubcol_ladder
+Iref 0 IREF 9.9u
+xlad VDD 0 REF IREF BIASN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T15 dubcol_ladder
 xc1 VDD 0 CLK0 OUT T1 D1 BIASP dubcol_cmp_p
 xc2 VDD 0 CLK0 OUT T2 D2 BIASP dubcol_cmp_p
 xc3 VDD 0 CLK0 OUT T3 D3 BIASP dubcol_cmp_p
@@ -44,7 +36,8 @@ xc12 VDD 0 CLK0 OUT T12 D12 BIASN dubcol_cmp_n
 xc13 VDD 0 CLK0 OUT T13 D13 BIASN dubcol_cmp_n
 xc14 VDD 0 CLK0 OUT T14 D14 BIASN dubcol_cmp_n
 xc15 VDD 0 CLK0 OUT T15 D15 BIASN dubcol_cmp_n
-* loop probe
+* loop probe: Vz carries AC 1 in the voltage run and Iz in the current run (Middlebrook's
+* double injection; T = (Tv*Ti - 1)/(Tv + Ti + 2))
 Vz FB OUT dc 0 ac 1
 Iz 0 FB dc 0 ac 0
 .control

@@ -1,10 +1,4 @@
 * dubcol settle: output settling after a full-scale word-line step, both edges
-* Core + column (weights all 1), CAL = 0, trim code zero, the 15 idle comparators on OUT.
-* R_F is measured first in this run: all word lines off, test current into BL of 0 and 20 uA,
-* R_F = |change of V(OUT) - V(BL)| / 20 uA; the test source is then 0 for the transient.
-* LSB = R_F * 0.2 V * (1/20 kOhm - 1/1 MOhm). Word lines 0 -> 15 on at 10 ns (1 ns edge), back
-* at 260 ns; time_ns = the worse of the two times, counted from the edge's start, after which
-* V(OUT) stays within 0.25 LSB of its final value (taken 2 ns before the next edge / the end).
 Vdd VDD 0 {vdd}
 Vref REF 0 0.4
 Vsl SL 0 0.2
@@ -26,8 +20,8 @@ Xcore VDD 0 BL REF OUT OUT IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 B
 Xarr 0 BL SL WL WL WL WL WL WL WL WL WL WL WL WL WL WL WL W W W W W W W W W W W W W W W dubcol_array
 * OUT's load: the 15 comparators, idle (CLK low), on the ladder's taps, as in the top cell
 Vclk0 CLK0 0 0
-Iref 0 T15 9.9u
-xlad REF 0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 dubcol_ladder
+Iref 0 IREF 9.9u
+xlad VDD 0 REF IREF BIASN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T15 dubcol_ladder
 xc1 VDD 0 CLK0 OUT T1 D1 BIASP dubcol_cmp_p
 xc2 VDD 0 CLK0 OUT T2 D2 BIASP dubcol_cmp_p
 xc3 VDD 0 CLK0 OUT T3 D3 BIASP dubcol_cmp_p

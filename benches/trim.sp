@@ -1,10 +1,4 @@
 * dubcol trim: offset of the core in unity gain at each of the 63 signed trim settings
-* Core alone: OUT tied to FB, BL to nothing else, CAL = 0, REF = 0.4 V, IBIAS 10 uA.
-* The signed code c = -31..31 is swept as a voltage (node CODE, 1 V a count); the bits are made
-* from it: TRIM6 = (c < 0), TRIM5..TRIM1 = binary of |c| (16, 8, 4, 2, 1), TRIM0 = 0
-* (+k: TRIM6 = 0, OUT higher; -k: TRIM6 = 1, OUT lower). Each sweep point is a full operating point.
-* offset = V(OUT) - V(REF); range_mv = min(|off(31) - off(0)|, |off(-31) - off(0)|);
-* step_mv = max |off(c+1) - off(c)|; half_mv = the half-unit cell's effect at code +0.
 Vdd VDD 0 {vdd}
 Vref REF 0 0.4
 Ibias 0 IBIAS 10u
@@ -12,6 +6,8 @@ Vcal CAL 0 0
 Vcode CODE 0 0
 * half-unit cell, off for the sweep (switched on once for half_mv)
 Vhalf TRIM0 0 0
+* The signed code is swept as a voltage, 1 V a count, and decoded here: TRIM6 = (code < 0),
+* TRIM5..TRIM1 = |code| in binary.
 Bt6 TRIM6 0 V = {vdd} * (V(CODE) < -0.5 ? 1 : 0)
 Bt5 TRIM5 0 V = {vdd} * (floor(abs(V(CODE))/16 + 1e-3) - 2*floor(abs(V(CODE))/32 + 1e-3))
 Bt4 TRIM4 0 V = {vdd} * (floor(abs(V(CODE))/8 + 1e-3) - 2*floor(abs(V(CODE))/16 + 1e-3))

@@ -1,10 +1,4 @@
-* dubcol trim_drift: a trim code held across temperature (second review of the plan, case 1)
-* The core alone in unity gain, as in the trim bench; the 63 signed codes swept at 0 C (where the
-* search would have set the code) and again at 85 C with the same codes. The corner gives the
-* process and the supply; this bench sets the two temperatures itself.
-* Post (dubcol.post trim_drift): the change of each code's worth from 0 C to 85 C, and the
-* temperature step at which a code that cancels 12 mV (3 sigma of the plan's 4 mV) has drifted by
-* the offset left for it after calibration (2 mV - 1.43 mV of the calibration budget).
+* dubcol trim_drift: the 63 signed trim codes at 0 C and again at 85 C, the core in unity gain
 Vdd VDD 0 {vdd}
 Vref REF 0 0.4
 Ibias 0 IBIAS 10u
@@ -21,6 +15,7 @@ Bt1 TRIM1 0 V = {vdd} * (floor(abs(V(CODE)) + 1e-3) - 2*floor(abs(V(CODE))/2 + 1
 Xcore VDD 0 BL REF OUT OUT IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BIASP BIASN dubcol_core
 .control
 set num_threads=1
+* The corner gives the process and the supply; the two temperatures are set here.
 option temp=0
 dc vcode -31 31 1
 let code = v(code)

@@ -2,15 +2,16 @@
 the raw file that benches/BENCH.sp wrote in $SIGNOFF_DIR and prints its figures as `name = value`.
 
 cmp         benches/cmp.sp: decision time of each comparator type, wrong decisions, kickback at a
-            tap, power of all 15 comparators.
-ladder      benches/ladder.sp: tap error against T_S (scaled by this corner's R_F) and settling at
-            DONE.
-cmp_offset  benches/cmp_offset.sp: input-referred offset of each type at both ends of its range,
-            from a successive-approximation search closed around each comparator.
+            tap, power of all 15 comparators with their clocking.
+ladder      benches/ladder.sp: tap error against T_S (scaled by this corner's R_F), settling at
+            DONE, and the phase margin of the tap regulator.
+cmp_offset  benches/cmp_offset.sp: random offset of each type at both ends of its range, the
+            sigma over separate comparators of one mismatch run, each found by its own
+            successive-approximation search.
 
-The definitions are the decks' own (see their header comments). Every level is judged against
-half the supply read from the run. A damaged or missing raw file, a missing vector or a waveform
-the measure cannot decide ends the script with a non-zero exit and no figure.
+Every level is judged against half the supply read from the run. A damaged or missing raw file,
+a missing vector or a waveform the measure cannot decide ends the script with a non-zero exit
+and no figure.
 """
 from __future__ import annotations
 
@@ -19,16 +20,17 @@ from pathlib import Path
 
 import numpy as np
 
-from dubcol.measures import MeasureError, crossings, mean_power, value_at
+from dubcol.measures import MeasureError, crossings, loop_margin, mean_power, value_at
 from dubcol.post import one_plot, run
 from dubcol.raw import Plot, RawError
 
 # ---- comparator bench (benches/cmp.sp)
-# The comparators' bias settles within about 0.3 us of the supply ramp: decisions are timed, and
-# kick and power taken, from the first strobe after T_SETTLED on (strobe 2, at 0.5 us).
-T_SETTLED = 0.45e-6
+# The core's bias lines settle within about 0.85 us of the supply ramp (ss_cold): decisions are
+# timed, and kick and power taken, from the first strobe after CMP_SETTLED on (1.1 us).
+CMP_SETTLED = 1.05e-6
 READ_BEFORE_FALL = 10e-9     # Q is read 10 ns before CLK falls (VDD/2), latched since the decision
 N_PERIODS = 3                # kick and power windows: three whole clock periods
+BIAS_DRIFT = 1e-3            # bias lines sampled before each measured strobe stay within 1 mV
 CMP_STIFF = {               # instance: (type, input node, INN node) with both inputs stiff
     1: ("p", "v(inp1)", "v(cm1)"),
     2: ("p", "v(inp2)", "v(cm2)"),
@@ -47,12 +49,13 @@ N_TAPS = 15
 
 # ---- offset bench (benches/cmp_offset.sp)
 OS_READ_AFTER = 70e-9        # Q read 70 ns after CLK rises: latched, and before the search moves D
-OS_RESOLUTION = 0.1e-3       # the bracket must close to 0.1 mV or better
-OS_CASES = {                 # figure suffix: (instance, type)
-    "p_lo": (1, "p"),        # P at 0.43 V
-    "p_hi": (2, "p"),        # P at 0.79 V
-    "n_lo": (3, "n"),        # N at 0.72 V
-    "n_hi": (4, "n"),        # N at 1.26 V
+OS_RESOLUTION = 0.13e-3      # each search must close to its last step, 0.125 mV
+OS_MIN_INSTANCES = 30        # separate comparators at each end, at least
+OS_ENDS = {                  # figure suffix: (node tag in the deck, type)
+    "p_lo": ("plo", "p"),    # P at 0.43 V
+    "p_hi": ("phi", "p"),    # P at 0.79 V
+    "n_lo": ("nlo", "n"),    # N at 0.72 V
+    "n_hi": ("nhi", "n"),    # N at 1.26 V
 }
 
 
@@ -86,14 +89,34 @@ def strobes(t: np.ndarray, clk: np.ndarray, half: float) -> tuple[np.ndarray, fl
     return tr, float(per.mean())
 
 
-def _clocked_run(path: Path, vdd_name: str, clk_name: str):
+def _clocked_run(path: Path, vdd_name: str, clk_name: str, t_settled: float):
     """A clocked bench's plot, its time axis, half the settled supply, the CLK rising edges and
     the clock period."""
     p = _one_plot(path)
     t = p.scale
-    half = _supply(t, p[vdd_name], T_SETTLED) / 2
+    half = _supply(t, p[vdd_name], t_settled) / 2
     tr, per = strobes(t, p[clk_name], half)
     return p, t, half, tr, per
+
+
+def bias_settled(p: Plot, t_samples: np.ndarray, names=("v(biasp)", "v(biasn)")) -> None:
+    """The bias lines, sampled 1 ns before each measured strobe, must not drift."""
+    for name in names:
+        v = np.array([value_at(p.scale, p[name], ts - 1e-9) for ts in t_samples])
+        if np.ptp(v) > BIAS_DRIFT:
+            raise MeasureError(f"{name} moves {np.ptp(v) * 1e3:.3g} mV over the measured strobes: "
+                               f"the bias has not settled")
+
+
+def clock_charge(t: np.ndarray, i_src: np.ndarray, t_edges: np.ndarray, per: float) -> float:
+    """Mean charge a CLK source delivers from just before each rising edge to just before the
+    falling one (i_src is the source's branch current, negative when it delivers)."""
+    q = []
+    for te in t_edges:
+        t0, t1 = te - 1e-9, te + per / 2 - 1e-9
+        grid = np.union1d(t[(t > t0) & (t < t1)], [t0, t1])
+        q.append(-np.trapezoid(np.interp(grid, t, i_src), grid))
+    return float(np.mean(q))
 
 
 def read_q(t: np.ndarray, q: np.ndarray, tq: float, half: float) -> int | None:
@@ -116,13 +139,14 @@ def decision_time(t: np.ndarray, q: np.ndarray, t_edge: float, t_read: float, ha
 # ---------------------------------------------------------------- cmp
 
 def cmp(rundir: Path) -> dict[str, float]:
-    p, t, half, tr, per = _clocked_run(rundir / "cmp.raw", "v(vdd1)", "v(clk1)")
+    p, t, half, tr, per = _clocked_run(rundir / "cmp.raw", "v(vdd1)", "v(clk1)", CMP_SETTLED)
     t_read = tr + per / 2 - READ_BEFORE_FALL
     inside = t_read <= t[-1]
     tr, t_read = tr[inside], t_read[inside]
-    late = tr >= T_SETTLED
-    if late.sum() < 2:
-        raise MeasureError("fewer than two strobes after the bias has settled")
+    late = tr >= CMP_SETTLED
+    if late.sum() < N_PERIODS + 1:
+        raise MeasureError(f"only {int(late.sum())} strobes after the bias has settled")
+    bias_settled(p, tr[late])
 
     tdec = {"p": [], "n": []}
     wrong = 0
@@ -131,6 +155,8 @@ def cmp(rundir: Path) -> dict[str, float]:
         q = p[f"v(q{i})"]
         diff = p[inp] - p[inn]
         for k, (te, tq) in enumerate(zip(tr, t_read)):
+            if not late[k]:
+                continue
             want = value_at(t, diff, te)
             if want == 0:
                 raise MeasureError(f"case {i}, strobe at {te * 1e9:.1f} ns: INP - INN is zero")
@@ -139,10 +165,9 @@ def cmp(rundir: Path) -> dict[str, float]:
                 wrong += 1
                 detail.append(f"# case {i} strobe {k + 1} at {te * 1e9:.1f} ns wrong: "
                               f"INP - INN {want * 1e3:+.3f} mV, Q {value_at(t, q, tq):.3f} V")
-            if late[k]:
-                d = decision_time(t, q, te, tq, half)
-                if d is not None:
-                    tdec[kind].append(d)
+            d = decision_time(t, q, te, tq, half)
+            if d is not None:
+                tdec[kind].append(d)
     for kind in ("p", "n"):
         if not tdec[kind]:
             raise MeasureError(f"no decision of the {kind.upper()} type moved Q: no decision time")
@@ -158,13 +183,19 @@ def cmp(rundir: Path) -> dict[str, float]:
         dv = p[f"v(inn{i})"] - p[cm]
         edges = [value_at(t, dv, t0), value_at(t, dv, t1)]
         kick[i] = float(np.max(np.abs(np.concatenate([dv[sel], edges]))))
-    pw = {}
+    # Clocking: a CMOS driver draws from VDD the charge it puts on the CLK input at each rising
+    # edge; the ideal source takes it back on the falling edge, so its own power is no measure.
+    vdd = 2 * half
+    pw, pc = {}, {}
+    edges_in = tr[late][:N_PERIODS]
     for i in CMP_STIFF:
         pw[i] = mean_power(t, p["v(vdd1)"], -p[f"i(vdd{i})"], t0, t1)
-    p_p = max(pw[i] for i, c in CMP_STIFF.items() if c[0] == "p")
-    p_n = max(pw[i] for i, c in CMP_STIFF.items() if c[0] == "n")
-    if p_p <= 0 or p_n <= 0:
-        raise MeasureError("a comparator's supply power is not positive")
+        pc[i] = clock_charge(t, p[f"i(vck{i})"], edges_in, per) * vdd / per
+        if pw[i] <= 0 or pc[i] <= 0:
+            raise MeasureError(f"case {i}: supply or clock power is not positive")
+    total = {i: pw[i] + pc[i] for i in CMP_STIFF}
+    p_p = max(total[i] for i, c in CMP_STIFF.items() if c[0] == "p")
+    p_n = max(total[i] for i, c in CMP_STIFF.items() if c[0] == "n")
     for line in detail:
         print(line)
     out = {"tdec_p_ns": max(tdec["p"]) * 1e9, "tdec_n_ns": max(tdec["n"]) * 1e9,
@@ -174,6 +205,7 @@ def cmp(rundir: Path) -> dict[str, float]:
         out[f"kick{i}_mv"] = kick[i] * 1e3
     for i in CMP_STIFF:
         out[f"vdd{i}_uw"] = pw[i] * 1e6
+        out[f"clk{i}_uw"] = pc[i] * 1e6
     return out
 
 
@@ -194,8 +226,11 @@ def ladder(rundir: Path) -> dict[str, float]:
         err.append(abs(fin - target))
         settle.append(abs(value_at(t, vt, T_DONE) - fin))
     worst = int(np.argmax(err))
+    reg = one_plot(rundir / "ladreg.raw", "ac")
+    pm, fu, t0 = loop_margin(reg.scale, reg["treg"])
     return {"tap_error_mv": max(err) * 1e3, "tap_settle_mv": max(settle) * 1e3,
-            "tap_error_tap": float(worst + 1), "rf_copy_mv": v_rf * 1e3}
+            "tap_error_tap": float(worst + 1), "rf_copy_mv": v_rf * 1e3,
+            "reg_pm_deg": pm, "reg_fu_mhz": fu / 1e6, "reg_gain_db": t0}
 
 
 # ---------------------------------------------------------------- cmp_offset
@@ -219,25 +254,61 @@ def search_offset(d: np.ndarray, q: list[int | None]) -> tuple[float, float]:
     return (lo + hi) / 2, hi - lo
 
 
+def end_statistics(offsets: np.ndarray) -> tuple[float, float]:
+    """Mean and sigma (about the mean, n - 1) of one end's offsets."""
+    offsets = np.asarray(offsets, dtype=float)
+    if len(offsets) < OS_MIN_INSTANCES:
+        raise MeasureError(f"{len(offsets)} comparators at one end, fewer than {OS_MIN_INSTANCES}")
+    return float(np.mean(offsets)), float(np.std(offsets, ddof=1))
+
+
+def instances(p: Plot, tag: str) -> list[int]:
+    """Numbers 1..n of the search instances of one end; both vectors of each must be there."""
+    found = set()
+    for name in p.variables:
+        for pre in (f"v(i_{tag}", f"v(q_{tag}"):
+            if name.startswith(pre) and name.endswith(")") and name[len(pre):-1].isdigit():
+                found.add(int(name[len(pre):-1]))
+    nums = sorted(found)
+    if nums != list(range(1, len(nums) + 1)):
+        raise MeasureError(f"{tag}: instance numbers are not 1..n ({nums[:5]} ...)")
+    for k in nums:
+        for v in (f"v(i_{tag}{k})", f"v(q_{tag}{k})"):
+            if v not in p:
+                raise RawError(f"{v} missing")
+    return nums
+
+
 def cmp_offset(rundir: Path) -> dict[str, float]:
-    p, t, half, tr, _ = _clocked_run(rundir / "cmp_offset.raw", "v(vdd)", "v(clk)")
-    tr = tr[(tr >= T_SETTLED) & (tr + OS_READ_AFTER <= t[-1])]
+    p, t, half, tr, _ = _clocked_run(rundir / "cmp_offset.raw", "v(vdd)", "v(clk)", 0.0)
+    tr = tr[tr + OS_READ_AFTER <= t[-1]]
     if len(tr) < 3:
         raise MeasureError(f"only {len(tr)} strobes of the search in the run")
+    bias_settled(p, tr)
     out: dict[str, float] = {}
-    worst = {"p": 0.0, "n": 0.0}
-    for name, (i, kind) in OS_CASES.items():
-        diff = p[f"v(inp{i})"] - p[f"v(cm{i})"]
-        d = np.array([value_at(t, diff, te) for te in tr])
-        q = [read_q(t, p[f"v(q{i})"], te + OS_READ_AFTER, half) for te in tr]
-        os_, width = search_offset(d, q)
-        if width > OS_RESOLUTION:
-            raise MeasureError(f"{name}: the search closed only to {width * 1e3:.3f} mV")
-        out[f"offset_{name}_mv"] = os_ * 1e3
-        if abs(os_) > abs(worst[kind]):
-            worst[kind] = os_
-    out = {"offset_p_mv": worst["p"] * 1e3, "offset_n_mv": worst["n"] * 1e3, **out}
-    return out
+    sigma = {"p": [], "n": []}
+    for name, (tag, kind) in OS_ENDS.items():
+        cm = p[f"v(cm_{tag})"]
+        offsets = []
+        for k in instances(p, tag):
+            diff = p[f"v(i_{tag}{k})"] - cm
+            d = np.array([value_at(t, diff, te) for te in tr])
+            q = [read_q(t, p[f"v(q_{tag}{k})"], te + OS_READ_AFTER, half) for te in tr]
+            try:
+                os_, width = search_offset(d, q)
+            except MeasureError as exc:
+                raise MeasureError(f"{name} comparator {k}: {exc}") from None
+            if width > OS_RESOLUTION:
+                raise MeasureError(f"{name} comparator {k}: the search closed only to "
+                                   f"{width * 1e3:.3f} mV")
+            offsets.append(os_)
+        mean, sd = end_statistics(np.array(offsets))
+        out[f"sigma_{name}_mv"] = sd * 1e3
+        out[f"mean_{name}_mv"] = mean * 1e3
+        out[f"worst_{name}_mv"] = float(np.max(np.abs(offsets))) * 1e3
+        out[f"count_{name}"] = float(len(offsets))
+        sigma[kind].append(sd)
+    return {"offset_p_mv": max(sigma["p"]) * 1e3, "offset_n_mv": max(sigma["n"]) * 1e3, **out}
 
 
 BENCHES = {"cmp": cmp, "ladder": ladder, "cmp_offset": cmp_offset}

@@ -82,27 +82,6 @@ def settling_time(t: np.ndarray, v: np.ndarray, t_edge: float, t_end: float, tol
     return float(ts[k] + frac * (ts[k + 1] - ts[k]) - t_edge)
 
 
-def settle_remaining(v0: np.ndarray, v1: np.ndarray, v2: np.ndarray,
-                     floor: float = 1e-6) -> np.ndarray:
-    """Distance of a first-order settling from its final value at the last of three equally
-    spaced samples: with d1 = v1 - v0, d2 = v2 - v1 and r = d2 / d1 = exp(-dt / tau), the rest
-    is |d2| r / (1 - r). Changes under floor (volts) count as settled; a change that does not
-    shrink (r outside 0..0.95) cannot be extrapolated and raises MeasureError.
-    """
-    v0, v1, v2 = (np.atleast_1d(np.asarray(x, dtype=float)) for x in (v0, v1, v2))
-    d1, d2 = v1 - v0, v2 - v1
-    out = np.zeros_like(d2)
-    for k in range(len(d2)):
-        if abs(d2[k]) < floor:
-            out[k] = abs(d2[k])
-            continue
-        r = d2[k] / d1[k] if d1[k] != 0 else np.inf
-        if not (0 < r < 0.95):
-            raise MeasureError(f"sample {k}: still moving without settling (ratio {r:.3g})")
-        out[k] = abs(d2[k]) * r / (1 - r)
-    return out
-
-
 def double_injection(a: np.ndarray, d: np.ndarray) -> np.ndarray:
     """Loop gain from a double-injection probe (Middlebrook's general feedback theorem).
 

@@ -1,8 +1,4 @@
-"""The datasheet's curves, from the raw files of a sign-off run at tt.
-
-`python3 -m dubcol.plots [RUN_DIR]` reads the run folders of `signoff run signoff/dubcol.toml`
-(default build/signoff/dubcol/spec) and writes doc/img/*.png. Each picture names its run.
-"""
+"""The curves of a sign-off run at tt, as small PNG files."""
 from __future__ import annotations
 
 import sys

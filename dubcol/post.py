@@ -7,13 +7,15 @@ the script with a non-zero exit and no figure.
 from __future__ import annotations
 
 import os
+import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from dubcol.measures import (MeasureError, digital, first_crossing, loop_margin, mean_power,
-                             settle_remaining, settling_time, value_at)
+                             settling_time, value_at)
 from dubcol.raw import Plot, RawError, read_raw
 from dubcol.schedule import EDGE, I_TEST, PG_RISE, Schedule
 from dubcol.vectors import ROWS, lsb, read_order
@@ -79,13 +81,10 @@ def column(rundir: Path, period: float) -> dict[str, float]:
         margin = min(margin, vmargin)
         rows.append((v.name, "".join(str(b) for b in bits[::-1]), lvl, v.ideal_level(rf), err,
                      vmargin, ok))
-    # Each tap's distance at DONE from the value it settles to, before comparators 2..15 strobe
-    # (they start after DONE): extrapolated from the taps' last two changes over two clock
-    # periods each, sampled at one phase of the clock, 2 ns before DONE (when CAL opens, the
-    # reference switch shares its charge with T1 for a few ns).
+    # How far each tap moved over the last four periods before DONE, both samples 2 ns before a
+    # falling edge (the trim code has held for 198 ns, and CAL has not opened yet)
     te = t_done - 2e-9
-    tap_dist = float(np.max(settle_remaining(taps_at(te - 4 * period), taps_at(te - 2 * period),
-                                             taps_at(te), floor=10e-6)))
+    tap_dist = float(np.max(np.abs(taps_at(te) - taps_at(te - 4 * period))))
     # and how far the taps move once all 15 comparators strobe (kickback's mean current)
     tap_kick = float(np.max(np.abs(taps_at(t3) - taps_at(t_done))))
     print(f"{'vector':>7} {'code D15..D1':>16} {'V(OUT) V':>10} {'ideal V':>10} {'error LSB':>10}"
@@ -174,6 +173,31 @@ def trim_drift(rundir: Path) -> dict[str, float]:
             "worth_ratio": float(np.max(np.abs(worth_hot)) / np.max(np.abs(worth_cold)))}
 
 
+
+SUPPLY_ENDS = (1.62, 1.98)      # the specification's supply range (benches/trim_supply.sp)
+
+
+def trim_supply(rundir: Path) -> dict[str, float]:
+    """A code trimmed at one end of the supply range and read at the other, both directions.
+
+    The raw file holds the 63-code sweeps at 1.62 V and 1.98 V for a pair offset of +12 mV, then
+    the same for -12 mV. The code the search would settle on is the one nearest zero offset at
+    the trimming supply; shift_mv is the largest change of its offset at the other supply."""
+    sweeps = trim_sweeps(rundir / "trim_supply.raw", 4)
+    for k, sw in enumerate(sweeps):
+        want = SUPPLY_ENDS[k % 2]
+        got = sw["v(supply)"]
+        if np.ptp(got) > 1e-6 or abs(float(got[0]) - want) > 1e-3:
+            raise MeasureError(f"trim_supply.raw: sweep {k + 1} is not at {want} V")
+    shift = held = 0.0
+    for low, high in (sweeps[0:2], sweeps[2:4]):
+        for trimmed, read in ((low, high), (high, low)):
+            off_t, off_r = trimmed["offset"] * 1e3, read["offset"] * 1e3
+            k = int(np.argmin(np.abs(off_t)))
+            shift = max(shift, abs(off_r[k] - off_t[k]))
+            held = max(held, abs(off_r[k]))
+    return {"shift_mv": shift, "held_offset_mv": held}
+
 def loop(rundir: Path) -> dict[str, float]:
     """Phase margins from the loop gain T of each case (double-injection probe)."""
     p = one_plot(rundir / "loop.raw", "ac")
@@ -205,11 +229,172 @@ def settle(rundir: Path) -> dict[str, float]:
     return {"time_ns": max(rise, fall) * 1e9, "rise_ns": rise * 1e9, "fall_ns": fall * 1e9}
 
 
+
+# Devices the headroom row leaves out, by their nets (which keep their names once the core is
+# extracted, while the devices are renumbered): switches and inverters have their gate on a
+# logic line, and the half unit's lower device (drain on D0M) works in triode by design.
+LOGIC_NETS = {"cal"} | {f"trim{b}" for b in range(7)} | {f"trim{b}b" for b in range(7)}
+TRIODE_DRAINS = {"d0m": "lower device of the stacked half unit: triode by design"}
+OFF_CURRENT = 1e-9          # a device that carries less is off in that case, and not judged
+HEADROOM_CASES = ("0_0", "0_31", "0_-31", "15_0")   # rows on, trim code (benches/headroom.sp)
+CORE_PREFIX = "m.xcore."
+
+
+@dataclass
+class Mos:
+    name: str               # as simulated, e.g. m.xcore.xmpc3.msky130_fd_pr__pfet_01v8_lvt
+    drain: str
+    gate: str
+    source: str
+    w: float
+    l: float
+
+    @property
+    def label(self) -> str:
+        inst = self.name[len(CORE_PREFIX):].split(".")[0]
+        return f"{inst} (d {_net(self.drain)}, g {_net(self.gate)}, s {_net(self.source)})"
+
+    def excluded(self) -> str:
+        if _net(self.gate) in LOGIC_NETS:
+            return "switch or inverter: gate on a logic line"
+        if _net(self.drain) in TRIODE_DRAINS:
+            return TRIODE_DRAINS[_net(self.drain)]
+        return ""
+
+
+def _net(node: str) -> str:
+    return node.rsplit(".", 1)[-1].lower()
+
+
+_LISTING_MOS = re.compile(r"^\s*\d+\s*:\s*(m\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+"
+                          r".*?\sl=\s*(\S+)\s+w=\s*(\S+)")
+
+
+def read_listing(path: Path) -> dict[str, Mos]:
+    """The core's MOSFETs with their nets, from ngspice's `listing expand`."""
+    if not path.is_file():
+        raise MeasureError(f"{path.name} is missing")
+    devices: dict[str, Mos] = {}
+    for line in path.read_text(errors="replace").splitlines():
+        m = _LISTING_MOS.match(line)
+        if not m or not m.group(1).lower().startswith(CORE_PREFIX):
+            continue
+        name = m.group(1).lower()
+        try:
+            w, l = float(m.group(7)), float(m.group(6))
+        except ValueError as exc:
+            raise MeasureError(f"{path.name}: {name} has no readable size") from exc
+        devices[name] = Mos(name, m.group(2).lower(), m.group(3).lower(), m.group(4).lower(), w, l)
+    if not devices:
+        raise MeasureError(f"{path.name} lists no device of the core")
+    return devices
+
+
+def read_show(path: Path) -> tuple[str, dict[str, dict[str, float]]]:
+    """(first line, {device name as printed: {parameter: value}}) of ngspice's `show` tables.
+
+    show prints the devices in blocks of a few columns, a 'device' line of names (cut to 21
+    characters) and one line a parameter.
+    """
+    if not path.is_file():
+        raise MeasureError(f"{path.name} is missing")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines:
+        raise MeasureError(f"{path.name} is empty")
+    ops: dict[str, dict[str, float]] = {}
+    names: list[str] = []
+    for line in lines[1:]:
+        tok = line.split()
+        if not tok or tok[0] in ("model",) or line.lstrip().startswith("BSIM"):
+            continue
+        if tok[0] == "device":
+            names = [n.lower() for n in tok[1:]]
+            for n in names:
+                if n in ops:
+                    raise MeasureError(f"{path.name}: device {n} printed twice")
+                ops[n] = {}
+            continue
+        if not names or len(tok) != len(names) + 1:
+            raise MeasureError(f"{path.name}: line '{line.strip()[:60]}' does not fit its block")
+        for n, v in zip(names, tok[1:]):
+            try:
+                ops[n][tok[0]] = float(v)
+            except ValueError as exc:
+                raise MeasureError(f"{path.name}: {tok[0]} of {n} is '{v}'") from exc
+    if not ops:
+        raise MeasureError(f"{path.name} holds no operating point")
+    return lines[0].strip(), ops
+
+
+def match_printed(devices: dict[str, Mos], ops: dict[str, dict[str, float]],
+                  where: str) -> dict[str, dict[str, float]]:
+    """The operating point of each core device, its printed name being a cut of the full one."""
+    out: dict[str, dict[str, float]] = {}
+    for printed, op in ops.items():
+        full = [n for n in devices if n.startswith(printed)]
+        if len(full) > 1:
+            raise MeasureError(f"{where}: printed name {printed} fits {len(full)} devices")
+        if full:
+            out[full[0]] = op
+    missing = sorted(set(devices) - set(out))
+    if missing:
+        raise MeasureError(f"{where}: no operating point for {', '.join(missing[:3])}")
+    return out
+
+
+def least_headroom(devices: dict[str, Mos], cases: dict[str, dict[str, dict[str, float]]]
+                   ) -> tuple[float, str, str, dict[str, tuple[float, str]]]:
+    """Least |Vds| - |Vdsat| over the devices meant to be saturated and over the cases:
+    (headroom V, device, case, {device: (its least headroom, case)}). A device off in a case
+    (|Id| under OFF_CURRENT) is not judged in it."""
+    table: dict[str, tuple[float, str]] = {}
+    for case, ops in cases.items():
+        for name, dev in devices.items():
+            if dev.excluded():
+                continue
+            op = ops[name]
+            try:
+                vds, vdsat, cur = op["vds"], op["vdsat"], op["id"]
+            except KeyError as exc:
+                raise MeasureError(f"case {case}: {name} lacks {exc}") from exc
+            if abs(cur) < OFF_CURRENT:
+                continue
+            room = abs(vds) - abs(vdsat)
+            if name not in table or room < table[name][0]:
+                table[name] = (room, case)
+    if not table:
+        raise MeasureError("no device was judged")
+    worst = min(table, key=lambda n: table[n][0])
+    return table[worst][0], worst, table[worst][1], table
+
+
+def headroom(rundir: Path) -> dict[str, float]:
+    """Least saturation headroom of the core's devices over the bench's operating points."""
+    devices = read_listing(rundir / "headroom_devices.txt")
+    cases = {}
+    for case in HEADROOM_CASES:
+        path = rundir / f"headroom_{case}.txt"
+        title, ops = read_show(path)
+        cases[title] = match_printed(devices, ops, path.name)
+    least, worst, where, table = least_headroom(devices, cases)
+    print(f"{'device (nets)':<44} {'W/L um':>12} {'least mV':>9}  case")
+    for name in sorted(devices, key=lambda n: table.get(n, (np.inf,))[0]):
+        dev = devices[name]
+        size = f"{dev.w:g}/{dev.l:g}"
+        if name in table:
+            print(f"{dev.label:<44} {size:>12} {table[name][0] * 1e3:9.1f}  {table[name][1]}")
+        else:
+            print(f"{dev.label:<44} {size:>12} {'-':>9}  {dev.excluded() or 'off in every case'}")
+    print(f"least: {devices[worst].label}, {least * 1e3:.1f} mV, {where}")
+    return {"headroom_mv": least * 1e3, "devices_judged": len(table)}
+
 BENCHES = {
     "trim": trim,
     "trim_drift": trim_drift,
+    "trim_supply": trim_supply,
     "loop": loop,
     "settle": settle,
+    "headroom": headroom,
     "column": lambda d: column(d, 200e-9),
     "column_10m": lambda d: column(d, 100e-9),
     "cal": cal,

@@ -1,10 +1,4 @@
-"""Reading ngspice raw files (binary and ASCII), strictly.
-
-A raw file holds one or more plots. Each plot has a header (Title, Date, Plotname, Flags,
-No. Variables, No. Points, Variables) and then its values. Anything that does not parse, a
-truncated data block, a count that does not match, or a value that is not finite raises
-RawError: a measure never turns a damaged file into a figure.
-"""
+"""Strict reader of ngspice raw files: anything that does not parse raises RawError."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field

@@ -1,11 +1,4 @@
-"""Run time of each bench in a sign-off run (the review's simulation-cost finding).
-
-`python3 -m dubcol.runtimes [RUN_DIR]` reads the run folders of `signoff run` (default
-build/signoff/dubcol/spec): a run's time is from its deck being written (run.sp) to its last
-output (the raw file or post.log). Prints a Markdown table: bench, runs, mean and longest seconds
-a run, and core-minutes in all. Times are wall-clock on a loaded machine, so they are an upper
-bound of the bench's cost.
-"""
+"""Run time of each bench in a sign-off run, as a Markdown table."""
 from __future__ import annotations
 
 import sys

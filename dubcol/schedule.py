@@ -1,11 +1,4 @@
-"""Timing of the top-cell benches (architecture, "Operation and timing").
-
-Power-up: every supply and bench reference ramps from zero in 100 ns from t = 0; PG rises at
-1 us. CLK rises at CLK_DELAY + n * period. Word lines change 30 ns after a strobe; a vector is
-read at the strobe (V(OUT) just before it) and its code at the next falling edge. The first
-read strobe is the first rising edge after the latest DONE the logic can give (checked by the
-measure: a DONE later than that voids the run).
-"""
+"""Timing of the top-cell benches."""
 from __future__ import annotations
 
 from dataclasses import dataclass

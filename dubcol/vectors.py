@@ -1,11 +1,4 @@
-"""The 31 read vectors of the column and the order they are read in.
-
-Specification, "How each row is measured": each sum S is read twice, with no other word line
-on (fewest off cells) and with all 15 word lines on (most off cells, 15 - S of them); S = 15 has
-one form. The order puts a far sum before every vector (the review's case of a code read after a
-large step): each step is at least 7 sums, and the order holds both 0 -> 15 (no other line
-on) and 15 -> 0 (all word lines on).
-"""
+"""The 31 read vectors of the column and their read order."""
 from __future__ import annotations
 
 from dataclasses import dataclass

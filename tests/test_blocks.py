@@ -49,30 +49,35 @@ def _tri(t, tc, width, peak):
 
 # ---------------------------------------------------------------- cmp
 
-# strobes as in benches/cmp.sp: CLK rises at 0.3 + 0.2 k us (k = 0..4), 50 % at +0.5 ns
-CMP_EDGES = [300.5e-9 + 200e-9 * k for k in range(5)]
-# decision delays (s) of each stiff case at each strobe; strobe 1 (0.3 us) is not timed
+# strobes as in benches/cmp.sp: CLK rises at 0.3 + 0.2 k us (k = 0..8), 50 % at +0.5 ns; the bias
+# has settled from 1.1 us (k = 4) on
+CMP_EDGES = [300.5e-9 + 200e-9 * k for k in range(9)]
+# decision delays (s) of each stiff case at each strobe; strobes before 1.1 us are not timed
 CMP_DELAY = {
-    1: [20e-9, 4.0e-9, 5.5e-9, 4.5e-9, 5.0e-9],     # P: worst timed 5.5 ns (the 20 ns is strobe 1)
-    2: [5.0e-9, 5.2e-9, 5.1e-9, 4.9e-9, 5.0e-9],
-    3: [0.8e-9, 0.7e-9, 0.9e-9, 0.8e-9, 0.7e-9],     # N: worst 0.9 ns
-    4: [0.6e-9, 0.8e-9, 0.8e-9, 0.7e-9, 0.6e-9],
+    1: [20e-9, 4.0e-9, 5.5e-9, 4.5e-9, 5.0e-9, 4.0e-9, 5.5e-9, 4.5e-9, 5.0e-9],   # P: worst timed 5.5 ns
+    2: [5.0e-9, 5.2e-9, 5.1e-9, 30e-9, 4.9e-9, 5.0e-9, 5.1e-9, 5.2e-9, 5.0e-9],   # 30 ns before 1.1 us
+    3: [0.8e-9, 0.7e-9, 0.9e-9, 0.8e-9, 0.7e-9, 0.8e-9, 0.6e-9, 0.8e-9, 0.9e-9],  # N: worst 0.9 ns
+    4: [0.6e-9, 0.8e-9, 0.8e-9, 0.7e-9, 0.6e-9, 0.7e-9, 0.6e-9, 0.6e-9, 0.6e-9],
 }
 CMP_CM = {1: 0.43, 2: 0.79, 3: 0.72, 4: 1.26}
 CMP_I = {1: 3.8e-6, 2: 4.0e-6, 3: 4.5e-6, 4: 4.2e-6}   # static supply currents
 SPIKE = 1e-13          # charge of a current spike at each decision (C): 0.5 uA mean at 5 MHz
+CLK_Q = {1: 4e-15, 2: 4e-15, 3: 9e-15, 4: 7e-15}        # charge into CLK at each rising edge
 
 
-def cmp_raw(path, wrong_at: tuple[int, int] | None = (3, 3), kick_outside: float = 3e-3):
-    t = np.round(np.arange(0, 1.2e-6 + 1e-13, 0.1e-9), 13)
-    clk = _clock(t, 300e-9, 200e-9, 5)
+def cmp_raw(path, wrong_at: tuple[int, int] | None = (3, 6), kick_outside: float = 3e-3,
+            bias_step: float = 0.0):
+    t = np.round(np.arange(0, 2.0e-6 + 1e-13, 0.1e-9), 13)
+    clk = _clock(t, 300e-9, 200e-9, 9)
     vdd = _ramp(t, 0, 100e-9, 0, VDD)
-    # INP - INN = +, -, +, -, + 0.5 mV, changed 10 ns after each CLK falling edge
+    # INP - INN = +, -, +, -, ... 0.5 mV, changed 10 ns after each CLK falling edge
     d = np.full_like(t, 0.5e-3)
     for k, te in enumerate(CMP_EDGES[1:], start=1):
         sign = -1 if k % 2 else 1
         d = np.where(t >= te - 200e-9 + 110e-9, sign * 0.5e-3, d)
-    data = {"time": t, "v(clk1)": clk, "v(vdd1)": vdd}
+    data = {"time": t, "v(clk1)": clk, "v(vdd1)": vdd,
+            "v(biasp)": _ramp(t, 0, 800e-9, VDD, 0.58) + _ramp(t, 1.5e-6, 1.501e-6, 0, bias_step),
+            "v(biasn)": _ramp(t, 400e-9, 800e-9, 0, 0.72)}
     for i, cm in CMP_CM.items():
         data[f"v(inp{i})"] = cm + d
         data[f"v(cm{i})"] = np.full_like(t, cm)
@@ -86,14 +91,18 @@ def cmp_raw(path, wrong_at: tuple[int, int] | None = (3, 3), kick_outside: float
         data[f"v(q{i})"] = _q(t, edges)
     for i in range(5, 9):
         data[f"v(q{i})"] = data[f"v(q{i - 4})"]
-    # kick at INN of the cases behind 72 kOhm; the 3 mV one is before the window (0.5 to 1.1 us)
-    data["v(inn5)"] = data["v(cm1)"] + _tri(t, 350e-9, 4e-9, kick_outside)
-    data["v(inn6)"] = data["v(cm2)"] + _tri(t, 905e-9, 4e-9, 0.4e-3)
-    data["v(inn7)"] = data["v(cm3)"] - _tri(t, 710e-9, 4e-9, 1.2e-3)
-    data["v(inn8)"] = data["v(cm4)"] + _tri(t, 1050e-9, 4e-9, 0.8e-3)
+    # kick at INN of the cases behind 72 kOhm; the 3 mV one is before the window (1.1 to 1.7 us)
+    data["v(inn5)"] = data["v(cm1)"] + _tri(t, 950e-9, 4e-9, kick_outside)
+    data["v(inn6)"] = data["v(cm2)"] + _tri(t, 1505e-9, 4e-9, 0.4e-3)
+    data["v(inn7)"] = data["v(cm3)"] - _tri(t, 1310e-9, 4e-9, 1.2e-3)
+    data["v(inn8)"] = data["v(cm4)"] + _tri(t, 1650e-9, 4e-9, 0.8e-3)
     for i, cur in CMP_I.items():
         spikes = sum(_tri(t, te + 5e-9, 2e-9, 2 * SPIKE / 2e-9) for te in CMP_EDGES)
         data[f"i(vdd{i})"] = -(cur + spikes)
+        # the CLK source delivers CLK_Q on each rising edge and takes it back on the falling one
+        iq = sum(_tri(t, te, 1e-9, 2 * CLK_Q[i] / 1e-9) - _tri(t, te + 100e-9, 1e-9, 2 * CLK_Q[i] / 1e-9)
+                 for te in CMP_EDGES)
+        data[f"i(vck{i})"] = -iq
     return data
 
 
@@ -102,11 +111,26 @@ def test_cmp_known_figures(tmp_path):
     f = blocks.cmp(tmp_path)
     assert f["tdec_p_ns"] == pytest.approx(5.5, abs=1e-6)
     assert f["tdec_n_ns"] == pytest.approx(0.9, abs=1e-6)
-    assert f["wrong"] == 1            # case 3, strobe 4: Q stayed high on -0.5 mV
+    assert f["wrong"] == 1            # case 3, strobe 7: Q stayed high on -0.5 mV
     assert f["kick_mv"] == pytest.approx(1.2, rel=1e-9)
     mean_i = {i: c + SPIKE / 200e-9 for i, c in CMP_I.items()}
-    want = 7 * VDD * max(mean_i[1], mean_i[2]) + 8 * VDD * max(mean_i[3], mean_i[4])
-    assert f["power_uw"] == pytest.approx(want * 1e6, rel=1e-6)
+    clk = {i: CLK_Q[i] * VDD / 200e-9 for i in CMP_I}
+    assert f["clk3_uw"] == pytest.approx(clk[3] * 1e6, rel=1e-3)
+    total = {i: VDD * mean_i[i] + clk[i] for i in CMP_I}
+    want = 7 * max(total[1], total[2]) + 8 * max(total[3], total[4])
+    assert f["power_uw"] == pytest.approx(want * 1e6, rel=1e-4)
+
+
+def test_cmp_worst_power_either_instance(tmp_path):
+    """The worse of the two instances of a type counts, whichever it is."""
+    data = cmp_raw(tmp_path, wrong_at=None)
+    for a, b in ((1, 2), (3, 4)):
+        for v in ("i(vdd{})", "i(vck{})"):
+            data[v.format(a)], data[v.format(b)] = data[v.format(b)], data[v.format(a)]
+    _write(tmp_path / "cmp.raw", data)
+    swapped = blocks.cmp(tmp_path)["power_uw"]
+    _write(tmp_path / "cmp.raw", cmp_raw(tmp_path, wrong_at=None))
+    assert swapped == pytest.approx(blocks.cmp(tmp_path)["power_uw"], rel=1e-3)
 
 
 def test_cmp_all_right(tmp_path):
@@ -119,10 +143,16 @@ def test_cmp_all_right(tmp_path):
 def test_cmp_undecided_counts_wrong(tmp_path):
     data = cmp_raw(tmp_path, wrong_at=None)
     q = data["v(q2)"]
-    sel = (data["time"] > 700e-9) & (data["time"] < 900e-9)
-    q[sel] = VDD / 2 + 0.05                      # Q stuck mid-supply through strobe 3
+    sel = (data["time"] > 1300e-9) & (data["time"] < 1500e-9)
+    q[sel] = VDD / 2 + 0.05                      # Q stuck mid-supply through the strobe at 1.3 us
     _write(tmp_path / "cmp.raw", data)
     assert blocks.cmp(tmp_path)["wrong"] >= 1
+
+
+def test_cmp_moving_bias_fails(tmp_path):
+    _write(tmp_path / "cmp.raw", cmp_raw(tmp_path, bias_step=5e-3))
+    with pytest.raises(MeasureError, match="bias"):
+        blocks.cmp(tmp_path)
 
 
 def test_cmp_truncated_raw_gives_no_figure(tmp_path, monkeypatch, capsys):
@@ -140,7 +170,7 @@ def test_cmp_truncated_raw_gives_no_figure(tmp_path, monkeypatch, capsys):
 
 def test_cmp_missing_vector_fails(tmp_path):
     data = cmp_raw(tmp_path)
-    del data["i(vdd3)"]
+    del data["i(vck3)"]
     _write(tmp_path / "cmp.raw", data)
     with pytest.raises(RawError):
         blocks.cmp(tmp_path)
@@ -167,21 +197,50 @@ def ladder_raw(err: dict[int, float], settle: dict[int, float], rf=5.5e3):
     return data
 
 
+def regulator_loop(path, p2_hz: float, t0_db: float = 40.0, p1_hz: float = 1e4):
+    """A two-pole loop gain written as the regulator's raw file; returns its exact margin."""
+    f = np.logspace(3, 9, 2401)
+    s = 2j * np.pi * f
+    t_loop = 10 ** (t0_db / 20) / ((1 + s / (2 * np.pi * p1_hz)) * (1 + s / (2 * np.pi * p2_hz)))
+    plot = Plot("synthetic", "AC Analysis", True, ["frequency", "treg"])
+    plot.data = {"frequency": f.astype(complex), "treg": t_loop}
+    write_raw(path, [plot])
+    k = np.argmin(np.abs(np.abs(t_loop) - 1))
+    return 180 + np.degrees(np.angle(t_loop[k]))
+
+
 def test_ladder_known_errors(tmp_path):
     err = {s: 0.1e-3 for s in range(1, 16)}
     err[9] = -0.35e-3
     settle = {15: 0.2e-3, 3: -0.05e-3}
     _write(tmp_path / "ladder.raw", ladder_raw(err, settle))
+    pm = regulator_loop(tmp_path / "ladreg.raw", 2e6)
     f = blocks.ladder(tmp_path)
     assert f["tap_error_mv"] == pytest.approx(0.35, rel=1e-6)
     assert f["tap_error_tap"] == 9
     assert f["tap_settle_mv"] == pytest.approx(0.2, rel=1e-6)
     assert f["rf_copy_mv"] == pytest.approx(54.45, rel=1e-9)
+    assert f["reg_pm_deg"] == pytest.approx(pm, abs=0.3)
+    assert f["reg_gain_db"] == pytest.approx(40.0, abs=0.05)
+
+
+@pytest.mark.parametrize("p2_hz", [0.5e6, 4e6])
+def test_ladder_regulator_margin_follows_second_pole(tmp_path, p2_hz):
+    _write(tmp_path / "ladder.raw", ladder_raw({}, {}))
+    pm = regulator_loop(tmp_path / "ladreg.raw", p2_hz)
+    assert blocks.ladder(tmp_path)["reg_pm_deg"] == pytest.approx(pm, abs=0.3)
+
+
+def test_ladder_without_regulator_loop_fails(tmp_path):
+    _write(tmp_path / "ladder.raw", ladder_raw({}, {}))
+    with pytest.raises((RawError, MeasureError, FileNotFoundError)):
+        blocks.ladder(tmp_path)
 
 
 def test_ladder_scales_with_rf(tmp_path):
     """Taps exactly at T_S for another R_F give no error: the target follows the R_F copy."""
     _write(tmp_path / "ladder.raw", ladder_raw({}, {}, rf=4.2e3))
+    regulator_loop(tmp_path / "ladreg.raw", 2e6)
     f = blocks.ladder(tmp_path)
     assert f["tap_error_mv"] < 1e-9
     assert f["tap_settle_mv"] < 1e-9
@@ -205,10 +264,18 @@ def test_ladder_short_run_fails(tmp_path):
 
 # ---------------------------------------------------------------- cmp_offset
 
-OS_EDGES = [500.5e-9 + 200e-9 * k for k in range(9)]
+# as benches/cmp_offset.sp: strobes at 0.1 + 0.2 k us (k = 0..7), 50 % at +0.5 ns; after strobe k
+# (k = 0..6) D moves by 8 mV / 2^k against the decision, 80 ns after CLK rises
+OS_EDGES = [100.5e-9 + 200e-9 * k for k in range(8)]
+OS_TAGS = {"p_lo": ("plo", 0.43), "p_hi": ("phi", 0.79), "n_lo": ("nlo", 0.72), "n_hi": ("nhi", 1.26)}
+GRID = 0.0625e-3       # bracket middles of the search are odd multiples of this
+# a fixed draw of 30 values, scaled below to a known mean and sigma
+Z30 = np.array([0.50, -1.38, 0.64, 1.52, -0.23, -0.23, 1.58, 0.77, -0.47, 0.54, -0.46, -0.47,
+                0.24, -1.91, -1.72, -0.56, -1.01, 0.31, -0.91, -1.41, 1.47, -0.23, 0.07, -1.42,
+                -0.54, 0.11, -1.15, 0.38, -0.60, -0.29])
 
 
-def search(os_: float, steps: int = 8, first: float = 8e-3) -> tuple[list[float], list[int]]:
+def search(os_: float, steps: int = 7, first: float = 8e-3) -> tuple[list[float], list[int]]:
     """The deck's search: D from 0, moved by first / 2^k after strobe k against the decision."""
     d, ds, qs = 0.0, [], []
     for k in range(steps + 1):
@@ -220,45 +287,130 @@ def search(os_: float, steps: int = 8, first: float = 8e-3) -> tuple[list[float]
     return ds, qs
 
 
-def offset_raw(offsets: dict[int, float]):
-    t = np.round(np.arange(0, 2.2e-6 + 1e-13, 0.1e-9), 13)
-    data = {"time": t, "v(clk)": _clock(t, 500e-9, 200e-9, 9), "v(vdd)": _ramp(t, 0, 100e-9, 0, VDD)}
-    cms = {1: 0.43, 2: 0.79, 3: 0.72, 4: 1.26}
-    for i, os_ in offsets.items():
-        ds, qs = search(os_)
-        d = np.zeros_like(t)
-        for k in range(1, len(ds)):
-            t0 = OS_EDGES[k - 1] - 0.5e-9 + 80e-9
-            d += _ramp(t, t0, t0 + 11e-9, 0, ds[k] - ds[k - 1])
-        data[f"v(cm{i})"] = np.full_like(t, cms[i])
-        data[f"v(inp{i})"] = cms[i] + d
-        data[f"v(q{i})"] = _q(t, [(te + 5e-9, q) for te, q in zip(OS_EDGES, qs)])
+def spread(mean: float, sigma: float, n: int = 30) -> np.ndarray:
+    """n offsets of the given mean and sigma, each moved to the middle of its search bracket
+    (so the search finds it exactly)."""
+    z = np.resize(Z30, n)
+    z = (z - z.mean()) / z.std(ddof=1)
+    return (np.floor((mean + sigma * z) / (2 * GRID)) * 2 + 1) * GRID
+
+
+def offset_raw(offsets: dict[str, np.ndarray], dt: float = 0.5e-9):
+    t = np.round(np.arange(0, 1.6e-6 + 1e-13, dt), 13)
+    data = {"time": t, "v(clk)": _clock(t, 100e-9, 200e-9, 8), "v(vdd)": np.full_like(t, VDD),
+            "v(biasp)": np.full_like(t, 0.58), "v(biasn)": np.full_like(t, 0.72)}
+    for name, offs in offsets.items():
+        tag, cm = OS_TAGS[name]
+        data[f"v(cm_{tag})"] = np.full_like(t, cm)
+        for k, os_ in enumerate(offs, start=1):
+            ds, qs = search(os_)
+            d = np.zeros_like(t)
+            for j in range(1, len(ds)):
+                t0 = OS_EDGES[j - 1] - 0.5e-9 + 80e-9
+                d += _ramp(t, t0, t0 + 11e-9, 0, ds[j] - ds[j - 1])
+            data[f"v(i_{tag}{k})"] = cm + d
+            data[f"v(q_{tag}{k})"] = _q(t, [(te + 5e-9, q) for te, q in zip(OS_EDGES, qs)])
     return data
 
 
+def four_ends(p_lo=(0.0, 1.0e-3), p_hi=(0.0, 1.0e-3), n_lo=(0.0, 1.0e-3), n_hi=(0.0, 1.0e-3)):
+    return {"p_lo": spread(*p_lo), "p_hi": spread(*p_hi), "n_lo": spread(*n_lo), "n_hi": spread(*n_hi)}
+
+
 def test_search_known_bracket():
-    # +1.23 mV: D = 0, 8, 4, 2, 1, 1.5, 1.25, 1.125, 1.1875 mV -> bracket 1.1875 to 1.25 mV
+    # +1.23 mV: D = 0, 8, 4, 2, 1, 1.5, 1.25, 1.125 mV -> bracket 1.125 to 1.25 mV
     ds, qs = search(1.23e-3)
-    assert np.allclose(np.array(ds) * 1e3, [0, 8, 4, 2, 1, 1.5, 1.25, 1.125, 1.1875])
+    assert np.allclose(np.array(ds) * 1e3, [0, 8, 4, 2, 1, 1.5, 1.25, 1.125])
     os_, width = blocks.search_offset(np.array(ds), qs)
-    assert os_ == pytest.approx(1.21875e-3, abs=1e-12)
-    assert width == pytest.approx(0.0625e-3, abs=1e-12)
+    assert os_ == pytest.approx(1.1875e-3, abs=1e-12)
+    assert width == pytest.approx(0.125e-3, abs=1e-12)
 
 
-def test_cmp_offset_known_offsets(tmp_path):
-    offs = {1: 1.23e-3, 2: -3.1e-3, 3: 0.4e-3, 4: -5.7e-3}
+def test_spread_is_what_it_says():
+    x = spread(0.5e-3, 1.5e-3)
+    assert np.mean(x) == pytest.approx(0.5e-3, abs=0.05e-3)
+    assert np.std(x, ddof=1) == pytest.approx(1.5e-3, rel=0.03)
+
+
+@pytest.mark.parametrize("lo, hi", [(1.6e-3, 0.8e-3), (0.8e-3, 1.6e-3)])
+def test_cmp_offset_larger_end_sigma(tmp_path, lo, hi):
+    """Each type's figure is the larger of its two ends' sigmas, whichever end it is."""
+    offs = four_ends(p_lo=(0.3e-3, lo), p_hi=(-0.2e-3, hi), n_lo=(0.0, hi * 1.5), n_hi=(0.1e-3, lo * 1.5))
     _write(tmp_path / "cmp_offset.raw", offset_raw(offs))
     f = blocks.cmp_offset(tmp_path)
-    assert f["offset_p_lo_mv"] == pytest.approx(1.21875, abs=1e-6)
-    for name, i in (("p_lo", 1), ("p_hi", 2), ("n_lo", 3), ("n_hi", 4)):
-        assert abs(f[f"offset_{name}_mv"] - offs[i] * 1e3) <= 0.0625 / 2 + 1e-9
-    assert f["offset_p_mv"] == f["offset_p_hi_mv"] and f["offset_p_mv"] < 0
-    assert f["offset_n_mv"] == f["offset_n_hi_mv"] and f["offset_n_mv"] < -5.6
+    sd = {k: np.std(v, ddof=1) * 1e3 for k, v in offs.items()}
+    for k in offs:
+        assert f[f"sigma_{k}_mv"] == pytest.approx(sd[k], rel=1e-9)
+        assert f[f"mean_{k}_mv"] == pytest.approx(np.mean(offs[k]) * 1e3, rel=1e-9)
+        assert f[f"count_{k}"] == 30
+    assert f["offset_p_mv"] == pytest.approx(max(sd["p_lo"], sd["p_hi"]), rel=1e-9)
+    assert f["offset_n_mv"] == pytest.approx(max(sd["n_lo"], sd["n_hi"]), rel=1e-9)
+    assert f["offset_p_mv"] == pytest.approx(max(lo, hi) * 1e3, rel=0.03)    # not 2x, not 1/2
+    assert f["offset_n_mv"] == pytest.approx(max(lo, hi) * 1.5e3, rel=0.03)
+
+
+def test_cmp_offset_sigma_is_about_the_mean(tmp_path):
+    """A large common offset at one end moves its mean, not its sigma."""
+    offs = four_ends(p_lo=(4e-3, 0.5e-3), p_hi=(0.0, 0.7e-3))
+    _write(tmp_path / "cmp_offset.raw", offset_raw(offs))
+    f = blocks.cmp_offset(tmp_path)
+    assert f["offset_p_mv"] == pytest.approx(f["sigma_p_hi_mv"], rel=1e-12)
+    assert f["sigma_p_lo_mv"] == pytest.approx(0.5, rel=0.03)
+    assert f["mean_p_lo_mv"] == pytest.approx(4.0, abs=0.05)
+    assert f["worst_p_lo_mv"] > 4.5
+
+
+def test_cmp_offset_sign_kept(tmp_path):
+    offs = four_ends(n_hi=(-2e-3, 0.5e-3))
+    _write(tmp_path / "cmp_offset.raw", offset_raw(offs))
+    assert blocks.cmp_offset(tmp_path)["mean_n_hi_mv"] == pytest.approx(-2.0, abs=0.05)
+
+
+def test_cmp_offset_too_few_instances_fails(tmp_path):
+    offs = four_ends()
+    offs["n_lo"] = offs["n_lo"][:29]
+    _write(tmp_path / "cmp_offset.raw", offset_raw(offs))
+    with pytest.raises(MeasureError, match="fewer than 30"):
+        blocks.cmp_offset(tmp_path)
+
+
+def test_cmp_offset_missing_end_fails(tmp_path):
+    offs = four_ends()
+    del offs["p_hi"]
+    _write(tmp_path / "cmp_offset.raw", offset_raw(offs))
+    with pytest.raises((MeasureError, RawError)):
+        blocks.cmp_offset(tmp_path)
+
+
+def test_cmp_offset_missing_decision_vector_fails(tmp_path):
+    data = offset_raw(four_ends())
+    del data["v(q_nhi17)"]
+    _write(tmp_path / "cmp_offset.raw", data)
+    with pytest.raises(RawError):
+        blocks.cmp_offset(tmp_path)
+
+
+def test_cmp_offset_gap_in_instances_fails(tmp_path):
+    data = offset_raw(four_ends())
+    data["v(i_plo31)"], data["v(q_plo31)"] = data.pop("v(i_plo5)"), data.pop("v(q_plo5)")
+    _write(tmp_path / "cmp_offset.raw", data)
+    with pytest.raises(MeasureError, match="not 1..n"):
+        blocks.cmp_offset(tmp_path)
 
 
 def test_cmp_offset_out_of_range_fails(tmp_path):
-    _write(tmp_path / "cmp_offset.raw", offset_raw({1: 20e-3, 2: 0, 3: 0, 4: 0}))
+    offs = four_ends()
+    offs["p_hi"][3] = 20e-3
+    _write(tmp_path / "cmp_offset.raw", offset_raw(offs))
     with pytest.raises(MeasureError, match="searched range"):
+        blocks.cmp_offset(tmp_path)
+
+
+def test_cmp_offset_moving_bias_fails(tmp_path):
+    data = offset_raw(four_ends())
+    data["v(biasn)"] = data["v(biasn)"] + _ramp(data["time"], 0, 1.6e-6, 0, 3e-3)
+    _write(tmp_path / "cmp_offset.raw", data)
+    with pytest.raises(MeasureError, match="bias"):
         blocks.cmp_offset(tmp_path)
 
 
@@ -269,8 +421,20 @@ def test_search_contradiction_fails():
 
 def test_cmp_offset_truncated_raw_fails(tmp_path, monkeypatch, capsys):
     f = tmp_path / "cmp_offset.raw"
-    _write(f, offset_raw({1: 1e-3, 2: 1e-3, 3: 1e-3, 4: 1e-3}))
+    _write(f, offset_raw(four_ends()))
     f.write_bytes(f.read_bytes()[:-8])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert blocks.main(["cmp_offset"]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_cmp_offset_garbled_header_fails(tmp_path, monkeypatch, capsys):
+    f = tmp_path / "cmp_offset.raw"
+    _write(f, offset_raw(four_ends()))
+    buf = bytearray(f.read_bytes())
+    i = buf.index(b"No. Points")
+    buf[i:i + 10] = b"No. Pxints"
+    f.write_bytes(bytes(buf))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert blocks.main(["cmp_offset"]) == 1
     assert "=" not in capsys.readouterr().out

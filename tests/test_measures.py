@@ -86,7 +86,7 @@ def test_nan_in_raw_fails(tmp_path):
 # ---------------------------------------------------------------- column
 
 def _column_raw(path, rf: float, level_err_lsb: dict[str, float], wrong: set[str],
-                done_at: float, period: float = 200e-9) -> None:
+                done_at: float, period: float = 200e-9, tap_at_done: dict[int, float] = {}) -> None:
     sch = Schedule(period)
     vecs = read_order()
     _, t1, t2, t3 = sch.rf_window(len(vecs))
@@ -110,7 +110,9 @@ def _column_raw(path, rf: float, level_err_lsb: dict[str, float], wrong: set[str
     for j in range(1, ROWS + 1):
         data[f"v(d{j})"] = _steps(t, bit_edges[j])
     for j in range(1, ROWS + 1):
-        data[f"v(xtop.t{j})"] = np.full_like(t, 0.4 + (49.5 * j - 17) * 1e-3 * rf / 5e3)
+        tap = 0.4 + (49.5 * j - 17) * 1e-3 * rf / 5e3
+        # a tap that moves by tap_at_done[j] over the last 0.8 us before DONE
+        data[f"v(xtop.t{j})"] = tap + tap_at_done.get(j, 0.0) * (t > done_at - 0.5e-6)
     write_raw(path / "column.raw", [_plot("Transient Analysis", data)])
 
 
@@ -130,6 +132,15 @@ def test_column_counts_wrong_codes(tmp_path, monkeypatch):
     fig = post.column(tmp_path, 200e-9)
     assert fig["codes_wrong"] == 3
     assert fig["level_error_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.12e-3, -0.05e-3), (-0.05e-3, 0.12e-3)])
+def test_column_tap_distance_at_done_takes_the_worse_tap(tmp_path, monkeypatch, first, second):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    _column_raw(tmp_path, 5e3, {}, set(), done_at=4.15e-6, tap_at_done={3: first, 12: second})
+    fig = post.column(tmp_path, 200e-9)
+    assert fig["tap_settle_mv"] == pytest.approx(0.12, abs=1e-6)
+    assert fig["codes_wrong"] == 0
 
 
 def test_column_late_done_gives_no_figure(tmp_path, monkeypatch):
@@ -230,17 +241,6 @@ def test_settling_time_of_ringing_output():
     assert err[(t > got - 1e-9) & (t < got)].max() > tol * 0.9
 
 
-def test_settle_remaining_of_known_exponential():
-    from dubcol.measures import settle_remaining
-    tau, eps = 2e-6, 0.1                    # 100 mV left at DONE with tau = 2 us (the review's case)
-    v = lambda tq: 1.0 - eps * np.exp(-(tq - 4e-6) / tau)
-    got = settle_remaining(v(3e-6), v(3.5e-6), v(4e-6))
-    assert got[0] == pytest.approx(eps, rel=1e-9)
-    assert settle_remaining(np.array([1.0]), np.array([1.0]), np.array([1.0]))[0] == 0.0
-    with pytest.raises(MeasureError):
-        settle_remaining(np.array([0.0]), np.array([0.01]), np.array([0.03]))   # growing
-
-
 def test_settling_time_undecided_when_still_moving():
     t = np.linspace(0, 100e-9, 1001)
     v = t * 1e7
@@ -319,3 +319,139 @@ def test_trim_drift_of_known_worths(tmp_path):
     with pytest.raises(RawError):
         write_raw(tmp_path / "trim_drift.raw", [_trim_plot(0.75)])
         post.trim_drift(tmp_path)
+
+
+def _supply_plot(step_mv: float, vos_mv: float, shift_mv: float, supply: float) -> Plot:
+    p = _trim_plot(step_mv, off0_mv=vos_mv + shift_mv)
+    p.data["v(supply)"] = np.full(63, supply)
+    p.variables.append("v(supply)")
+    return p
+
+
+@pytest.mark.parametrize("worth_low, worth_high", [(0.8, 0.84), (0.84, 0.8)])
+def test_trim_supply_of_known_worths(tmp_path, worth_low, worth_high):
+    # +12 mV: code -15 at either supply (12 mV / 0.8 rounds to 15, 12 / 0.84 to 14.3 -> 14);
+    # its offset at the other supply is read against the code that was trimmed.
+    sweeps = [_supply_plot(worth_low, 12, 0.0, 1.62), _supply_plot(worth_high, 12, -0.2, 1.98),
+              _supply_plot(worth_low, -12, 0.0, 1.62), _supply_plot(worth_high, -12, -0.2, 1.98)]
+    write_raw(tmp_path / "trim_supply.raw", sweeps)
+    fig = post.trim_supply(tmp_path)
+    want = 0.0
+    for vos in (12, -12):
+        for w_t, w_r, s_t, s_r in ((worth_low, worth_high, 0.0, -0.2),
+                                   (worth_high, worth_low, -0.2, 0.0)):
+            k = int(np.argmin(np.abs(vos + s_t + w_t * np.arange(-31, 32)))) - 31
+            want = max(want, abs((vos + s_r + w_r * k) - (vos + s_t + w_t * k)))
+    assert want > 0.6                                   # the case is not trivial
+    assert fig["shift_mv"] == pytest.approx(want, abs=1e-9)
+
+
+def test_trim_supply_needs_both_ends_in_order(tmp_path):
+    sweeps = [_supply_plot(0.8, 12, 0, 1.98), _supply_plot(0.8, 12, 0, 1.62),
+              _supply_plot(0.8, -12, 0, 1.62), _supply_plot(0.8, -12, 0, 1.98)]
+    write_raw(tmp_path / "trim_supply.raw", sweeps)
+    with pytest.raises(MeasureError, match="1.62"):
+        post.trim_supply(tmp_path)
+    write_raw(tmp_path / "trim_supply.raw", sweeps[2:])
+    with pytest.raises(RawError):
+        post.trim_supply(tmp_path)
+
+
+# ---------------------------------------------------------------- saturation headroom
+
+def _listing(devices: dict[str, tuple[str, str, str]]) -> str:
+    """Device lines as ngspice's `listing expand` prints them (name, d, g, s, b, model, l, w)."""
+    lines = ["\t* dubcol headroom", "  12 : vdd vdd 0 1.8"]
+    for inst, (d, g, s) in devices.items():
+        lines.append(f"  2490 : m.xcore.{inst}.msky130_fd_pr__nfet_01v8 {d} {g} {s} 0 "
+                     f"xcore.{inst}:nshort_model l=    1.000000000000000e+00     "
+                     f"w=    2.000000000000000e+00     ad=    5.8e-01")
+    return "\n".join(lines) + "\n"
+
+
+def _show(title: str, ops: dict[str, tuple[float, float, float]]) -> str:
+    """`show m : vds vdsat id` of the given devices, three to a block, names cut to 21."""
+    out = [title]
+    items = list(ops.items())
+    for k in range(0, len(items), 3):
+        block = items[k:k + 3]
+        out.append(" BSIM4v5: Berkeley Short Channel IGFET Model-4")
+        out.append("     device " + " ".join(f"m.xcore.{n}.msky130_fd_pr__nfet_01v8"[:21]
+                                            for n, _ in block))
+        out.append("      model " + " ".join(f"xcore.{n}:nshort_model"[:21] for n, _ in block))
+        for j, par in enumerate(("vds", "vdsat", "id")):
+            out.append(f"{par:>11} " + " ".join(f"{v[j]:21.6g}" for _, v in block))
+        out.append("")
+    return "\n".join(out) + "\n"
+
+
+HEADROOM_DEVICES = {
+    "xmp3": ("xcore.p3", "xcore.n1", "vdd"),
+    "xmpc3": ("xcore.n1", "xcore.vbpc", "xcore.p3"),
+    "xmn1": ("xcore.f1", "ibias", "0"),
+    "xs3a": ("xcore.sum", "trim3", "xcore.d3"),          # switch: gate on a logic line
+    "xd0b": ("xcore.d0m", "ibias", "0"),                 # stacked half unit, triode
+    "xdc": ("xcore.sumc", "xcore.vbnc", "xcore.sum"),
+}
+
+
+def _headroom_files(path, cases: list[dict[str, tuple[float, float, float]]]) -> None:
+    (path / "headroom_devices.txt").write_text(_listing(HEADROOM_DEVICES))
+    for name, ops in zip(post.HEADROOM_CASES, cases):
+        (path / f"headroom_{name}.txt").write_text(_show(f"rows code {name}", ops))
+
+
+def _headroom_case(**changes) -> dict[str, tuple[float, float, float]]:
+    ops = {"xmp3": (-0.45, -0.33, -10e-6), "xmpc3": (-0.30, -0.12, -10e-6),
+           "xmn1": (0.32, 0.19, 20e-6), "xs3a": (0.01, 0.06, 1e-6),
+           "xd0b": (0.05, 0.19, 6e-8), "xdc": (0.005, 0.06, 1e-12)}
+    ops.update(changes)
+    return ops
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_headroom_least_device_and_case(tmp_path, order):
+    # xmpc3 has 60 mV in one case and xmn1 70 mV in another; the switch, the stacked half unit
+    # and the cascode that carries nothing are below zero and must not count
+    cases = [_headroom_case(xmpc3=(-0.18, -0.12, -10e-6)), _headroom_case(xmn1=(0.26, 0.19, 20e-6)),
+             _headroom_case(), _headroom_case()]
+    if order:
+        cases[0], cases[1] = cases[1], cases[0]
+    _headroom_files(tmp_path, cases)
+    fig = post.headroom(tmp_path)
+    assert fig["headroom_mv"] == pytest.approx(60.0, abs=1e-6)
+    assert fig["devices_judged"] == 3                    # xmp3, xmpc3, xmn1; xdc is off throughout
+
+
+def test_headroom_reports_the_device(tmp_path, capsys):
+    _headroom_files(tmp_path, [_headroom_case(xmp3=(-0.35, -0.33, -10e-6))] + [_headroom_case()] * 3)
+    fig = post.headroom(tmp_path)
+    assert fig["headroom_mv"] == pytest.approx(20.0, abs=1e-6)
+    assert "least: xmp3 (d p3, g n1, s vdd), 20.0 mV, rows code 0_0" in capsys.readouterr().out
+
+
+def test_headroom_fails_on_missing_or_garbled_input(tmp_path):
+    _headroom_files(tmp_path, [_headroom_case()] * 4)
+    (tmp_path / "headroom_0_31.txt").unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        post.headroom(tmp_path)
+    _headroom_files(tmp_path, [_headroom_case()] * 4)
+    f = tmp_path / "headroom_15_0.txt"
+    f.write_text(f.read_text().replace("0.32", "nan?"))
+    with pytest.raises(MeasureError):
+        post.headroom(tmp_path)
+    ops = _headroom_case()
+    del ops["xmn1"]                                      # a device with no operating point
+    _headroom_files(tmp_path, [_headroom_case()] * 3 + [ops])
+    with pytest.raises(MeasureError, match="no operating point"):
+        post.headroom(tmp_path)
+    (tmp_path / "headroom_devices.txt").write_text("no devices here\n")
+    with pytest.raises(MeasureError):
+        post.headroom(tmp_path)
+
+
+def test_headroom_name_cut_to_fit_two_devices_fails():
+    names = [f"m.xcore.{n}.msky130_fd_pr__nfet_01v8" for n in ("xd5_1", "xd5_10")]
+    printed = {"m.xcore.xd5_1": {"vds": 1.0, "vdsat": 0.2, "id": 1e-7}}
+    with pytest.raises(MeasureError, match="fits 2 devices"):
+        post.match_printed(dict.fromkeys(names), printed, "case")
