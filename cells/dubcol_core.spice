@@ -59,15 +59,15 @@ XMPC3 N1 VBPC P3 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.75 ad=11.6 as=11.6 pd=
 XMPC4 N2 VBPC P4 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.75 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * SECOND STAGE
-* ~350 uA at zero input, ~200 uA at full scale; L = 0.5: a quarter of the gate of W = 100, L = 1
+* ~730 uA at zero input, ~580 uA at full scale; L = 0.5: a quarter of the gate of W = 100, L = 1
 XM5 OUT N2 VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* 38 x MB2, ~350 uA: sources the 150 uA full scale; OUT to 1.32 V at 1.62 V; 0.75 mW at tt
-XM6 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=494 l=1 ad=143.26 as=143.26 pd=988.58 ps=988.58
+* 76 x MB2, ~730 uA: twice gm5, output pole ~2x higher; OUT to 1.32 V at 1.62 V; 1.3 mW at tt
+XM6 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=988 l=1 ad=286.52 as=286.52 pd=1976.58 ps=1976.58
 * Miller compensation; the nulling resistor's zero sits near the output pole
 * ~0.4 pF: no-row margin at ff_hot with 50 % more comparator load
 XCC XZ OUT sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* ~6.9 kOhm >> 1/gm5
-XRZ N2 XZ VSS sky130_fd_pr__res_high_po w=1.41 l=30
+* ~8 kOhm: zero below the output pole; 40 um lost 15 deg at ss_cold (Rz C_N2 pole)
+XRZ N2 XZ VSS sky130_fd_pr__res_high_po w=1.41 l=34.5
 
 * FEEDBACK
 * Rf = 5 kOhm: two project units (2.5 kOhm each) in series

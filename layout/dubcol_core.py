@@ -15,7 +15,7 @@ DEVICES = {
     "p13": ("pfet_01v8", dict(w=13, l=1, **MOS)),
     "p6u5": ("pfet_01v8", dict(w=6.5, l=1, **MOS)),
     "xmt": ("pfet_01v8", dict(w=13, l=1, nf=2, **MOS)),
-    "xm6": ("pfet_01v8", dict(w=13, l=1, nf=38, **MOS)),    # 38 fingers of MB2's width
+    "xm6": ("pfet_01v8", dict(w=26, l=1, nf=38, **MOS)),    # 38 fingers of twice MB2's width
     "p2": ("pfet_01v8", dict(w=2, l=2, **MOS)),
     "pinv": ("pfet_01v8", dict(w=0.84, l=0.15, **MOS)),
     "pl10": ("pfet_01v8_lvt", dict(w=10, l=1, **MOS)),       # pair unit, 4 a side
@@ -33,7 +33,7 @@ DEVICES = {
     "nmin": ("nfet_01v8", dict(w=0.42, l=0.15, **MOS)),
     "dac": ("nfet_01v8", dict(w=0.6, l=14.8, guard=0)),      # gate strips on both sides: units abut
     "rarr": ("res_high_po_1p41", dict(l=9.65, nx=22, guard=0)),
-    "rz": ("res_high_po_1p41", dict(l=10, nx=5, guard=0)),     # R_Z: three in series
+    "rz": ("res_high_po_1p41", dict(l=11.5, nx=5, guard=0)),   # R_Z: three in series
     "rb": ("res_high_po_0p35", dict(l=11, nx=7, guard=0)),     # R_B: five in series
     "ccf": ("cap_mim_m3_1", dict(w=28, l=28)),
     "ccc": ("cap_mim_m3_1", dict(w=14, l=14)),

@@ -26,3 +26,5 @@
 - What is left: about 6 deg goes to wiring; removing the extracted capacitors of F1 and F2 alone
   gives back 3.8 deg at ff_hot, of N1 alone 3.8 deg (much of it the devices' own strips and the
   pair's metal over its TS well). The ff_hot margin holds 2.1 deg over the 55 deg row.
+- Since: the core was re-compensated for its extraction (twice the output-stage current, R_Z 34.5
+  um): 60.1 deg at ff_hot extracted; see "Core: re-compensation for the extracted netlist".
