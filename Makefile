@@ -1,5 +1,3 @@
-# dubcol: the self-trimming read-out of one 15-row 1T1R ReRAM column on SKY130.
-# Every bench runs under signoff, which supplies the kit's models at each corner.
 SHELL   := /bin/bash
 CONFIG  := signoff/dubcol.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Generator of the top-cell decks: column, column_10m, cal and power.
-
-The decks are committed as generated; this script writes them again (`make decks`) from the
-read order (dubcol/vectors.py) and the timing (dubcol/schedule.py), which the measures use too.
-"""
+"""Writes the top-cell decks (column, column_10m, cal, power)."""
 from __future__ import annotations
 
 import sys

@@ -1,4 +1,3 @@
-* dubcol top cell: the decks include it; signoff includes the leaf blocks
 .subckt dubcol VDD VSS BL REF IBIAS IREF CLK PG D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 DONE
 
 * AMPLIFIER CORE: OUT and FB joined here

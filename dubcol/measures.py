@@ -1,9 +1,4 @@
-"""Measures of dubcol's rows on sampled waveforms (arrays in, figures out).
-
-Each function takes plain numpy arrays, so the tests can feed it synthetic waveforms with known
-answers; the bench scripts (dubcol/post.py) read the raw files and call these. A measure that
-cannot decide raises MeasureError: it never returns a figure it did not find.
-"""
+"""Measures on sampled waveforms; an undecided measure raises MeasureError."""
 from __future__ import annotations
 
 import numpy as np

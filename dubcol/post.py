@@ -1,9 +1,4 @@
-"""Post scripts of the benches: `python3 -m dubcol.post BENCH` reads the raw file that the
-bench's deck wrote in $SIGNOFF_DIR and prints its figures as `name = value`.
-
-A damaged or missing raw file, a missing vector, or a waveform the measure cannot decide ends
-the script with a non-zero exit and no figure.
-"""
+"""Post scripts of the benches (`python3 -m dubcol.post BENCH`)."""
 from __future__ import annotations
 
 import os

@@ -1,12 +1,3 @@
-# rtl/rtl.mk: the calibration logic (rtl/dubcol_cal.sv), included by the project's Makefile.
-# Paths are relative to the project root, where make runs.
-#   make rtl       build/rtl/dubcol_cal.vvp, the compiled design that d_cosim (Icarus, "ivlng")
-#                  loads in every co-simulated deck, and build/rtl/cosim_model.spice, its .model
-#                  line for a deck to include (absolute path, for a plain ngspice run)
-#   make rtl-test  the Icarus testbench tests/rtl/tb_dubcol_cal.sv: prints failures = N,
-#                  cal_cycles = N and cal_time_us = X; exits non-zero only when it cannot run
-#   make rtl-synth yosys synthesis check (no latch), report in build/rtl/synth.log
-
 # Included anywhere in the Makefile, this file leaves its default goal as it was.
 RTL_SAVED_GOAL := $(.DEFAULT_GOAL)
 
