@@ -15,13 +15,17 @@ XMB3 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6.5 l=1 ad=1.885 as=1.885 pd=13.
 XMB4 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * PMOS cascode bias: the gate sits I*R below a replica of the mirror's gate, so the mirror and its
 * cascodes share the mirror's Vsg at every corner. I*R follows the resistor corner (high at ss,
-* low at ff), which keeps P3 near the middle of that window: >= 86 mV over Vdsat both sides.
+* low at ff), which keeps P3 near the middle of that window: >= 75 mV over Vdsat both sides.
 * 5 uA
 XMB5 VBPC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* replica of MP3 at the same current density
+* replica: one mirror unit (MP3 is two) at the same current density
 XMB6 VBPR VBPR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 51 kOhm at tt: 0.26 V below the replica
-XRB VBPR VBPC VSS sky130_fd_pr__res_high_po w=0.35 l=55
+* R_B: five segments as drawn, each with its heads; 5 x 9.75 centres P3 at ff_hot
+XRB1 VBPR RBA VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
+XRB2 RBA RBB VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
+XRB3 RBB RBC VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
+XRB4 RBC RBD VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
+XRB5 RBD VBPC VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
 
 * BIAS LINES OUT
 * 2 uA diodes at 1 uA/um: a comparator or ladder tail of width k x 2 um (same L) carries k x 2 uA
@@ -31,8 +35,10 @@ XMB9 BIASN BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 XMB10 BIASN BIASN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FIRST STAGE (FOLDED CASCODE)
-* 20 uA: 10 uA a side, pair in moderate inversion (gm1 ~ 0.13 mS)
-XMT TS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=26 l=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+* 20 uA: 10 uA a side, pair in moderate inversion (gm1 ~ 0.13 mS); two MB2 units as drawn
+* (one W = 26 device: 2.5 % less current, the model's width terms)
+XMTA TS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XMTB TS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
 * Input pair: separate instances so each side mismatches on its own. Its own well, tied to TS:
 * with the body at VDD, gm1 and so the trim step moved 4 % from 1.62 to 1.98 V.
 * low Vt: headroom for the tail at 1.62 V; L = 1: 3x the fold-node resistance of L = 0.5
@@ -49,10 +55,13 @@ XMC1 N1 VBNC F1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 
 XMC2 N2 VBNC F2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * Wide-swing cascoded mirror, diode side N1. The window that the mirror and its cascode share
 * is Vsg - Vdsat(mirror) - Vdsat(cascode), least at ff_hot (low-Vt Vt ~0.25 V).
-* W/L = 2: Vsg - Vdsat 40 mV more than W/L = 4 at ff_hot
-XMP3 P3 N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W/L = 2: Vsg - Vdsat 40 mV more than W/L = 4 at ff_hot. Two 2/2 units a side as drawn:
+* W = 4 is in another model bin than the 2/2 replica, 14 mV more |Vt| at ff_hot
+XMP3A P3 N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP3B P3 N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * as MP3
-XMP4 P4 N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP4A P4 N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP4B P4 N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * near weak inversion: Vdsat 0.11 V at ff_hot against 0.24 V at W = 10, L = 1
 XMPC3 N1 VBPC P3 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.75 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * L = 0.75: L = 1 gave +1.4 dB but -1.7 deg (P3, P4 poles)

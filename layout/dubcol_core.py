@@ -34,7 +34,7 @@ DEVICES = {
     "dac": ("nfet_01v8", dict(w=0.6, l=14.8, guard=0)),      # gate strips on both sides: units abut
     "rarr": ("res_high_po_1p41", dict(l=9.65, nx=22, guard=0)),
     "rz": ("res_high_po_1p41", dict(l=11.5, nx=5, guard=0)),   # R_Z: three in series
-    "rb": ("res_high_po_0p35", dict(l=11, nx=7, guard=0)),     # R_B: five in series
+    "rb": ("res_high_po_0p35", dict(l=9.75, nx=7, guard=0)),   # R_B: five in series
     "ccf": ("cap_mim_m3_1", dict(w=28, l=28)),
     "ccc": ("cap_mim_m3_1", dict(w=14, l=14)),
 }

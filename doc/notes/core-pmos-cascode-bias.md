@@ -23,3 +23,6 @@
 - Sensitivity: the drop I*R follows the resistor corner, which the corners tie to the MOS corner
   (high at ss, low at ff). A resistor 15 % high with fast MOS would leave the diode-side cascode
   about 40 mV less at ff_hot.
+- Since: the drawn R_B (five segments, each with its heads) and the drawn mirror units (2/2 um,
+  another model bin than 4/2) left MPC3 at 51.5 mV at ff_hot on the extracted core; see "Core: the
+  PMOS cascode bias on the extracted netlist".
