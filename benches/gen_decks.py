@@ -83,7 +83,7 @@ def control(tstop: float, raw: str, vecs: list[str]) -> list[str]:
         ".control",
         "set num_threads=1",
         "save " + " ".join(vecs),
-        f"tran 0.5n {tstop * 1e9:.1f}n 0 2n",
+        f"tran 0.5n {tstop * 1e9:.1f}n 0 5n",
         f"write {raw} " + " ".join(vecs),
         ".endc",
         ".end",
