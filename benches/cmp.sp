@@ -17,17 +17,17 @@ Vref ref 0 pwl(0 0 100n 0.4)
 Xcore vddc 0 bl ref out out ibias 0 0 0 0 0 0 0 0 biasp biasn dubcol_core
 
 * CLOCKS
-* 5 MHz, 1 ns edges, first rising edge at 300 ns; one source per measured instance.
-Vck1 clk1 0 pulse(0 {vdd} 300n 1n 1n 99n 200n)
-Vck2 clk2 0 pulse(0 {vdd} 300n 1n 1n 99n 200n)
-Vck3 clk3 0 pulse(0 {vdd} 300n 1n 1n 99n 200n)
-Vck4 clk4 0 pulse(0 {vdd} 300n 1n 1n 99n 200n)
-Vckk clkk 0 pulse(0 {vdd} 300n 1n 1n 99n 200n)
+* 5 MHz, 1 ns edges, first rising edge at 700 ns; one source per measured instance.
+Vck1 clk1 0 pulse(0 {vdd} 700n 1n 1n 99n 200n)
+Vck2 clk2 0 pulse(0 {vdd} 700n 1n 1n 99n 200n)
+Vck3 clk3 0 pulse(0 {vdd} 700n 1n 1n 99n 200n)
+Vck4 clk4 0 pulse(0 {vdd} 700n 1n 1n 99n 200n)
+Vckk clkk 0 pulse(0 {vdd} 700n 1n 1n 99n 200n)
 
 * INPUTS
-* INP - INN = +od on the strobes at 0.3, 0.7, 1.1 ... us and -od on those at 0.5, 0.9 ... us,
+* INP - INN = +od on the strobes at 0.7, 1.1, 1.5 ... us and -od on those at 0.9, 1.3 ... us,
 * changed 10 ns after each CLK falling edge, so Q toggles at every strobe.
-Vod d 0 pulse({od} {-od} 410n 1n 1n 199n 400n)
+Vod d 0 pulse({od} {-od} 810n 1n 1n 199n 400n)
 Vc1 cm1 0 pwl(0 0 100n 0.43)
 Vc2 cm2 0 pwl(0 0 100n 0.79)
 Vc3 cm3 0 pwl(0 0 100n 0.72)
@@ -76,12 +76,14 @@ Cq8 q8 0 5f
 .control
 set num_threads=1
 save v(clk1) v(vdd1) v(inp1) v(inp2) v(inp3) v(inp4) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(inn5) v(inn6) v(inn7) v(inn8) v(cm1) v(cm2) v(cm3) v(cm4) v(d) i(vdd1) i(vdd2) i(vdd3) i(vdd4) i(vck1) i(vck2) i(vck3) i(vck4) v(x1.op) v(x1.on) v(x3.op) v(x3.on) v(x3.cs) v(x2.cs) v(biasp) v(biasn) v(out)
-tran 0.05n 2u 0 0.1n uic
-meas tran vddv find v(vdd1) at=1.95u
+* Gear: trapezoidal steps ring undamped in the latches (stack nodes, body networks), then stop on a step too small
+option method=gear
+tran 0.05n 2.4u 0 0.1n uic
+meas tran vddv find v(vdd1) at=2.35u
 
 * tail headroom at the range ends (N at 0.72 V, P at 0.79 V)
-meas tran vcsn find v(x3.cs) at=1.29u
-meas tran vcsp find v(x2.cs) at=1.29u
+meas tran vcsn find v(x3.cs) at=1.69u
+meas tran vcsp find v(x2.cs) at=1.69u
 let tailp = vddv - vcsp
 echo "tail_n_v = $&vcsn"
 echo "tail_p_v = $&tailp"

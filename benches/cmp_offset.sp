@@ -189,8 +189,10 @@ save v(i_nhi17) v(i_nhi18) v(i_nhi19) v(i_nhi20) v(i_nhi21) v(i_nhi22) v(i_nhi23
 save v(i_nhi29) v(i_nhi30) v(q_nhi1) v(q_nhi2) v(q_nhi3) v(q_nhi4) v(q_nhi5) v(q_nhi6) v(q_nhi7) v(q_nhi8) v(q_nhi9) v(q_nhi10)
 save v(q_nhi11) v(q_nhi12) v(q_nhi13) v(q_nhi14) v(q_nhi15) v(q_nhi16) v(q_nhi17) v(q_nhi18) v(q_nhi19) v(q_nhi20) v(q_nhi21) v(q_nhi22)
 save v(q_nhi23) v(q_nhi24) v(q_nhi25) v(q_nhi26) v(q_nhi27) v(q_nhi28) v(q_nhi29) v(q_nhi30)
+* Gear: trapezoidal steps ring undamped in the latches (stack nodes, body networks), then stop on a step too small
+option method=gear
 * maximum step 0.1 ns: coarser steps get near-threshold decisions wrong
-* stop before the CLK falling edge at 1.6 us: a source corner on the stop time ends in a step too small
+* last read at 1.57 us
 tran 0.05n 1.59u 0 0.1n
 write cmp_offset.raw
 .endc

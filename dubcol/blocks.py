@@ -25,9 +25,10 @@ from dubcol.post import one_plot, run
 from dubcol.raw import Plot, RawError
 
 # ---- comparator bench (benches/cmp.sp)
-# The core's bias lines settle within about 0.85 us of the supply ramp (ss_cold): decisions are
-# timed, and kick and power taken, from the first strobe after CMP_SETTLED on (1.1 us).
-CMP_SETTLED = 1.05e-6
+# The core's bias lines start slowly (IBIAS charges the mirrors' gates) and settle within about
+# 1.3 us of the supply ramp (ss, resistors low, 85 C): decisions are timed, and kick and power
+# taken, from the first strobe after CMP_SETTLED on (1.5 us).
+CMP_SETTLED = 1.45e-6
 READ_BEFORE_FALL = 10e-9     # Q is read 10 ns before CLK falls (VDD/2), latched since the decision
 N_PERIODS = 3                # kick and power windows: three whole clock periods
 BIAS_DRIFT = 1e-3            # bias lines sampled before each measured strobe stay within 1 mV

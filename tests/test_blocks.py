@@ -49,13 +49,13 @@ def _tri(t, tc, width, peak):
 
 # ---------------------------------------------------------------- cmp
 
-# strobes as in benches/cmp.sp: CLK rises at 0.3 + 0.2 k us (k = 0..8), 50 % at +0.5 ns; the bias
-# has settled from 1.1 us (k = 4) on
-CMP_EDGES = [300.5e-9 + 200e-9 * k for k in range(9)]
-# decision delays (s) of each stiff case at each strobe; strobes before 1.1 us are not timed
+# strobes as in benches/cmp.sp: CLK rises at 0.7 + 0.2 k us (k = 0..8), 50 % at +0.5 ns; the bias
+# has settled from 1.5 us (k = 4) on
+CMP_EDGES = [700.5e-9 + 200e-9 * k for k in range(9)]
+# decision delays (s) of each stiff case at each strobe; strobes before 1.5 us are not timed
 CMP_DELAY = {
     1: [20e-9, 4.0e-9, 5.5e-9, 4.5e-9, 5.0e-9, 4.0e-9, 5.5e-9, 4.5e-9, 5.0e-9],   # P: worst timed 5.5 ns
-    2: [5.0e-9, 5.2e-9, 5.1e-9, 30e-9, 4.9e-9, 5.0e-9, 5.1e-9, 5.2e-9, 5.0e-9],   # 30 ns before 1.1 us
+    2: [5.0e-9, 5.2e-9, 5.1e-9, 30e-9, 4.9e-9, 5.0e-9, 5.1e-9, 5.2e-9, 5.0e-9],   # 30 ns before 1.5 us
     3: [0.8e-9, 0.7e-9, 0.9e-9, 0.8e-9, 0.7e-9, 0.8e-9, 0.6e-9, 0.8e-9, 0.9e-9],  # N: worst 0.9 ns
     4: [0.6e-9, 0.8e-9, 0.8e-9, 0.7e-9, 0.6e-9, 0.7e-9, 0.6e-9, 0.6e-9, 0.6e-9],
 }
@@ -67,8 +67,8 @@ CLK_Q = {1: 4e-15, 2: 4e-15, 3: 9e-15, 4: 7e-15}        # charge into CLK at eac
 
 def cmp_raw(path, wrong_at: tuple[int, int] | None = (3, 6), kick_outside: float = 3e-3,
             bias_step: float = 0.0):
-    t = np.round(np.arange(0, 2.0e-6 + 1e-13, 0.1e-9), 13)
-    clk = _clock(t, 300e-9, 200e-9, 9)
+    t = np.round(np.arange(0, 2.4e-6 + 1e-13, 0.1e-9), 13)
+    clk = _clock(t, 700e-9, 200e-9, 9)
     vdd = _ramp(t, 0, 100e-9, 0, VDD)
     # INP - INN = +, -, +, -, ... 0.5 mV, changed 10 ns after each CLK falling edge
     d = np.full_like(t, 0.5e-3)
@@ -76,7 +76,7 @@ def cmp_raw(path, wrong_at: tuple[int, int] | None = (3, 6), kick_outside: float
         sign = -1 if k % 2 else 1
         d = np.where(t >= te - 200e-9 + 110e-9, sign * 0.5e-3, d)
     data = {"time": t, "v(clk1)": clk, "v(vdd1)": vdd,
-            "v(biasp)": _ramp(t, 0, 800e-9, VDD, 0.58) + _ramp(t, 1.5e-6, 1.501e-6, 0, bias_step),
+            "v(biasp)": _ramp(t, 0, 800e-9, VDD, 0.58) + _ramp(t, 1.9e-6, 1.901e-6, 0, bias_step),
             "v(biasn)": _ramp(t, 400e-9, 800e-9, 0, 0.72)}
     for i, cm in CMP_CM.items():
         data[f"v(inp{i})"] = cm + d
@@ -91,11 +91,11 @@ def cmp_raw(path, wrong_at: tuple[int, int] | None = (3, 6), kick_outside: float
         data[f"v(q{i})"] = _q(t, edges)
     for i in range(5, 9):
         data[f"v(q{i})"] = data[f"v(q{i - 4})"]
-    # kick at INN of the cases behind 72 kOhm; the 3 mV one is before the window (1.1 to 1.7 us)
-    data["v(inn5)"] = data["v(cm1)"] + _tri(t, 950e-9, 4e-9, kick_outside)
-    data["v(inn6)"] = data["v(cm2)"] + _tri(t, 1505e-9, 4e-9, 0.4e-3)
-    data["v(inn7)"] = data["v(cm3)"] - _tri(t, 1310e-9, 4e-9, 1.2e-3)
-    data["v(inn8)"] = data["v(cm4)"] + _tri(t, 1650e-9, 4e-9, 0.8e-3)
+    # kick at INN of the cases behind 72 kOhm; the 3 mV one is before the window (1.5 to 2.1 us)
+    data["v(inn5)"] = data["v(cm1)"] + _tri(t, 1350e-9, 4e-9, kick_outside)
+    data["v(inn6)"] = data["v(cm2)"] + _tri(t, 1905e-9, 4e-9, 0.4e-3)
+    data["v(inn7)"] = data["v(cm3)"] - _tri(t, 1710e-9, 4e-9, 1.2e-3)
+    data["v(inn8)"] = data["v(cm4)"] + _tri(t, 2050e-9, 4e-9, 0.8e-3)
     for i, cur in CMP_I.items():
         spikes = sum(_tri(t, te + 5e-9, 2e-9, 2 * SPIKE / 2e-9) for te in CMP_EDGES)
         data[f"i(vdd{i})"] = -(cur + spikes)
@@ -143,8 +143,8 @@ def test_cmp_all_right(tmp_path):
 def test_cmp_undecided_counts_wrong(tmp_path):
     data = cmp_raw(tmp_path, wrong_at=None)
     q = data["v(q2)"]
-    sel = (data["time"] > 1300e-9) & (data["time"] < 1500e-9)
-    q[sel] = VDD / 2 + 0.05                      # Q stuck mid-supply through the strobe at 1.3 us
+    sel = (data["time"] > 1700e-9) & (data["time"] < 1900e-9)
+    q[sel] = VDD / 2 + 0.05                      # Q stuck mid-supply through the strobe at 1.7 us
     _write(tmp_path / "cmp.raw", data)
     assert blocks.cmp(tmp_path)["wrong"] >= 1
 
