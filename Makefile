@@ -24,18 +24,20 @@ mc: rtl
 	for c in $(CORNERS); do signoff sim $(CONFIG) cal --corner $$c --samples 30 || exit 1; done
 
 ## mc-column: the whole column over mismatch, 30 fixed-seed samples at every corner (outside CI)
+MC_JOBS ?= 8
 mc-column: rtl
-	signoff sim $(CONFIG) column --corner $(subst $(SPACE),$(COMMA),$(CORNERS)) --samples 30 --out build/mc-column
+	signoff sim $(CONFIG) column --corner $(subst $(SPACE),$(COMMA),$(CORNERS)) --samples 30 -j $(MC_JOBS) --out build/mc-column
 	$(PYTHON) -m dubcol.mcsummary build/mc-column/spec/column
 
-## crossings: each block's shortest bench at the crossings the five corners miss (outside CI);
+## crossings: each block's shortest bench, nominal, at the crossings the five corners miss (outside CI);
 ## signoff's own table of each crossing, one after the other, in build/crossings/table.md
 XING_CORNERS := ff_lv_hot ss_hv_cold sf_lv_hot fs_lv_hot ss_rlow_hot ss_rlow_cold ff_rhigh_cold
 XING_BENCHES := loop settle trim headroom cmp ladder cal column
+XING_JOBS    ?= 8
 crossings: rtl
 	rm -f build/crossings/table.md
 	for c in $(XING_CORNERS); do \
-	  signoff sim benches/crossings.toml $(XING_BENCHES) --corner $$c --out build/crossings/$$c; rc=$$?; \
+	  signoff sim benches/crossings.toml $(XING_BENCHES) --corner $$c --samples 0 -j $(XING_JOBS) --out build/crossings/$$c; rc=$$?; \
 	  { echo; echo "## $$c (build/crossings/$$c, signoff sim exit status $$rc)"; echo; \
 	    cat build/crossings/$$c/spec/table.md || echo "no table: the run did not finish"; } >> build/crossings/table.md; \
 	done

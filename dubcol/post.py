@@ -150,7 +150,7 @@ def trim(rundir: Path) -> dict[str, float]:
 
 CAL_RESIDUE_MV = 1.43   # the calibration budget's residue (architecture, "Calibration accuracy")
 OFFSET_ROW_MV = 2.0     # the offset row
-DRIFT_CASE_MV = 12.0    # 3 sigma of the plan's 4 mV offset before trim
+DRIFT_CASE_MV = 12.0    # 3 sigma of a 4 mV offset before trim
 
 
 def trim_drift(rundir: Path) -> dict[str, float]:
