@@ -2,8 +2,8 @@
 + CLKB PGB CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DONE CLKG
 
 * BIAS LINE DECOUPLING at the far end of the comparator row
-XCBP BIASP VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF: strobe edges coupled into the lines settle within a few ns
-XCBN BIASN VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCBP BIASP VDD sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ 0.25 pF: 1 pF held the lines' 2 uA start-up past DONE at ss_cold
+XCBN BIASN VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * CLOCK IN
 XC1N c1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88  $ x1: light load on the pin
