@@ -27,3 +27,10 @@
   the extracted core, kick and power stayed within 4 % and decision times were 1 to 5 % shorter.
 - Also seen: with Sparse in place of KLU and the trapezoidal rule, the run passed the edge,
   but took 25 min against 13 (on a busier machine). KLU stays.
+- Since: under Gear, on the extracted core, two more runs stopped the same way (ff_cold sample 1
+  at 1.59 us, ff_hot sample 2 at 0.98 us, run build/dev/me/cmpoff), both on a breakpoint of the
+  search's step source. The bench's search loop switched its current with a hard comparison of
+  Q against VDD/2, so a comparator still near mid-supply in a search window made that current
+  jump back and forth. The search current now follows Q through a tanh of 50 mV width, which is
+  exactly the old value once Q has settled at a rail. Both runs then went to the end (copies of
+  those run folders with the new source): P 1.88 and 1.97 mV, N 1.78 and 1.97 mV.
