@@ -24,7 +24,8 @@ Vcm_nhi cm_nhi 0 1.26
 Vamp amp 0 pwl(0 0 180n 0 181n 8m 190n 8m 191n 0 380n 0 381n 4m 390n 4m 391n 0 580n 0 581n 2m 590n 2m 591n 0 780n 0 781n 1m 790n 1m 791n 0 980n 0 981n 0.5m 990n 0.5m 991n 0 1180n 0 1181n 0.25m 1190n 0.25m 1191n 0 1380n 0 1381n 0.125m 1390n 0.125m 1391n 0)
 
 .subckt search_p vdd clk cm amp vb inp q
-Bs 0 d I = -v(amp)*1e-4*tanh((v(q) - 0.5*v(vdd))/0.05)  $ smooth in Q: a hard switch at VDD/2 chattered on an undecided Q
+* smooth in Q: a hard switch at VDD/2 chattered on an undecided Q and stopped the run
+Bs 0 d I = -v(amp)*1e-4*tanh((v(q) - 0.5*v(vdd))/0.05)
 Cs d 0 1p
 Rs d 0 1T
 Es inp cm d 0 1
@@ -34,7 +35,7 @@ Cq q 0 5f
 .ends search_p
 
 .subckt search_n vdd clk cm amp vb inp q
-Bs 0 d I = -v(amp)*1e-4*tanh((v(q) - 0.5*v(vdd))/0.05)  $ smooth in Q: a hard switch at VDD/2 chattered on an undecided Q
+Bs 0 d I = -v(amp)*1e-4*tanh((v(q) - 0.5*v(vdd))/0.05)
 Cs d 0 1p
 Rs d 0 1T
 Es inp cm d 0 1
