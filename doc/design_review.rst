@@ -1,0 +1,182 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading the specification and the architecture
+(findings R1 to R9). A second reading and the review of the first cut, which ran the column
+under mismatch, added C1 to C9. The change to a regulated ladder, bias lines from the core and
+an interface block was reviewed once more against the specification alone (P1 to P6).
+
+Every result below names its run. "Full run" is the ``signoff run`` of both configurations by
+``.ci/run`` on a clean clone (signoff/dubcol.toml on the extracted core, all five corners);
+"mc-column" and "crossings" are the runs of ``make mc-column`` and ``make crossings``
+(build/mc-column, build/crossings), outside CI.
+
+Threshold budget
+----------------
+
+The nominal least margin of OUT to a threshold (row threshold_margin) must be at least 0.25 LSB
+at every corner. Mismatch adds two terms to it, largest at the smallest LSB (41.1 mV, R_F
+4.19 kOhm, ff):
+
+- comparator offset, three sigma of 2 mV: 6 mV, or 0.146 LSB;
+- trim residual, at most half a step (0.6 mV at ff), times the noise gain in a read. With all 15
+  rows on that gain is 1 + 15 R_F / 20 kOhm = 4.1, so the term is 2.5 mV, or 0.061 LSB.
+
+Together they take 0.207 LSB. The 0.043 LSB (1.8 mV) left covers the ladder's tap error and the
+tap shift once all comparators strobe, which their rows hold below 0.12 mV and 0.3 mV.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and result
+   * - R1
+     - ss_hot, step 1.2 mV, comparator 1 at +9 mV: a truncating search leaves 2.15 mV
+     - serious
+     - Half-unit rounding cell switched on in the chosen polarity when the search ends; step 0.65 to 1.2 mV over the corners
+     - RTL bench, offsets -25 to +25 mV at three steps and comparator offsets 0 and ±6 mV, every PG phase (row logic_failures): 0 cases worst, at tt (at most 0); offset_after_trim over 30 mismatch samples at each corner: 0.848 mV worst, at ff_cold sample 3 (at most 2)
+
+   * - R2
+     - ss_hot, 1.62 V, S = 15: full scale 1.28 V, an output stage clipping at 1.2 V gives 0.46 LSB
+     - serious
+     - Output swing to 1.32 V at 1.62 V with at least 72 dB loop gain there
+     - column bench at ss_hot (codes_exact, level_error): 0.164 LSB worst, at ss_hot (at most 0.35); loop bench, all rows on (row loop_gain): 75.1 dB worst, at ss_hot (at least 72)
+
+   * - R3
+     - ff_cold: the fixed-mV error terms exceed the margin at the smallest LSB
+     - serious
+     - Budget kept in LSB at the smallest LSB; threshold_margin made a gate (see the budget above)
+     - column bench, row threshold_margin: 0.341 LSB worst, at ss_hot (at least 0.25)
+
+   * - R4
+     - ss_cold, a level 0.5 mV from its tap: regeneration outlasts 10 ns and follows the next vector
+     - serious
+     - Word lines change 30 ns after the strobe; decision within 20 ns at 0.5 mV
+     - cmp bench at both ends of each type's range (rows cmp_decision_p, cmp_decision_n, cmp_wrong): 5.35 ns worst, at ss_cold (at most 20); 3.23 ns worst, at ss_hot (at most 20); 0 decisions worst, at tt (at most 0)
+
+   * - R5
+     - ss_cold: comparators near the split keep 0.1 V or less for overdrive and tail
+     - serious
+     - Low-Vt input pairs; split between P (T1 to T7) and N (T8 to T15) types at 0.72 to 0.79 V
+     - cmp bench at the range ends, ss_cold (the same rows as R4)
+
+   * - R6
+     - ff_cold, no row on, weights 1: the bitline pole costs 30 to 40 deg at the crossover
+     - serious
+     - C_F across R_F; no-row margin taken with weights all 1 and all 0 at every corner, on the schematic and the extracted core
+     - loop bench, rows pm_no_rows and pm_all_rows, extracted: 60 deg worst, at ff_hot (at least 55); 99.3 deg worst, at ff_hot (at least 55); schematic: 65.0 deg worst, at ff_hot (core schematic, loop bench with --schematic)
+
+   * - R7
+     - ss_hot: T15 from 72 kOhm with 5 pF settles 100 mV low at the first read
+     - serious
+     - Tap decoupling 0.5 pF; the ladder regulated and fed at low impedance (P1)
+     - column bench, row ladder_at_done: 0.00323 mV worst, at ss_cold (at most 0.3); ladder bench, row ladder_settle: 4.13e-05 mV worst, at ss_cold (at most 0.3)
+
+   * - R8
+     - ff_cold calibration: comparators 2..15 strobing kick OUT by several mV
+     - moderate
+     - The strobe CLKG of comparators 2..15 runs only once DONE is high
+     - cal bench, row cal_strobes_idle: 0 toggles worst, at tt (at most 0)
+
+   * - R9
+     - 150 calibration runs at the column's rate would take 675 core-minutes
+     - moderate
+     - Seconds per simulated us measured first; the calibration deck ends 0.5 us after DONE
+     - every bench's run time, README table of simulation cost: 245 core-minutes, 38.6 minutes on 8 cores (README, simulation cost)
+
+   * - C1
+     - A code found at 0 C and read at 85 C is worth 2.5 mV more (tt)
+     - major
+     - A retrim request between reads, with the rule of when it is due
+     - trim_drift bench (rows trim_drift, retrim_interval): 2.59 mV worst, at ss_cold (printed); 19.6 K worst, at ff_cold (printed); the retrim request itself is not built (signoff/pending, retrim)
+
+   * - C2
+     - N type at 3.0 to 3.9 mV sigma: with the nominal margin some chips misread
+     - serious
+     - Sigma at most 2 mV for both types at both range ends, every corner: larger low-Vt pairs, preamplifier gain 7 to 10, tails on the bias lines
+     - cmp_offset bench, rows cmp_offset_p and cmp_offset_n: no figure: 2 of 10 runs stopped (Timestep too small); 1.45 to 2.02 mV in the other eight (2.02 at ff_hot), open in signoff/pending; no figure: the same 2 runs stopped; 1.50 to 1.66 mV in the other eight, open in signoff/pending
+
+   * - C3
+     - 15 -> 0 with all lines on, read in order, is never tested
+     - moderate
+     - Every vector is read at least 7 sums after the one before it, 0 -> 15 and 15 -> 0 included (dubcol/vectors.py)
+     - column bench read order, row codes_exact: 0 codes worst, at tt (at most 0)
+
+   * - C4
+     - ff_hot, S = 15 after calibration: T15 rises 21 mV, margin 0.12 LSB, one sample in nine reads 14
+     - serious
+     - The ladder regulated at low impedance (18 kOhm, 40 uA); design note "Ladder taps disturbed by the comparators' preamplifiers after a large step"
+     - column bench, rows threshold_margin (gate, 0.25 LSB) and codes_exact_mc: 0.341 LSB worst, at ss_hot (at least 0.25); 0 codes worst, at tt sample 1 (at most 0); mc-column: 150 samples at five corners, no wrong code, least margin 0.252 LSB at ss_hot (doc/mismatch.md)
+
+   * - C5
+     - 7 of 16 samples at ff_hot give no figure: the tap extrapolation sees comparator 1's wobble
+     - moderate
+     - The tap figure is the largest tap move over the last four periods before DONE, read 2 ns before falling edges; codes and margin printed in every sample
+     - column bench with samples, row codes_exact_mc (every sample gives a figure or the run fails): 0 codes worst, at tt sample 1 (at most 0)
+
+   * - C6
+     - CLK, PG, CAL, TRIM and the strobe come from ideal bridges; no wire loads between blocks
+     - moderate
+     - CLK and PG from 1 kOhm drivers; the logic's outputs through the inverter stages of the interface block; wire loads from the floorplan (doc/wire-loads.md)
+     - every top-cell deck (column, cal, power, column_10m); rows codes_exact and cal_time: 3.15 us worst, at ss_cold (at most 4)
+
+   * - C7
+     - P type at ss_hot printed 2.27 mV though each end was 1.77 and 1.72 mV
+     - moderate
+     - Sigma at each end, the row takes the larger; tested with unequal known spreads in both orders (tests/test_blocks.py)
+     - cmp_offset bench, rows cmp_offset_p and cmp_offset_n (as C2)
+
+   * - C8
+     - Preamplifier tails follow VDD and process: 65 uW at ss_cold against 197 uW at ff_cold
+     - moderate
+     - Tails mirrored from the core's bias lines BIASP and BIASN (2 uA diodes)
+     - cmp bench at every corner, row cmp_power: 150 uW worst, at tt (at most 200); power row: 1.65 mW worst, at tt (at most 2.5)
+
+   * - C9
+     - ff_hot, 1.98 V: the diode-side PMOS cascode 95 mV into triode, offset moving with VDD after the code is held
+     - moderate
+     - Cascode bias from a replica of the mirror it protects
+     - headroom bench (row core_headroom, at least 50 mV over Vdsat, every device): 75.3 mV worst, at ff_hot (at least 50); trim_supply bench: 0.506 mV worst, at ff_cold (printed)
+
+   * - P1
+     - REF sinks the ladder's 50 uA: wire resistance in REF shifts every level
+     - serious
+     - The ladder's foot on its own line REFL (6 Ohm modelled); REF carries no ladder current
+     - column bench on the wire model, rows level_error and ladder_tap_error: 0.127 mV worst, at ff_hot (at most 1)
+
+   * - P2
+     - Calibration: does OUT settle after each trim move before the decision?
+     - none
+     - Held: the decision strobe comes 300 ns after each move (calibration sequence)
+     - cal bench, rows cal_time and offset_after_trim (as R1)
+
+   * - P3
+     - P type at ss_cold with BIASP's 1.28 V Vsg: headroom of the pair; OUT's load of the 15 comparators in the loop
+     - moderate
+     - Low-Vt P pair; the loop and settle benches load OUT with the 15 comparators
+     - cmp bench at ss_cold (rows cmp_decision_p, cmp_wrong); loop and settle benches (rows pm_no_rows, settling): 139 ns worst, at ss_hot (at most 150)
+
+   * - P4
+     - Regulator OTA offset 2.2 to 2.5 mV sigma from 2/2 um loads
+     - minor
+     - Loads 6/6 um and a 3 pF Miller capacitor; design note "Ladder regulator offset"
+     - ladder bench, rows ladder_tap_error and ladder_regulator_pm: 65.7 deg worst, at ff_cold (at least 55)
+
+   * - P5
+     - The bias lines are high impedance and run beside CLKG
+     - note
+     - 1 pF MIM on each at the far end of the row (interface block); shielding from CLKG noted for the top's layout
+     - cmp bench (cmp_kick, cmp_wrong) with the decoupling in place: 2.59 mV worst, at ff_hot (at most 3)
+
+   * - P6
+     - The 0.35 LSB margin is for ideal taps; with mismatch the 1% least margin is 0.16 to 0.18 LSB
+     - note
+     - None beyond the gate: the threshold budget above covers it
+     - mc-column: 150 samples at five corners, no wrong code, least margin 0.252 LSB at ss_hot (doc/mismatch.md)

@@ -31,14 +31,118 @@ with the noise gain raised tenfold.
 
 ## Results
 
-@@RESULTS@@
+Figures of the full sign-off run of `.ci/run` on a clean clone: `signoff run
+signoff/dubcol_core.toml` (DRC, LVS and extraction of the drawn core: SIGNOFF PASS), then `signoff
+run signoff/dubcol.toml`, whose table stands below as signoff printed it. Every bench of
+signoff/dubcol.toml simulates the extracted core; the comparators, ladder, interface block and
+the bench's array are on their schematics with the wire loads of doc/wire-loads.md, so signoff
+writes "met on the schematic" for the rows that include them.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Vectors (31, all 16 sums) whose thermometer code is not exact, after trim | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| Output against the level set by the cell resistances, ideal access switches | at most 0.35 | 0.16385 | LSB | ss_hot | 0.0052337 | 0.16385 | met on the schematic |
+| Calibration done, from power-good, transistors with the logic | at most 4 | 3.1507 | us | ss_cold | 3.1504 | 3.1507 | met on the schematic |
+| Input-referred offset after trim, mismatch run | at most 2 | 0.84848 | mV | ff_cold sample 3 | 0.00032928 | 0.84848 | met on the schematic |
+| Input-referred offset before trim, mismatch run (printed) | no limit | 1.0342 | mV | tt sample 1 | 0.026902 | 5.895 | measured on the schematic (stretch) |
+| Trim reach from code zero, the smaller polarity | at least 20 | 22.009 | mV | ss_cold | 22.009 | 35.74 | met |
+| Largest trim step between adjacent codes | at most 1.3 | 1.1798 | mV | ff_hot | 0.72349 | 1.1798 | met |
+| Output within 0.25 LSB after a full-scale word-line step, worse edge | at most 150 | 138.92 | ns | ss_hot | 74.273 | 138.92 | met on the schematic |
+| Phase margin, all 15 rows on | at least 55 | 99.257 | deg | ff_hot | 99.257 | 114.96 | met on the schematic |
+| Phase margin, no row on | at least 55 | 60.04 | deg | ff_hot | 60.04 | 76.792 | met on the schematic |
+| Supply power at 5 MS/s, full scale | at most 2.5 | 1.6544 | mW | tt | 1.6544 | 1.6544 | met on the schematic |
+| Model output against the transistors, 31 vectors of the 16 sums | at most 6 |  | mV |  |  |  | not measured |
+| DNL over 200 model Monte Carlo samples | at most 0.25 |  | LSB |  |  |  | not measured (stretch) |
+| Vectors whose code is not exact when reading at 10 MS/s | at most 0 | 29 | codes | ss_hot | 1 | 29 | missed on the schematic (stretch) |
+| Vectors (31, all 16 sums) whose code is not exact after trim, typical corner | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| Failed cases of the logic's self-checking testbench | at most 0 | 0 | cases | tt | 0 | 0 | met |
+| Outputs of the logic that are unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
+| Routing and DRC violations of the logic through the stock OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |
+| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Outputs of comparators 2..15 that move while CAL is closed (review R8) | at most 0 | 0 | toggles | tt | 0 | 0 | met on the schematic |
+| Largest move of a ladder tap over the last four periods before DONE (review R7) | at most 0.3 | 0.0032285 | mV | ss_cold | 0.00091669 | 0.0032285 | met on the schematic |
+| Least margin of OUT to a comparator threshold over the 31 vectors, nominal (review R3; three sigma of comparator offset and the trim residual come on top) | at least 0.25 | 0.34075 | LSB | ss_hot | 0.34075 | 0.35702 | met on the schematic |
+| Vectors (31) whose code is not exact after trim, in every mismatch sample | at most 0 | 0 | codes | tt sample 1 | 0 | 0 | met on the schematic |
+| Loop gain at low frequency with all 15 rows on (budget: amplifier, review R2) | at least 72 | 75.105 | dB | ss_hot | 75.105 | 80.108 | met on the schematic |
+| Worst clock count from PG to DONE in the RTL bench (calibration within 4 us) | at most 16 | 16 | cycles | tt | 16 | 16 | met |
+| Change from 0 C to 85 C of a trim code that cancels 12 mV at 0 C (review C1) | no limit | 2.5566 | mV | tt | 2.4729 | 2.5922 | measured (stretch) |
+| Temperature step after which that drift uses the 0.57 mV left after calibration: a retrim is due | no limit | 18.951 | K | tt | 18.691 | 19.592 | measured (stretch) |
+| Change of the trimmed offset when the code set at one end of 1.62-1.98 V is read at the other, both directions, +-12 mV at the pair (review C9) | no limit | 0.47013 | mV | tt | 0.43496 | 0.50568 | measured (stretch) |
+| Least Vds over Vdsat of the core's devices meant to be saturated (switches, inverters and the stacked half unit excluded), no row and full scale, trim codes 0 and +-31 (review C9) | at least 50 | 75.283 | mV | ff_hot | 75.283 | 139.35 | met on the schematic |
+| P-type decision through the latch at 0.5 mV overdrive, both ends of 0.43-0.79 V (review R4, R5) | at most 20 | 5.3528 | ns | ss_cold | 2.2828 | 5.3528 | met on the schematic |
+| N-type decision through the latch at 0.5 mV overdrive, both ends of 0.72-1.26 V (review R4, R5) | at most 20 | 3.2297 | ns | ss_hot | 1.0049 | 3.2297 | met on the schematic |
+| Decisions at 0.5 mV overdrive that come out wrong once the bias has settled, both types | at most 0 | 0 | decisions | tt | 0 | 0 | met on the schematic |
+| Disturbance at a tap fed from 72 kOhm during the strobes (comparator line of the threshold budget) | at most 3 | 2.5856 | mV | ff_hot | 0.67755 | 2.5856 | met on the schematic |
+| The 15 comparators and latches at 5 MHz with their clock load (budget: power) | at most 200 | 150.03 | uW | tt | 150.03 | 150.03 | met on the schematic |
+| Random offset of the P type, sigma over 30 comparators at each end of 0.43-0.79 V, the larger end, each mismatch run (review C2) | at most 2 |  | mV |  |  |  | not measured |
+| Random offset of the N type, sigma over 30 comparators at each end of 0.72-1.26 V, the larger end, each mismatch run (review C2) | at most 2 |  | mV |  |  |  | not measured |
+| Largest ladder tap error against T_S at that corner's R_F (ladder line of the threshold budget) | at most 1 | 0.12675 | mV | ff_hot | 0.019893 | 0.12675 | met on the schematic |
+| Phase margin of the ladder's tap regulator, which holds T15 at the replica string | at least 55 | 65.744 | deg | ff_cold | 65.744 | 70.356 | met on the schematic |
+| Ladder taps' distance from final 3.4 us after the references ramp from zero (review R7) | at most 0.3 | 4.1266e-05 | mV | ss_cold | 1.2653e-05 | 4.1266e-05 | met on the schematic |
+| Largest shift of a ladder tap once all 15 comparators strobe (ladder line of the threshold budget, 1 mV) | at most 1 | 0.29102 | mV | ff_hot | 0.033964 | 0.29102 | met on the schematic |
+
+The two comparator offset rows have no figure because the offset bench stopped with "Timestep
+too small" in 2 of its 10 runs; in the eight runs that finished the N type is 1.50 to 1.66 mV
+and the P type 1.45 to 2.02 mV (2.02 mV at ff_hot, sample 1). Both rows stand in signoff/pending.
+The no-row phase margin on the core's schematic, the second view the specification asks for, is
+65.0 deg at ff_hot and at least 68.1 deg elsewhere (`signoff sim signoff/dubcol.toml loop
+--schematic`, the last step of `make test`).
+
+Everything not met or not built stands in signoff/pending, which CI prints: the model and its
+Monte Carlo bench, the read-out logic with its flow and reset test, the retrim request, the
+datasheet, the noise estimate, the offset rows above, the 10 MS/s stretch row and one missed
+crossing.
+
+Mismatch and crossings, outside CI:
+
+- `make mc-column`: 30 fixed-seed mismatch samples of the whole column at each of the five
+  corners, 150 in all. Every sample gives all 31 codes exact; the least margin to a threshold is
+  0.252 LSB (ss_hot). doc/mismatch.md has the table and what changed since.
+- `make crossings`: each block's shortest bench at seven crossings of the supply, temperature and
+  process ranges that the five corners miss. Every row holds except the core's headroom at fs,
+  1.62 V, 85 C (1.7 mV against 50 mV); doc/crossings.md has the table and the reason.
+
+Power: the power row counts the read-out's supply (TIA, trim DAC, bias, reference switch, ladder
+regulator, comparators and their clocking). The calibration logic runs in Icarus and draws
+nothing in the simulation, so its share (a 21-flip-flop sequencer that is idle after DONE) is not
+in the figure.
+
+Curves of the same run at tt (made by `make plots`, dubcol/plots.py, from that run's raw files):
+
+| | |
+|---|---|
+| ![column](doc/img/column_tt.png) | ![loop gain](doc/img/loop_tt.png) |
+| ![trim](doc/img/trim_tt.png) | ![settling](doc/img/settle_tt.png) |
+
+Simulation cost of that run (dubcol/runtimes.py; wall-clock seconds from each run's deck to its
+last output, on 8 cores running the run's parallel jobs, so an upper bound of each bench's cost).
+The whole of `.ci/run` took 38.6 minutes on 8 cores, over the 30 minutes it aims at: the ten
+offset runs of ten minutes each started last. They are now listed first.
+
+| bench | runs | mean s a run | longest s | core-minutes |
+|---|---|---|---|---|
+| cal | 155 | 38 | 55 | 99.2 |
+| cmp | 5 | 64 | 66 | 5.3 |
+| cmp_offset | 10 | 603 | 686 | 100.4 |
+| column | 11 | 106 | 124 | 19.4 |
+| column_10m | 5 | 114 | 124 | 9.5 |
+| headroom | 5 | 2 | 2 | 0.1 |
+| ladder | 5 | 2 | 2 | 0.1 |
+| loop | 5 | 11 | 13 | 1.0 |
+| power | 1 | 57 | 57 | 0.9 |
+| settle | 5 | 29 | 31 | 2.4 |
+| trim | 5 | 12 | 13 | 1.0 |
+| trim_drift | 5 | 23 | 23 | 1.9 |
+| trim_supply | 5 | 45 | 49 | 3.7 |
+| all | | | | 245.1 |
 
 ## Layout of the core
 
 ![layout of dubcol_core](doc/img/layout.png)
 
 dubcol_core (TIA, trim DAC, calibration resistor and bias) is drawn by layout/dubcol_core.py
-(`make layout`): @@AREA@@. It passes the kit's DRC and LVS in `signoff run
+(`make layout`): 141.8 x 195.6 um, 27,700 um^2. It passes the kit's DRC and LVS in `signoff run
 signoff/dubcol_core.toml`, and every bench of signoff/dubcol.toml simulates its extracted
 netlist. The other blocks are simulated on their schematics with the wire loads of
 doc/wire-loads.md.
