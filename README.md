@@ -23,8 +23,9 @@ with the noise gain raised tenfold.
  | dubcol_io        |----->| dubcol_cal (SystemVerilog |  D1           | dubcol_refmux|  | dubcol_ladder  |
  | CLK, PG buffers  |      | in Icarus, d_cosim)       |<-- from cmp 1 | T1, or REF   |  | replica of R_F |
  | CLKG = CLK.DONE  |<-----| CAL, TRIM, DONE           |--> DONE       | while CAL    |<-| from IREF, OTA |
- | 1 pF on the bias |      +---------------------------+               +--------------+  | holds T15;     |
- +------------------+                                                                T1  | 18 kOhm taps,  |
+ | 0.25 pF on BIASP,|      +---------------------------+               +--------------+  | holds T15;     |
+ | BIASN            |                                                                T1  | 18 kOhm taps,  |
+ +------------------+                                                                    |                |
                                                                                          | foot on REFL   |
                                                                                          +----------------+
 ```
@@ -136,6 +137,10 @@ offset runs of ten minutes each started last. They are now listed first.
 | trim_drift | 5 | 23 | 23 | 1.9 |
 | trim_supply | 5 | 45 | 49 | 3.7 |
 | all | | | | 245.1 |
+
+Documents: doc/design_review.rst (the review findings, each with its run and result),
+doc/calibration.md (the power-up search), doc/wire-loads.md, doc/mismatch.md, doc/crossings.md
+and the design notes in doc/notes/, one a failure with its cause and fix.
 
 ## Layout of the core
 
