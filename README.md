@@ -118,7 +118,7 @@ Curves of the same run at tt (made by `make plots`, dubcol/plots.py, from that r
 
 Simulation cost of that run (dubcol/runtimes.py; wall-clock seconds from each run's deck to its
 last output, on 8 cores running the run's parallel jobs, so an upper bound of each bench's cost).
-The whole of `.ci/run` took 38.6 minutes on 8 cores, over the 30 minutes it aims at: the ten
+The whole of `.ci/run` took 38.6 minutes on 8 cores (35.9 minutes in a second clean-clone run with the offset rows in signoff/pending, which ended SIGNOFF OPEN), over the 30 minutes it aims at: the ten
 offset runs of ten minutes each started last, after the calibration and column runs (listing the
 offset bench first in the configuration did not change that order).
 
