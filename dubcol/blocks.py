@@ -5,9 +5,11 @@ cmp         benches/cmp.sp: decision time of each comparator type, wrong decisio
             tap, power of all 15 comparators with their clocking.
 ladder      benches/ladder.sp: tap error against T_S (scaled by this corner's R_F), settling at
             DONE, and the phase margin of the tap regulator.
-cmp_offset  benches/cmp_offset.sp: random offset of each type at both ends of its range, the
-            sigma over separate comparators of one mismatch run, each found by its own
-            successive-approximation search.
+cmp_offset_p
+cmp_offset_n
+            benches/cmp_offset_p.sp, cmp_offset_n.sp: random offset of one type at both ends of
+            its range, the sigma over separate comparators of one mismatch run, each found by its
+            own successive-approximation search.
 
 Every level is judged against half the supply read from the run. A damaged or missing raw file,
 a missing vector or a waveform the measure cannot decide ends the script with a non-zero exit
@@ -48,7 +50,7 @@ STEP_UNITS = 49.5            # mV a tap at R_F = 5 kOhm; the R_F copy (two units
 OFFSET_UNITS = 17.0          # mV below S x 49.5 (T_S = REF + (49.5 S - 17) mV x R_F / 5 kOhm)
 N_TAPS = 15
 
-# ---- offset bench (benches/cmp_offset.sp)
+# ---- offset benches (benches/cmp_offset_p.sp, cmp_offset_n.sp)
 OS_READ_AFTER = 70e-9        # Q read 70 ns after CLK rises: latched, and before the search moves D
 OS_RESOLUTION = 0.13e-3      # each search must close to its last step, 0.125 mV
 OS_MIN_INSTANCES = 30        # separate comparators at each end, at least
@@ -280,15 +282,18 @@ def instances(p: Plot, tag: str) -> list[int]:
     return nums
 
 
-def cmp_offset(rundir: Path) -> dict[str, float]:
-    p, t, half, tr, _ = _clocked_run(rundir / "cmp_offset.raw", "v(vdd)", "v(clk)", 0.0)
+def _cmp_offset(rundir: Path, kind: str) -> dict[str, float]:
+    p, t, half, tr, _ = _clocked_run(rundir / f"cmp_offset_{kind}.raw", "v(vdd)", "v(clk)", 0.0)
     tr = tr[tr + OS_READ_AFTER <= t[-1]]
     if len(tr) < 3:
         raise MeasureError(f"only {len(tr)} strobes of the search in the run")
-    bias_settled(p, tr)
+    bias_settled(p, tr, (f"v(bias{kind})",))
     out: dict[str, float] = {}
-    sigma = {"p": [], "n": []}
-    for name, (tag, kind) in OS_ENDS.items():
+    sigma = []
+    for name, (tag, k_type) in OS_ENDS.items():
+        if k_type != kind:
+            continue
+        end = name[2:]
         cm = p[f"v(cm_{tag})"]
         offsets = []
         for k in instances(p, tag):
@@ -304,15 +309,23 @@ def cmp_offset(rundir: Path) -> dict[str, float]:
                                    f"{width * 1e3:.3f} mV")
             offsets.append(os_)
         mean, sd = end_statistics(np.array(offsets))
-        out[f"sigma_{name}_mv"] = sd * 1e3
-        out[f"mean_{name}_mv"] = mean * 1e3
-        out[f"worst_{name}_mv"] = float(np.max(np.abs(offsets))) * 1e3
-        out[f"count_{name}"] = float(len(offsets))
-        sigma[kind].append(sd)
-    return {"offset_p_mv": max(sigma["p"]) * 1e3, "offset_n_mv": max(sigma["n"]) * 1e3, **out}
+        out[f"sigma_{end}_mv"] = sd * 1e3
+        out[f"mean_{end}_mv"] = mean * 1e3
+        out[f"worst_{end}_mv"] = float(np.max(np.abs(offsets))) * 1e3
+        out[f"count_{end}"] = float(len(offsets))
+        sigma.append(sd)
+    return {"offset_mv": max(sigma) * 1e3, **out}
 
 
-BENCHES = {"cmp": cmp, "ladder": ladder, "cmp_offset": cmp_offset}
+def cmp_offset_p(rundir: Path) -> dict[str, float]:
+    return _cmp_offset(rundir, "p")
+
+
+def cmp_offset_n(rundir: Path) -> dict[str, float]:
+    return _cmp_offset(rundir, "n")
+
+
+BENCHES = {"cmp": cmp, "ladder": ladder, "cmp_offset_p": cmp_offset_p, "cmp_offset_n": cmp_offset_n}
 
 
 def main(argv: list[str]) -> int:

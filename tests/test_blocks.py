@@ -264,7 +264,7 @@ def test_ladder_short_run_fails(tmp_path):
 
 # ---------------------------------------------------------------- cmp_offset
 
-# as benches/cmp_offset.sp: strobes at 0.1 + 0.2 k us (k = 0..7), 50 % at +0.5 ns; after strobe k
+# as benches/cmp_offset_p.sp and cmp_offset_n.sp: strobes at 0.1 + 0.2 k us (k = 0..7), 50 % at +0.5 ns; after strobe k
 # (k = 0..6) D moves by 8 mV / 2^k against the decision, 80 ns after CLK rises
 OS_EDGES = [100.5e-9 + 200e-9 * k for k in range(8)]
 OS_TAGS = {"p_lo": ("plo", 0.43), "p_hi": ("phi", 0.79), "n_lo": ("nlo", 0.72), "n_hi": ("nhi", 1.26)}
@@ -296,9 +296,12 @@ def spread(mean: float, sigma: float, n: int = 30) -> np.ndarray:
 
 
 def offset_raw(offsets: dict[str, np.ndarray], dt: float = 0.5e-9):
+    """One type's deck: the ends given (p_lo, p_hi or n_lo, n_hi) and that type's bias line."""
     t = np.round(np.arange(0, 1.6e-6 + 1e-13, dt), 13)
-    data = {"time": t, "v(clk)": _clock(t, 100e-9, 200e-9, 8), "v(vdd)": np.full_like(t, VDD),
-            "v(biasp)": np.full_like(t, 0.58), "v(biasn)": np.full_like(t, 0.72)}
+    data = {"time": t, "v(clk)": _clock(t, 100e-9, 200e-9, 8), "v(vdd)": np.full_like(t, VDD)}
+    for kind, vb in (("p", 0.58), ("n", 0.72)):
+        if any(name[0] == kind for name in offsets):
+            data[f"v(bias{kind})"] = np.full_like(t, vb)
     for name, offs in offsets.items():
         tag, cm = OS_TAGS[name]
         data[f"v(cm_{tag})"] = np.full_like(t, cm)
@@ -313,8 +316,13 @@ def offset_raw(offsets: dict[str, np.ndarray], dt: float = 0.5e-9):
     return data
 
 
-def four_ends(p_lo=(0.0, 1.0e-3), p_hi=(0.0, 1.0e-3), n_lo=(0.0, 1.0e-3), n_hi=(0.0, 1.0e-3)):
-    return {"p_lo": spread(*p_lo), "p_hi": spread(*p_hi), "n_lo": spread(*n_lo), "n_hi": spread(*n_hi)}
+def two_ends(kind: str, lo=(0.0, 1.0e-3), hi=(0.0, 1.0e-3)):
+    return {f"{kind}_lo": spread(*lo), f"{kind}_hi": spread(*hi)}
+
+
+def run_offset(tmp_path, kind: str, offs) -> dict[str, float]:
+    _write(tmp_path / f"cmp_offset_{kind}.raw", offset_raw(offs))
+    return blocks.BENCHES[f"cmp_offset_{kind}"](tmp_path)
 
 
 def test_search_known_bracket():
@@ -332,86 +340,86 @@ def test_spread_is_what_it_says():
     assert np.std(x, ddof=1) == pytest.approx(1.5e-3, rel=0.03)
 
 
+@pytest.mark.parametrize("kind, scale", [("p", 1.0), ("n", 1.5)])
 @pytest.mark.parametrize("lo, hi", [(1.6e-3, 0.8e-3), (0.8e-3, 1.6e-3)])
-def test_cmp_offset_larger_end_sigma(tmp_path, lo, hi):
+def test_cmp_offset_larger_end_sigma(tmp_path, kind, scale, lo, hi):
     """Each type's figure is the larger of its two ends' sigmas, whichever end it is."""
-    offs = four_ends(p_lo=(0.3e-3, lo), p_hi=(-0.2e-3, hi), n_lo=(0.0, hi * 1.5), n_hi=(0.1e-3, lo * 1.5))
-    _write(tmp_path / "cmp_offset.raw", offset_raw(offs))
-    f = blocks.cmp_offset(tmp_path)
+    offs = two_ends(kind, lo=(0.3e-3, lo * scale), hi=(-0.2e-3, hi * scale))
+    f = run_offset(tmp_path, kind, offs)
     sd = {k: np.std(v, ddof=1) * 1e3 for k, v in offs.items()}
     for k in offs:
-        assert f[f"sigma_{k}_mv"] == pytest.approx(sd[k], rel=1e-9)
-        assert f[f"mean_{k}_mv"] == pytest.approx(np.mean(offs[k]) * 1e3, rel=1e-9)
-        assert f[f"count_{k}"] == 30
-    assert f["offset_p_mv"] == pytest.approx(max(sd["p_lo"], sd["p_hi"]), rel=1e-9)
-    assert f["offset_n_mv"] == pytest.approx(max(sd["n_lo"], sd["n_hi"]), rel=1e-9)
-    assert f["offset_p_mv"] == pytest.approx(max(lo, hi) * 1e3, rel=0.03)    # not 2x, not 1/2
-    assert f["offset_n_mv"] == pytest.approx(max(lo, hi) * 1.5e3, rel=0.03)
+        end = k[2:]
+        assert f[f"sigma_{end}_mv"] == pytest.approx(sd[k], rel=1e-9)
+        assert f[f"mean_{end}_mv"] == pytest.approx(np.mean(offs[k]) * 1e3, rel=1e-9)
+        assert f[f"count_{end}"] == 30
+    assert f["offset_mv"] == pytest.approx(max(sd.values()), rel=1e-9)
+    assert f["offset_mv"] == pytest.approx(max(lo, hi) * scale * 1e3, rel=0.03)    # not 2x, not 1/2
 
 
 def test_cmp_offset_sigma_is_about_the_mean(tmp_path):
     """A large common offset at one end moves its mean, not its sigma."""
-    offs = four_ends(p_lo=(4e-3, 0.5e-3), p_hi=(0.0, 0.7e-3))
-    _write(tmp_path / "cmp_offset.raw", offset_raw(offs))
-    f = blocks.cmp_offset(tmp_path)
-    assert f["offset_p_mv"] == pytest.approx(f["sigma_p_hi_mv"], rel=1e-12)
-    assert f["sigma_p_lo_mv"] == pytest.approx(0.5, rel=0.03)
-    assert f["mean_p_lo_mv"] == pytest.approx(4.0, abs=0.05)
-    assert f["worst_p_lo_mv"] > 4.5
+    f = run_offset(tmp_path, "p", two_ends("p", lo=(4e-3, 0.5e-3), hi=(0.0, 0.7e-3)))
+    assert f["offset_mv"] == pytest.approx(f["sigma_hi_mv"], rel=1e-12)
+    assert f["sigma_lo_mv"] == pytest.approx(0.5, rel=0.03)
+    assert f["mean_lo_mv"] == pytest.approx(4.0, abs=0.05)
+    assert f["worst_lo_mv"] > 4.5
 
 
 def test_cmp_offset_sign_kept(tmp_path):
-    offs = four_ends(n_hi=(-2e-3, 0.5e-3))
-    _write(tmp_path / "cmp_offset.raw", offset_raw(offs))
-    assert blocks.cmp_offset(tmp_path)["mean_n_hi_mv"] == pytest.approx(-2.0, abs=0.05)
+    f = run_offset(tmp_path, "n", two_ends("n", hi=(-2e-3, 0.5e-3)))
+    assert f["mean_hi_mv"] == pytest.approx(-2.0, abs=0.05)
 
 
 def test_cmp_offset_too_few_instances_fails(tmp_path):
-    offs = four_ends()
+    offs = two_ends("n")
     offs["n_lo"] = offs["n_lo"][:29]
-    _write(tmp_path / "cmp_offset.raw", offset_raw(offs))
     with pytest.raises(MeasureError, match="fewer than 30"):
-        blocks.cmp_offset(tmp_path)
+        run_offset(tmp_path, "n", offs)
 
 
 def test_cmp_offset_missing_end_fails(tmp_path):
-    offs = four_ends()
+    offs = two_ends("p")
     del offs["p_hi"]
-    _write(tmp_path / "cmp_offset.raw", offset_raw(offs))
     with pytest.raises((MeasureError, RawError)):
-        blocks.cmp_offset(tmp_path)
+        run_offset(tmp_path, "p", offs)
+
+
+def test_cmp_offset_other_type_fails(tmp_path):
+    """The N deck's raw file read as the P bench's has none of its vectors."""
+    _write(tmp_path / "cmp_offset_p.raw", offset_raw(two_ends("n")))
+    with pytest.raises((MeasureError, RawError)):
+        blocks.cmp_offset_p(tmp_path)
 
 
 def test_cmp_offset_missing_decision_vector_fails(tmp_path):
-    data = offset_raw(four_ends())
+    data = offset_raw(two_ends("n"))
     del data["v(q_nhi17)"]
-    _write(tmp_path / "cmp_offset.raw", data)
+    _write(tmp_path / "cmp_offset_n.raw", data)
     with pytest.raises(RawError):
-        blocks.cmp_offset(tmp_path)
+        blocks.cmp_offset_n(tmp_path)
 
 
 def test_cmp_offset_gap_in_instances_fails(tmp_path):
-    data = offset_raw(four_ends())
+    data = offset_raw(two_ends("p"))
     data["v(i_plo31)"], data["v(q_plo31)"] = data.pop("v(i_plo5)"), data.pop("v(q_plo5)")
-    _write(tmp_path / "cmp_offset.raw", data)
+    _write(tmp_path / "cmp_offset_p.raw", data)
     with pytest.raises(MeasureError, match="not 1..n"):
-        blocks.cmp_offset(tmp_path)
+        blocks.cmp_offset_p(tmp_path)
 
 
 def test_cmp_offset_out_of_range_fails(tmp_path):
-    offs = four_ends()
+    offs = two_ends("p")
     offs["p_hi"][3] = 20e-3
-    _write(tmp_path / "cmp_offset.raw", offset_raw(offs))
     with pytest.raises(MeasureError, match="searched range"):
-        blocks.cmp_offset(tmp_path)
+        run_offset(tmp_path, "p", offs)
 
 
 def test_cmp_offset_moving_bias_fails(tmp_path):
-    data = offset_raw(four_ends())
+    data = offset_raw(two_ends("n"))
     data["v(biasn)"] = data["v(biasn)"] + _ramp(data["time"], 0, 1.6e-6, 0, 3e-3)
-    _write(tmp_path / "cmp_offset.raw", data)
+    _write(tmp_path / "cmp_offset_n.raw", data)
     with pytest.raises(MeasureError, match="bias"):
-        blocks.cmp_offset(tmp_path)
+        blocks.cmp_offset_n(tmp_path)
 
 
 def test_search_contradiction_fails():
@@ -420,21 +428,21 @@ def test_search_contradiction_fails():
 
 
 def test_cmp_offset_truncated_raw_fails(tmp_path, monkeypatch, capsys):
-    f = tmp_path / "cmp_offset.raw"
-    _write(f, offset_raw(four_ends()))
+    f = tmp_path / "cmp_offset_p.raw"
+    _write(f, offset_raw(two_ends("p")))
     f.write_bytes(f.read_bytes()[:-8])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert blocks.main(["cmp_offset"]) == 1
+    assert blocks.main(["cmp_offset_p"]) == 1
     assert "=" not in capsys.readouterr().out
 
 
 def test_cmp_offset_garbled_header_fails(tmp_path, monkeypatch, capsys):
-    f = tmp_path / "cmp_offset.raw"
-    _write(f, offset_raw(four_ends()))
+    f = tmp_path / "cmp_offset_n.raw"
+    _write(f, offset_raw(two_ends("n")))
     buf = bytearray(f.read_bytes())
     i = buf.index(b"No. Points")
     buf[i:i + 10] = b"No. Pxints"
     f.write_bytes(bytes(buf))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert blocks.main(["cmp_offset"]) == 1
+    assert blocks.main(["cmp_offset_n"]) == 1
     assert "=" not in capsys.readouterr().out

@@ -34,3 +34,6 @@
   jump back and forth. The search current now follows Q through a tanh of 50 mV width, which is
   exactly the old value once Q has settled at a rail. Both runs then went to the end (copies of
   those run folders with the new source): P 1.88 and 1.97 mV, N 1.78 and 1.97 mV.
+- Since: two more runs stopped on the search source's breakpoints even so; the bench is now one
+  deck a type with smooth search and clock sources (design note "Comparator offset bench: stops
+  on source breakpoints, and ten minutes a run").
