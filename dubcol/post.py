@@ -235,6 +235,27 @@ HEADROOM_CASES = ("0_0", "0_31", "0_-31", "15_0")   # rows on, trim code (benche
 CORE_PREFIX = "m.xcore."
 
 
+def noise(rundir: Path) -> dict[str, float]:
+    """rms noise from the .noise spectra (V/sqrt(Hz)) over 1 kHz to 10 GHz: the TIA at OUT with all
+    word lines on and with none, in uV and in LSB (R_F from the 1 kHz transimpedance), and each
+    comparator preamplifier referred to its input. An estimate: the clocked latch is not in it."""
+    p = one_plot(rundir / "noise.raw", "noise")
+    f = p.scale
+    if len(f) < 20 or np.any(np.diff(f) <= 0):
+        raise MeasureError("noise.raw: the frequency axis is not a rising sweep")
+    zt = p["zt"]
+    if np.ptp(zt) > 1e-6 * zt[0] or not (1e3 < zt[0] < 1e5):
+        raise MeasureError(f"noise.raw: transimpedance {zt[0]:.4g} Ohm is not one R_F")
+    out: dict[str, float] = {"rf_kohm": float(zt[0]) / 1e3}
+    for name in ("tia_all", "tia_none", "cmp_p", "cmp_n"):
+        sd = p[name]
+        if np.any(~np.isfinite(sd)) or np.any(sd < 0):
+            raise MeasureError(f"noise.raw: {name} has negative or non-finite densities")
+        out[f"{name}_uv"] = float(np.sqrt(np.trapezoid(sd ** 2, f))) * 1e6
+    out["tia_all_lsb"] = out["tia_all_uv"] * 1e-6 / lsb(float(zt[0]))
+    return out
+
+
 @dataclass
 class Mos:
     name: str               # as simulated, e.g. m.xcore.xmpc3.msky130_fd_pr__pfet_01v8_lvt
@@ -384,6 +405,7 @@ def headroom(rundir: Path) -> dict[str, float]:
     return {"headroom_mv": least * 1e3, "devices_judged": len(table)}
 
 BENCHES = {
+    "noise": noise,
     "trim": trim,
     "trim_drift": trim_drift,
     "trim_supply": trim_supply,

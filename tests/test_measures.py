@@ -455,3 +455,40 @@ def test_headroom_name_cut_to_fit_two_devices_fails():
     printed = {"m.xcore.xd5_1": {"vds": 1.0, "vdsat": 0.2, "id": 1e-7}}
     with pytest.raises(MeasureError, match="fits 2 devices"):
         post.match_printed(dict.fromkeys(names), printed, "case")
+
+
+# ---------------------------------------------------------------- noise
+
+def _noise_plot(density: dict[str, float], zt: float = 5e3) -> Plot:
+    f = np.logspace(3, 10, 141)
+    data = {"frequency": f, "zt": np.full_like(f, zt)}
+    for name in ("tia_all", "tia_none", "cmp_p", "cmp_n"):
+        data[name] = np.full_like(f, density.get(name, 1e-9))
+    return _plot("Noise Spectral Density Curves", data)
+
+
+def test_noise_flat_density(tmp_path, monkeypatch):
+    """A flat density of 10 nV/sqrt(Hz) over 1 kHz to 10 GHz is 10n x sqrt(1e10 - 1e3) V rms."""
+    write_raw(tmp_path / "noise.raw", [_noise_plot({"tia_all": 10e-9, "cmp_n": 2e-9})])
+    f = post.noise(tmp_path)
+    assert f["tia_all_uv"] == pytest.approx(10e-9 * np.sqrt(1e10 - 1e3) * 1e6, rel=1e-3)
+    assert f["cmp_n_uv"] == pytest.approx(2e-9 * np.sqrt(1e10 - 1e3) * 1e6, rel=1e-3)
+    assert f["rf_kohm"] == pytest.approx(5.0)
+    assert f["tia_all_lsb"] == pytest.approx(f["tia_all_uv"] * 1e-6 / lsb(5e3), rel=1e-12)
+
+
+def test_noise_negative_density_fails(tmp_path):
+    p = _noise_plot({})
+    p.data["cmp_p"][7] = -1e-9
+    write_raw(tmp_path / "noise.raw", [p])
+    with pytest.raises(MeasureError, match="cmp_p"):
+        post.noise(tmp_path)
+
+
+def test_noise_missing_spectrum_fails(tmp_path):
+    p = _noise_plot({})
+    del p.data["tia_none"]
+    p.variables.remove("tia_none")
+    write_raw(tmp_path / "noise.raw", [p])
+    with pytest.raises(RawError):
+        post.noise(tmp_path)
