@@ -57,9 +57,16 @@ pex: layout
 	signoff sim $(CONFIG) loop settle -j $(PEX_JOBS) --out build/pex/extracted
 	signoff sim $(CONFIG) loop settle --schematic -j $(PEX_JOBS) --out build/pex/schematic
 
-## model, datasheet: not built yet (signoff/pending lists them)
-model datasheet:
+## model: not built yet (signoff/pending lists it)
+model:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+
+## datasheet: doc/datasheet.md and its curves from the last sign-off run (make signoff first);
+## the core's area from build/gds/dubcol_core.gds (make layout)
+datasheet: plots
+	$(LAYOUT_PY) -c 'import klayout.db as k; l = k.Layout(); l.read("build/gds/dubcol_core.gds"); \
+	  b = l.top_cell().dbbox(); print(f"{b.width():.2f} {b.height():.2f}")' > build/core_area.txt
+	$(PYTHON) -m dubcol.datasheet --area $$(cat build/core_area.txt)
 
 ## decks: write the generated top-cell decks again
 decks:

@@ -100,9 +100,48 @@ def settle(run: Path) -> None:
     _save(fig, "settle_tt.png", "signoff run, settle bench at tt")
 
 
+def cal(run: Path) -> None:
+    src = run / "cal" / "tt" / "cal.raw"
+    p = read_raw(src)[0]
+    t = p.scale
+    vdd = 1.8
+    code = np.zeros_like(t)
+    for b in range(1, 6):
+        code += (p[f"v(xtop.trim{b})"] > vdd / 2) * 2 ** (b - 1)
+    code += 0.5 * (p["v(xtop.trim0)"] > vdd / 2)
+    code = np.where(p["v(xtop.trim6)"] > vdd / 2, -code, code)
+    fig, ax = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
+    ax[0].plot(t * 1e6, (p["v(xtop.out)"] - p["v(ref)"]) * 1e3, lw=0.8, label="V(OUT) - V(REF)")
+    ax[0].set_ylabel("mV")
+    ax[0].set_ylim(-60, 60)
+    ax[0].legend(fontsize=7)
+    ax[0].set_title("calibration at tt: CAL closed, noise gain ~9.5")
+    ax[1].step(t * 1e6, code, where="post", lw=0.9, label="signed trim code (half unit 0.5)")
+    ax[1].plot(t * 1e6, 10 * (p["v(done)"] > vdd / 2), lw=0.8, ls="--", label="DONE (x10)")
+    ax[1].set_xlabel("time (us)")
+    ax[1].set_ylabel("code")
+    ax[1].legend(fontsize=7)
+    _save(fig, "cal_tt.png", "signoff run, cal bench at tt (nominal)")
+
+
+def trim_drift(run: Path) -> None:
+    src = run / "trim_drift" / "tt" / "trim_drift.raw"
+    cold, hot = read_raw(src)[:2]
+    fig, ax = plt.subplots(figsize=(5, 3.2))
+    for plot, lab in ((cold, "0 C"), (hot, "85 C")):
+        worth = (plot["offset"] - plot["offset"][31]) * 1e3
+        ax.plot(plot["v(code)"], worth, ".-", lw=0.6, ms=3, label=lab)
+    ax.set_xlabel("signed trim code")
+    ax.set_ylabel("worth of the code (mV at the input)")
+    ax.set_title("trim code's worth against temperature, tt")
+    ax.legend(fontsize=7)
+    ax.grid(lw=0.3)
+    _save(fig, "trim_drift_tt.png", "signoff run, trim_drift bench at tt")
+
+
 def main(argv: list[str]) -> int:
     run = Path(argv[0]) if argv else Path("build/signoff/dubcol/spec")
-    for f in (column, loop, trim, settle):
+    for f in (column, loop, trim, settle, cal, trim_drift):
         f(run)
     return 0
 
