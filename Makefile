@@ -9,6 +9,7 @@ SPACE   := $(subst ,, )
 .PHONY: typ corners mc mc-column crossings layout pex model datasheet test decks plots pytest signoff clean
 
 -include rtl/rtl.mk
+-include flow/flow.mk
 
 ## typ: the whole column at tt: calibration, then all 31 vectors of the 16 sums
 typ: rtl

@@ -1,0 +1,24 @@
+current_design dubcol_logic
+
+# 5 MHz read clock
+create_clock -name clk -period 200.0 [get_ports clk]
+set_clock_uncertainty 0.5 [get_clocks clk]
+
+# Comparator decisions and the retrim request settle within 40 ns of clk rising; the logic
+# takes them at the falling edge.
+set_input_delay -max 40.0 -clock clk [get_ports {d[*] retrim}]
+set_input_delay -min 0.0 -clock clk [get_ports {d[*] retrim}]
+
+# Outputs are read 40 ns before the next rising edge.
+set_output_delay -max 40.0 -clock clk [all_outputs]
+set_output_delay -min 0.0 -clock clk [all_outputs]
+set_load 0.02 [all_outputs]
+
+# pg is asynchronous: the search synchronises its release, and the read path holds its reset
+# value until done.
+set_input_delay 0.0 -clock clk [get_ports pg]
+set_false_path -from [get_ports pg]
+
+# 5% derate on every delay
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
