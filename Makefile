@@ -10,6 +10,7 @@ SPACE   := $(subst ,, )
 
 -include rtl/rtl.mk
 -include flow/flow.mk
+-include model/model.mk
 
 ## typ: the whole column at tt: calibration, then all 31 vectors of the 16 sums
 typ: rtl
@@ -57,10 +58,6 @@ pex: layout
 	signoff run signoff/dubcol_core.toml --only lvs,pex --out build/pex/signoff
 	signoff sim $(CONFIG) loop settle -j $(PEX_JOBS) --out build/pex/extracted
 	signoff sim $(CONFIG) loop settle --schematic -j $(PEX_JOBS) --out build/pex/schematic
-
-## model: not built yet (signoff/pending lists it)
-model:
-	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 ## datasheet: doc/datasheet.md and its curves from the last sign-off run (make signoff first);
 ## the core's area from build/gds/dubcol_core.gds (make layout)

@@ -1,0 +1,878 @@
+"""Command bench of the column model (`python3 -m dubcol.model`), run by signoff at each corner."""
+from __future__ import annotations
+
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from dubcol.blocks import read_q, search_offset
+from dubcol.measures import MeasureError, crossings, settling_time, value_at
+from dubcol.raw import Plot, RawError, read_raw
+from dubcol.schedule import EDGE, PG_RISE, RAMP, CLK_DELAY, Schedule
+from dubcol.vectors import R_ON, ROWS, V_REF, V_SL, lsb, read_order, thermometer
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ("rtl/dubcol_logic.sv", "rtl/dubcol_cal.sv", "rtl/dubcol_read.sv")
+MODEL = "model/dubcol.sv"
+IBIAS = 10e-6
+IREF = 9.9e-6
+I_RF = 20e-6            # R_F probe, as the column's
+I_FULL = 150e-6         # full-scale cell current: loop gain over the whole swing
+P_TYPES = 7             # comparators 1..7 are P type
+PERIOD = 200e-9
+
+
+class ModelError(MeasureError):
+    """A block deck, the model or the reference did not give what the bench needs."""
+
+
+# ---------------------------------------------------------------- environment and tools
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    rundir: Path
+
+    @classmethod
+    def from_env(cls) -> "Corner":
+        need = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
+                "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+        missing = [n for n in need if not os.environ.get(n)]
+        if missing:
+            raise ModelError(f"{', '.join(missing)} not set (the bench runs under signoff)")
+        env = os.environ
+        corner = cls(env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]),
+                     Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]),
+                     Path(env["SIGNOFF_DIR"]))
+        for path in (corner.header, corner.netlist):
+            if not path.is_file():
+                raise ModelError(f"{path} is missing")
+        corner.rundir.mkdir(parents=True, exist_ok=True)
+        return corner
+
+
+def cell_file(name: str) -> Path:
+    """A schematic that signoff does not put in a command bench's netlist (it takes one cell)."""
+    path = ROOT / "cells" / f"{name}.spice"
+    if not path.is_file():
+        raise ModelError(f"{path} is missing")
+    return path
+
+
+def run_tool(args: list[str], cwd: Path, log: Path) -> str:
+    """Run a tool to its end; a non-zero exit fails the bench."""
+    with open(log, "w") as out:
+        proc = subprocess.run(args, cwd=cwd, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if proc.returncode != 0:
+        tail = "\n".join(text.splitlines()[-15:])
+        raise ModelError(f"{args[0]} stopped with status {proc.returncode} ({log.name}):\n{tail}")
+    return text
+
+
+_SPICE_FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                            r"singular matrix|no convergence|is not a valid|could not find",
+                            re.IGNORECASE | re.MULTILINE)
+
+
+def ngspice(deck: Path, corner: Corner) -> str:
+    """Run one deck in batch mode; any error line in its log fails the bench."""
+    log = deck.with_suffix(".log")
+    text = run_tool(["ngspice", "-b", deck.name], corner.rundir, log)
+    bad = _SPICE_FAILURE.search(text)
+    if bad:
+        line = text[text.rfind("\n", 0, bad.start()) + 1:text.find("\n", bad.start())]
+        raise ModelError(f"{deck.name}: {line.strip()}")
+    return text
+
+
+_FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
+
+
+def figures(text: str, names: list[str], where: str) -> dict[str, float]:
+    """The named `name = value` lines of a log: each exactly once, each a finite number."""
+    found: dict[str, list[str]] = {}
+    for line in text.splitlines():
+        m = _FIGURE.match(line.strip())
+        if m and m.group(1) in names:
+            found.setdefault(m.group(1), []).append(m.group(2))
+    out = {}
+    for name in names:
+        got = found.get(name, [])
+        if len(got) != 1:
+            raise ModelError(f"{where}: '{name}' printed {len(got)} times")
+        try:
+            value = float(got[0])
+        except ValueError:
+            raise ModelError(f"{where}: '{name}' is '{got[0]}', not a number") from None
+        if not math.isfinite(value):
+            raise ModelError(f"{where}: '{name}' is not finite")
+        out[name] = value
+    return out
+
+
+def deck_head(title: str, corner: Corner, cells: list[str], mismatch: bool = False) -> list[str]:
+    lines = [f"dubcol model: {title}", f".include {corner.header}"]
+    if mismatch:
+        lines += ["* each instance draws its own mismatch", ".param MC_MM_SWITCH=1"]
+    lines.append(f".include {corner.netlist}")
+    lines += [f".include {cell_file(c)}" for c in cells]
+    return lines
+
+
+def trim_decoder() -> list[str]:
+    """TRIM6..TRIM1 from a signed code swept as a voltage (1 V a count); POL forces TRIM6."""
+    lines = ["Bt6 TRIM6 0 V = {vdd} * ((V(CODE) < -0.5 || V(POL) > 0.5) ? 1 : 0)"]
+    for bit, div in zip(range(5, 0, -1), (16, 8, 4, 2, 1)):
+        lines.append(f"Bt{bit} TRIM{bit} 0 V = {{vdd}} * (floor(abs(V(CODE))/{div} + 1e-3) - "
+                     f"2*floor(abs(V(CODE))/{2 * div} + 1e-3))")
+    return lines
+
+
+TRIM_PORTS = "TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0"
+
+
+# ---------------------------------------------------------------- core and array at DC
+
+@dataclass
+class Core:
+    vos_mv: float           # offset before trim, no row on, CAL open (noise gain ~1)
+    rf_ohm: float
+    gain: float             # open-loop gain over the full swing
+    ng_cal: float
+    r_access_ohm: float     # weight-1 row less R_on
+    r_row0_ohm: float       # weight-0 row
+    trim_pos_mv: list[float]    # TRIM1..TRIM5, half unit; TRIM6 = 0
+    trim_neg_mv: list[float]    # TRIM6 = 1
+    trim_fit_mv: float      # largest misfit of the cell sums over the 62 codes
+    trim_tc: float          # relative change of the trim's worth, 1/K
+    trim_dnl_steps: float   # largest step between adjacent codes less one unit, in units
+
+
+CORE_FIGURES = ["off0", "bl0", "i_row1", "i_row0", "rf_out", "rf_bl", "fs_out", "fs_bl", "cal0",
+                "cal16", "open16", "half_pos", "half_neg", "pol_zero", "reach_cold", "reach_hot",
+                "reach_mid"]
+
+
+def op_echo(values: dict[str, str]) -> list[str]:
+    """An operating point, then each named expression printed as `name = value`."""
+    lines = ["op"]
+    for name, expr in values.items():
+        lines += [f"let {name} = {expr}", f"echo \"{name} = $&{name}\""]
+    return lines
+
+
+def core_deck(corner: Corner) -> Path:
+    wl = " ".join(["WL"] * ROWS)
+    w = " ".join(["W"] * ROWS)
+    on = " ".join(["WLON"] * ROWS)
+    one = " ".join(["WON"] * ROWS)
+    zero = " ".join(["WOFF"] * ROWS)
+    lines = deck_head("core and array at DC", corner, ["dubcol_array"]) + [
+        "Vdd VDD 0 {vdd}",
+        "Vref REF 0 0.4",
+        "Vsl SL 0 0.2",
+        f"Ibias 0 IBIAS {IBIAS:g}",
+        "Vcal CAL 0 0",
+        "Vcode CODE 0 0",
+        "Vpol POL 0 0",
+        "Vhalf TRIM0 0 0",
+        *trim_decoder(),
+        "Vwl WL 0 0",
+        "Vw W 0 {vdd}",
+        "* test current drawn from BL, as a cell's",
+        "Itest BL 0 0",
+        f"Xcore VDD 0 BL REF OUT OUT IBIAS CAL {TRIM_PORTS} BIASP BIASN dubcol_core",
+        f"Xarr 0 BL SL {wl} {w} dubcol_array",
+        "* ACCESS DEVICES: two more columns, bitline held at REF, every row on",
+        "Vwlon WLON 0 {vdd}",
+        "Vwon WON 0 {vdd}",
+        "Vwoff WOFF 0 0",
+        "Vbl1 BL1 0 0.4",
+        "Vbl0 BL0 0 0.4",
+        f"Xon 0 BL1 SL {on} {one} dubcol_array",
+        f"Xoff 0 BL0 SL {on} {zero} dubcol_array",
+        ".control",
+        "set num_threads=1",
+        *op_echo({"off0": "v(out) - v(ref)", "bl0": "v(bl) - v(ref)",
+                  "i_row1": "-i(vbl1)/15", "i_row0": "-i(vbl0)/15"}),
+        "* R_F probe and the loop gain over the swing, no row on (noise gain ~1)",
+        f"alter itest dc = {I_RF:g}",
+        *op_echo({"rf_out": "v(out) - v(ref)", "rf_bl": "v(bl) - v(ref)"}),
+        f"alter itest dc = {I_FULL:g}",
+        *op_echo({"fs_out": "v(out) - v(ref)", "fs_bl": "v(bl) - v(ref)"}),
+        "alter itest dc = 0",
+        "* calibration resistor: trim worth with CAL closed against CAL open",
+        "alter vcal dc = {vdd}",
+        *op_echo({"cal0": "v(out) - v(ref)"}),
+        "alter vcode dc = 16",
+        *op_echo({"cal16": "v(out) - v(ref)"}),
+        "alter vcal dc = 0",
+        *op_echo({"open16": "v(out) - v(ref)"}),
+        "alter vcode dc = 0",
+        "* half units, in each polarity",
+        "alter vhalf dc = {vdd}",
+        *op_echo({"half_pos": "v(out) - v(ref)"}),
+        "alter vpol dc = 1",
+        *op_echo({"half_neg": "v(out) - v(ref)"}),
+        "alter vhalf dc = 0",
+        *op_echo({"pol_zero": "v(out) - v(ref)"}),
+        "alter vpol dc = 0",
+        "* the 63 signed codes",
+        "dc vcode -31 31 1",
+        "let offset = v(out) - v(ref)",
+        "write core_trim.raw v(code) offset",
+        "* worth of the trim against temperature: reach at both ends of 0 to 85 C and here",
+        *reach_echo("reach_cold", 0.0),
+        *reach_echo("reach_hot", 85.0),
+        *reach_echo("reach_mid", corner.temp),
+        ".endc",
+        ".end",
+    ]
+    path = corner.rundir / "core.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def reach_echo(name: str, temp: float) -> list[str]:
+    """Half the span from code -31 to +31 at a temperature."""
+    return [f"option temp = {temp:g}", "dc vcode -31 31 62",
+            f"let {name} = (v(out)[1] - v(out)[0])/2", f"echo \"{name} = $&{name}\""]
+
+
+def trim_cells(codes: np.ndarray, offset: np.ndarray) -> tuple[list[float], list[float], float]:
+    """Worth of the five binary cells in each polarity (least squares over the 31 codes of that
+    polarity, against code zero) and the largest misfit, all in the unit of offset."""
+    codes = np.round(np.asarray(codes)).astype(int)
+    if list(codes) != list(range(-31, 32)):
+        raise ModelError("the trim sweep does not hold the 63 codes -31..31 in order")
+    offset = np.asarray(offset, dtype=float)
+    zero = offset[31]
+    bits = np.array([[(c >> k) & 1 for k in range(5)] for c in range(1, 32)], dtype=float)
+    pos = offset[32:] - zero
+    neg = offset[30::-1] - zero
+    cells = []
+    misfit = 0.0
+    for side in (pos, neg):
+        worth, *_ = np.linalg.lstsq(bits, side, rcond=None)
+        misfit = max(misfit, float(np.max(np.abs(bits @ worth - side))))
+        cells.append([float(x) for x in worth])
+    return cells[0], cells[1], misfit
+
+
+def trim_dnl(offset: np.ndarray) -> float:
+    """Largest |step between adjacent codes / mean step - 1| over the 62 steps of -31..31."""
+    steps = np.diff(np.asarray(offset, dtype=float))
+    unit = (offset[-1] - offset[0]) / (len(offset) - 1)
+    if unit == 0:
+        raise ModelError("the trim sweep does not move the output")
+    return float(np.max(np.abs(steps / unit - 1.0)))
+
+
+def measure_core(corner: Corner) -> Core:
+    deck = core_deck(corner)
+    f = figures(ngspice(deck, corner), CORE_FIGURES, deck.name)
+    rf = ((f["rf_out"] - f["rf_bl"]) - (f["off0"] - f["bl0"])) / I_RF
+    if not (1e3 < rf < 1e5):
+        raise ModelError(f"R_F reads {rf:.4g} Ohm")
+    if f["fs_bl"] == f["bl0"]:
+        raise ModelError("the bitline does not move over the swing: no loop gain")
+    gain = -(f["fs_out"] - f["off0"]) / (f["fs_bl"] - f["bl0"])
+    if gain <= 0:
+        raise ModelError(f"open-loop gain reads {gain:.4g}: the loop is not negative")
+    open_worth = f["open16"] - f["off0"]
+    if open_worth == 0:
+        raise ModelError("code 16 does not move the output")
+    ng_cal = (f["cal16"] - f["cal0"]) / open_worth
+    for name in ("i_row1", "i_row0"):
+        if f[name] <= 0:
+            raise ModelError(f"{name} is {f[name]:.4g} A: the row does not conduct")
+    (sweep,) = read_raw(corner.rundir / "core_trim.raw")
+    pos, neg, misfit = trim_cells(sweep["v(code)"], sweep["offset"])
+    tc = (f["reach_hot"] - f["reach_cold"]) / f["reach_mid"] / 85.0
+    return Core(
+        vos_mv=f["off0"] * 1e3, rf_ohm=rf, gain=gain, ng_cal=ng_cal,
+        r_access_ohm=(V_REF - V_SL) / f["i_row1"] - R_ON,
+        r_row0_ohm=(V_REF - V_SL) / f["i_row0"],
+        trim_pos_mv=[x * 1e3 for x in pos] + [(f["half_pos"] - f["off0"]) * 1e3],
+        trim_neg_mv=[x * 1e3 for x in neg] + [(f["half_neg"] - f["pol_zero"]) * 1e3],
+        trim_fit_mv=misfit * 1e3, trim_tc=tc, trim_dnl_steps=trim_dnl(sweep["offset"]))
+
+
+# ---------------------------------------------------------------- ladder and settling
+
+@dataclass
+class Load:
+    taps_mv: list[float]    # T1..T15 above REF
+    tau_ns: float           # first-order time constant at noise gain ng_tau, true at the read
+    ng_tau: float
+    settle_ns: float        # to 0.25 LSB, the worse edge
+
+
+SETTLE_EDGES = (10e-9, 410e-9)      # word lines 0 -> 15 on, then back
+SETTLE_END = (408e-9, 608e-9)
+READ_AFTER = Schedule(PERIOD).level_sample(1) - Schedule(PERIOD).vector_start(1)
+
+
+def comparator_row(clock: str, taps: list[str]) -> list[str]:
+    lines = []
+    for k in range(1, ROWS + 1):
+        kind, bias = ("p", "BIASP") if k <= P_TYPES else ("n", "BIASN")
+        lines.append(f"xc{k} VDD 0 {clock} OUT {taps[k - 1]} D{k} {bias} dubcol_cmp_{kind}")
+    return lines
+
+
+def load_deck(corner: Corner) -> Path:
+    taps = [f"T{k}" for k in range(1, ROWS + 1)]
+    lines = deck_head("ladder taps and settling with the comparators as load", corner,
+                      ["dubcol_array", "dubcol_ladder", "dubcol_cmp_p", "dubcol_cmp_n"]) + [
+        "Vdd VDD 0 {vdd}",
+        "Vref REF 0 0.4",
+        "Vsl SL 0 0.2",
+        f"Ibias 0 IBIAS {IBIAS:g}",
+        f"Iref 0 IREF {IREF:g}",
+        "Vcal CAL 0 0",
+        "* trim code zero",
+        *[f"V{t} {t} 0 0" for t in TRIM_PORTS.split()],
+        f"Vwl WL 0 pwl(0 0 {SETTLE_EDGES[0] * 1e9:g}n 0 {(SETTLE_EDGES[0] + EDGE) * 1e9:g}n {{vdd}} "
+        f"{SETTLE_EDGES[1] * 1e9:g}n {{vdd}} {(SETTLE_EDGES[1] + EDGE) * 1e9:g}n 0)",
+        "Vw W 0 {vdd}",
+        f"Xcore VDD 0 BL REF OUT OUT IBIAS CAL {TRIM_PORTS} BIASP BIASN dubcol_core",
+        f"Xarr 0 BL SL {' '.join(['WL'] * ROWS)} {' '.join(['W'] * ROWS)} dubcol_array",
+        "* the ladder as in the top cell; the comparators idle (CLK low)",
+        f"xlad VDD 0 REF IREF BIASN {' '.join(taps)} T15 dubcol_ladder",
+        "Vclk0 CLK0 0 0",
+        *comparator_row("CLK0", taps),
+        ".control",
+        "set num_threads=1",
+        "op",
+        *[f"let tap{k} = v(t{k}) - v(ref)" for k in range(1, ROWS + 1)],
+        *[f"echo \"tap{k} = $&tap{k}\"" for k in range(1, ROWS + 1)],
+        f"tran 0.05n {SETTLE_END[1] * 1e9 + 2:g}n 0 0.2n",
+        "write load.raw v(out)",
+        ".endc",
+        ".end",
+    ]
+    path = corner.rundir / "load.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def read_tau(t: np.ndarray, v: np.ndarray, edge: float, end: float, after: float) -> float:
+    """The first-order time constant that leaves the same error as v at `after` past the edge:
+    after / ln(step / error). The output must have settled by `end`."""
+    final = value_at(t, v, end)
+    if abs(final - value_at(t, v, end - 5e-9)) > 0.1e-3:
+        raise ModelError("the output still moves at the end of the settling window")
+    step = abs(final - value_at(t, v, edge))
+    error = abs(value_at(t, v, edge + after) - final)
+    if step < 0.1:
+        raise ModelError(f"the step is only {step * 1e3:.3g} mV")
+    if error >= step:
+        raise ModelError("the output has not left its start at the read instant")
+    return after / math.log(step / max(error, 1e-9))
+
+
+def measure_load(corner: Corner, core: Core) -> Load:
+    deck = load_deck(corner)
+    text = ngspice(deck, corner)
+    f = figures(text, [f"tap{k}" for k in range(1, ROWS + 1)], deck.name)
+    taps = [f[f"tap{k}"] * 1e3 for k in range(1, ROWS + 1)]
+    if any(b <= a for a, b in zip(taps, taps[1:])) or taps[0] <= 0:
+        raise ModelError("the ladder taps do not rise from REF")
+    (plot,) = read_raw(corner.rundir / "load.raw")
+    t, vout = plot.scale, plot["v(out)"]
+    tol = 0.25 * lsb(core.rf_ohm)
+    settle = max(settling_time(t, vout, edge, end, tol) for edge, end in zip(SETTLE_EDGES, SETTLE_END))
+    # the rising edge ends at full scale, the largest noise gain: the model scales tau from there
+    tau = read_tau(t, vout, SETTLE_EDGES[0], SETTLE_END[0], READ_AFTER)
+    ng_full = 1.0 + core.rf_ohm * ROWS / (R_ON + core.r_access_ohm)
+    return Load(taps, tau * 1e9, ng_full, settle * 1e9)
+
+
+# ---------------------------------------------------------------- comparator offsets
+
+SEARCH_STROBES = 8          # decisions, after one strobe that sets every latch
+SEARCH_FIRST = 8e-3         # first step: the search spans +-16 mV
+SEARCH_LAST = SEARCH_FIRST / 2 ** (SEARCH_STROBES - 2)
+SEARCH_READ = 70e-9         # Q read after CLK rises
+SEARCH_END = 1.79e-6
+
+
+def search_lines(kind: str, bias: str) -> list[str]:
+    """A comparator whose INP walks a binary search around its threshold (bench loop)."""
+    return [
+        f".subckt search_{kind} vdd clk cm amp vb inp q",
+        "* smooth in Q: a hard switch chatters on an undecided Q",
+        "Bs 0 d I = -v(amp)*1e-4*tanh((v(q) - 0.5*v(vdd))/0.05)",
+        "Cs d 0 1p",
+        "Rs d 0 1T",
+        "* the search starts half its last step off zero: with no offset, a nominal comparator",
+        "* would otherwise decide at zero input",
+        f"Vstart cms cm {SEARCH_LAST / 2 * 1e3:g}m",
+        "Es inp cms d 0 1",
+        f"Xc vdd 0 clk inp cm q vb dubcol_cmp_{kind}",
+        "* a logic gate input",
+        "Cq q 0 5f",
+        ".ends",
+    ]
+
+
+def search_source() -> str:
+    """After decision k a 10 ns window worth SEARCH_FIRST / 2^k, smooth edges (no breakpoints).
+    Decision k is the strobe at 0.3005 + 0.2 k us; the strobe at 0.1005 us only sets the latches."""
+    terms = []
+    for k in range(SEARCH_STROBES - 1):
+        a = 380 + 200 * k
+        terms.append(f"{SEARCH_FIRST / 2 ** k * 1e3:g}m*(tanh((time-{a}n)/0.5n)"
+                     f"-tanh((time-{a + 10}n)/0.5n))")
+    return "Bamp amp 0 V = 0.5*(" + " + ".join(terms) + ")"
+
+
+def comparator_deck(corner: Corner, cases: list[tuple[str, str, float]], title: str,
+                    mismatch: bool = False) -> Path:
+    """One search instance a case (name, type, common mode in V)."""
+    lines = deck_head(title, corner, ["dubcol_cmp_p", "dubcol_cmp_n"], mismatch) + [
+        "* bias lines from the core in unity gain, trim code zero; DC from the start",
+        "Vdd vdd 0 {vdd}",
+        f"Ibias 0 ibias {IBIAS:g}",
+        "Vref ref 0 0.4",
+        "Xcore vdd 0 bl ref out out ibias 0 0 0 0 0 0 0 0 biasp biasn dubcol_core",
+        "* 5 MHz, 1 ns edges, rising through VDD/2 at 0.1005 + 0.2 k us",
+        "Bck clk 0 V = {vdd}*0.25*(1+tanh(70*sin(2*pi*5e6*(time-100.5n))))*(1+tanh((time-50n)/1n))",
+        search_source(),
+        *search_lines("p", "biasp"),
+        *search_lines("n", "biasn"),
+    ]
+    save = ["v(clk)", "v(vdd)"]
+    for name, kind, cm in cases:
+        bias = "biasp" if kind == "p" else "biasn"
+        lines.append(f"Vcm_{name} cm_{name} 0 {cm:.6f}")
+        lines.append(f"X{name} vdd clk cm_{name} amp {bias} i_{name} q_{name} search_{kind}")
+        save += [f"v(cm_{name})", f"v(i_{name})", f"v(q_{name})"]
+    lines += [".control", "set num_threads=1", "option method=gear"]
+    for i in range(0, len(save), 12):
+        lines.append("save " + " ".join(save[i:i + 12]))
+    stem = "cmp_mc" if mismatch else "cmp"
+    lines += [
+        "* 0.1 ns steps: at 0.5 ns the N type's decisions at ff_cold follow the steps",
+        f"tran 0.05n {SEARCH_END * 1e9:g}n 0 0.1n",
+        f"write {stem}.raw",
+        ".endc",
+        ".end",
+    ]
+    path = corner.rundir / f"{stem}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def read_offsets(plot: Plot, names: list[str]) -> dict[str, float]:
+    """Each case's offset in V from its search (INP - INN where Q turns)."""
+    t = plot.scale
+    half = float(np.mean(plot["v(vdd)"][t > 0.1e-6])) / 2
+    strobes = crossings(t, plot["v(clk)"], half, rising=True)[1:]
+    strobes = strobes[strobes + SEARCH_READ <= t[-1]]
+    if len(strobes) != SEARCH_STROBES:
+        raise ModelError(f"{len(strobes)} strobes in the search run, not {SEARCH_STROBES}")
+    out = {}
+    for name in names:
+        diff = plot[f"v(i_{name})"] - plot[f"v(cm_{name})"]
+        d = np.array([value_at(t, diff, te) for te in strobes])
+        q = [read_q(t, plot[f"v(q_{name})"], te + SEARCH_READ, half) for te in strobes]
+        try:
+            offset, width = search_offset(d, q)
+        except MeasureError as exc:
+            raise ModelError(f"comparator {name}: {exc}") from None
+        if width > 1.01 * SEARCH_LAST:
+            raise ModelError(f"comparator {name}: the search closed only to {width * 1e3:.3f} mV")
+        out[name] = offset
+    return out
+
+
+@dataclass
+class Comparators:
+    offsets_mv: list[float]     # comparator k at tap k
+    cal_mv: float               # comparator 1 against REF in calibration
+
+
+def measure_comparators(corner: Corner, load: Load) -> Comparators:
+    cases = [("cal", "p", V_REF)]
+    for k in range(1, ROWS + 1):
+        cases.append((f"c{k}", "p" if k <= P_TYPES else "n", V_REF + load.taps_mv[k - 1] * 1e-3))
+    deck = comparator_deck(corner, cases, "comparator offsets at the taps, nominal")
+    ngspice(deck, corner)
+    (plot,) = read_raw(corner.rundir / "cmp.raw")
+    off = read_offsets(plot, [c[0] for c in cases])
+    return Comparators([off[f"c{k}"] * 1e3 for k in range(1, ROWS + 1)], off["cal"] * 1e3)
+
+
+# ---------------------------------------------------------------- transistor reference
+
+def pwl_steps(levels: list[tuple[float, str]]) -> str:
+    pts = ["0 0"]
+    cur = "0"
+    for t, lvl in levels:
+        if lvl == cur:
+            continue
+        pts.append(f"{t * 1e9:.3f}n {cur}")
+        pts.append(f"{(t + EDGE) * 1e9:.3f}n {lvl}")
+        cur = lvl
+    return "pwl(" + " ".join(pts) + ")"
+
+
+def vector_sources(sch: Schedule) -> list[str]:
+    vecs = read_order()
+    starts = [sch.vector_start(k) for k in range(len(vecs))]
+    lines = []
+    for kind in ("wl", "w"):
+        for i in range(ROWS):
+            steps = [(t, "{vdd}" if (v.wl[i] if kind == "wl" else v.w[i]) else "0")
+                     for v, t in zip(vecs, starts)]
+            lines.append(f"V{kind}{i + 1} {kind}{i + 1} 0 {pwl_steps(steps)}")
+    return lines
+
+
+def reference_deck(corner: Corner, vvp: Path, tap1_mv: float) -> Path:
+    sch = Schedule(PERIOD)
+    wl = " ".join(f"wl{i}" for i in range(1, ROWS + 1))
+    w = " ".join(f"w{i}" for i in range(1, ROWS + 1))
+    trims = " ".join(f"trim{b}" for b in range(6, -1, -1))
+    trims_d = " ".join(f"trim{b}_d" for b in range(6, -1, -1))
+    trims_l = " ".join(f"trim{b}_l" for b in range(6, -1, -1))
+    lines = deck_head("transistor reference: calibration, then the 31 vectors", corner,
+                      ["dubcol_array", "dubcol_refmux", "dubcol_cmp_p", "dubcol_io"]) + [
+        "* The top cell less the ladder and comparators 2..15, which do not set V(OUT): the core,",
+        "* comparator 1 behind the reference switch, the digital interface and the logic. T1 is",
+        "* a bench source at the ladder's nominal tap.",
+        ".subckt reference VDD VSS BL REF T1 CLK PG D1 DONE",
+        f"xcore VDD VSS BL REF OUT OUT IBIAS CAL {trims.upper()} BIASP BIASN dubcol_core",
+        "Ibias VSS IBIAS pwl(0 0 100n 10u)",
+        "xmux VDD VSS CAL T1 REF Y dubcol_refmux",
+        "xc1 VDD VSS CLKB OUT Y D1 BIASP dubcol_cmp_p",
+        f"xio VDD VSS BIASP BIASN CLK PG cal_l {trims_l} done_l CLKB PGB CAL {trims.upper()} "
+        "DONE CLKG dubcol_io",
+        "alogic_in [CLKB PGB D1] [clk_d pg_d d1_d] logic_in",
+        ".model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
+        f"acal [clk_d pg_d d1_d] [cal_d {trims_d} done_d] cal_logic",
+        f"alogic_out [cal_d {trims_d} done_d] [cal_l {trims_l} done_l] logic_out",
+        ".model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15",
+        "+ t_rise=100p t_fall=100p",
+        "Cw_out OUT VSS 40f",
+        "Cw_ref REF VSS 40f",
+        "Cw_cal CAL VSS 20f",
+        "Cw_clkb CLKB VSS 10f",
+        "Cw_biasp BIASP VSS 40f",
+        "Cw_biasn BIASN VSS 40f",
+        ".ends",
+        f".model cal_logic d_cosim simulation=\"ivlng\" delay=100p sim_args=[\"{vvp}\"]",
+        f"Vdd vdd 0 pwl(0 0 {RAMP * 1e9:g}n {{vdd}})",
+        f"Vref ref 0 pwl(0 0 {RAMP * 1e9:g}n 0.4)",
+        f"Vsl sl 0 pwl(0 0 {RAMP * 1e9:g}n 0.2)",
+        f"Vt1 t1 0 pwl(0 0 {RAMP * 1e9:g}n {V_REF + tap1_mv * 1e-3:.6f})",
+        "Vclk clk_drv 0 pulse(0 {vdd} "
+        f"{CLK_DELAY * 1e9:g}n {EDGE * 1e9:g}n {EDGE * 1e9:g}n {(PERIOD / 2 - EDGE) * 1e9:g}n "
+        f"{PERIOD * 1e9:g}n)",
+        "Rclk clk_drv clk 1000",
+        f"Vpg pg_drv 0 pwl(0 0 {PG_RISE * 1e9:g}n 0 {(PG_RISE + EDGE) * 1e9:g}n {{vdd}})",
+        "Rpg pg_drv pg 1000",
+        *vector_sources(sch),
+        f"xarr 0 bl sl {wl} {w} dubcol_array",
+        "xref vdd 0 bl ref t1 clk pg d1 done reference",
+        ".control",
+        "set num_threads=1",
+        "save v(xref.out) v(done) " + " ".join(f"v(xref.trim{b})" for b in range(7)),
+        f"tran 0.5n {(sch.read_strobe(len(read_order()) - 1) + 2e-9) * 1e9:.1f}n 0 5n",
+        "write reference.raw v(xref.out) v(done) " + " ".join(f"v(xref.trim{b})" for b in range(7)),
+        ".endc",
+        ".end",
+    ]
+    path = corner.rundir / "reference.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@dataclass
+class Reference:
+    levels: list[float]
+    trim: str               # TRIM6..TRIM0
+    done_ns: float
+
+
+def trim_bits(t: np.ndarray, plot: Plot, tq: float, vdd: float, prefix: str) -> str:
+    bits = ""
+    for b in range(6, -1, -1):
+        v = value_at(t, plot[f"v({prefix}trim{b})"], tq)
+        if vdd / 3 < v < 2 * vdd / 3:
+            raise ModelError(f"TRIM{b} sits between logic levels ({v:.3f} V)")
+        bits += "1" if v > vdd / 2 else "0"
+    return bits
+
+
+def measure_reference(corner: Corner, tap1_mv: float) -> Reference:
+    vvp = compile_cal(corner)
+    deck = reference_deck(corner, vvp, tap1_mv)
+    ngspice(deck, corner)
+    (plot,) = read_raw(corner.rundir / "reference.raw")
+    t = plot.scale
+    sch = Schedule(PERIOD)
+    done = crossings(t, plot["v(done)"], corner.vdd / 2, rising=True, after=PG_RISE)
+    if len(done) == 0:
+        raise ModelError("the reference never raised DONE")
+    if done[0] > sch.done_latest:
+        raise ModelError(f"the reference's DONE rose at {done[0] * 1e6:.3f} us, after "
+                         f"{sch.done_latest * 1e6:.3f} us")
+    levels = [value_at(t, plot["v(xref.out)"], sch.level_sample(k)) for k in range(len(read_order()))]
+    return Reference(levels, trim_bits(t, plot, sch.read_strobe(0), corner.vdd, "xref."),
+                     float(done[0]) * 1e9)
+
+
+# ---------------------------------------------------------------- the model in Icarus
+
+def compile_cal(corner: Corner) -> Path:
+    """The search alone, for d_cosim in the reference (one top: the shim takes the first)."""
+    out = corner.rundir / "dubcol_cal.vvp"
+    run_tool(["iverilog", "-g2012", "-Wall", "-s", "dubcol_cal", "-o", str(out),
+              str(ROOT / "rtl/dubcol_cal.sv")], corner.rundir, corner.rundir / "iverilog_cal.log")
+    if not out.is_file():
+        raise ModelError("the search did not compile")
+    return out
+
+
+def sv_real(x: float) -> str:
+    return f"{x:.9g}" if ("e" in f"{x:.9g}" or "." in f"{x:.9g}") else f"{x:.9g}.0"
+
+
+def sv_list(values: list[float]) -> str:
+    return '"' + " ".join(f"{v:.9g}" for v in values) + '"'
+
+
+@dataclass
+class Parameters:
+    core: Core
+    load: Load
+    cmp: Comparators
+    temp: float
+    sigma: dict[str, float] = field(default_factory=dict)
+
+    def overrides(self) -> str:
+        c, ld = self.core, self.load
+        items = {
+            "R_ACCESS": sv_real(c.r_access_ohm),
+            "R_F": sv_real(c.rf_ohm),
+            "GAIN": sv_real(c.gain),
+            "VOS_MV": sv_real(c.vos_mv),
+            "TAU_NS": sv_real(ld.tau_ns),
+            "NG_TAU": sv_real(ld.ng_tau),
+            "NG_CAL": sv_real(c.ng_cal),
+            "TRIM_POS_MV": sv_list(c.trim_pos_mv),
+            "TRIM_NEG_MV": sv_list(c.trim_neg_mv),
+            "TRIM_TC": sv_real(c.trim_tc),
+            "TEMP_C": sv_real(self.temp),
+            "TAP_MV": sv_list(ld.taps_mv),
+            "CMP_OS_MV": sv_list(self.cmp.offsets_mv),
+            "CMP1_CAL_OS_MV": sv_real(self.cmp.cal_mv),
+        }
+        items.update({k: sv_real(v) for k, v in self.sigma.items()})
+        return ", ".join(f".{k}({v})" for k, v in items.items())
+
+    def printed(self) -> dict[str, float]:
+        c, ld, cm = self.core, self.load, self.cmp
+        out = {"rf_ohm": c.rf_ohm, "gain_db": 20 * math.log10(c.gain), "vos_mv": c.vos_mv,
+               "tau_ns": ld.tau_ns, "ng_tau": ld.ng_tau, "settle_ns": ld.settle_ns,
+               "ng_cal": c.ng_cal, "r_access_ohm": c.r_access_ohm, "r_row0_kohm": c.r_row0_ohm / 1e3}
+        for k in range(5):
+            out[f"trim{k + 1}_pos_mv"] = c.trim_pos_mv[k]
+            out[f"trim{k + 1}_neg_mv"] = c.trim_neg_mv[k]
+        out["trim_half_pos_mv"] = c.trim_pos_mv[5]
+        out["trim_half_neg_mv"] = c.trim_neg_mv[5]
+        out["trim_unit_mv"] = (c.trim_pos_mv[0] - c.trim_neg_mv[0]) / 2
+        out["trim_msb_units"] = (c.trim_pos_mv[4] - c.trim_neg_mv[4]) / (c.trim_pos_mv[0] - c.trim_neg_mv[0])
+        out["trim_fit_mv"] = c.trim_fit_mv
+        out["trim_dnl_steps"] = c.trim_dnl_steps
+        out["trim_tc_ppm_k"] = c.trim_tc * 1e6
+        for k in range(ROWS):
+            out[f"tap{k + 1}_mv"] = ld.taps_mv[k]
+        for k in range(ROWS):
+            out[f"cmp{k + 1}_os_mv"] = cm.offsets_mv[k]
+        out["cmp1_cal_os_mv"] = cm.cal_mv
+        out.update(self.sigma_printed())
+        return out
+
+    def sigma_printed(self) -> dict[str, float]:
+        return {k.lower(): v for k, v in self.sigma.items()}
+
+
+def write_events(path: Path) -> None:
+    """The vectors of the column bench, in its order and at its times (dubcol.schedule)."""
+    sch = Schedule(PERIOD)
+    events = []
+    vecs = read_order()
+    for k, v in enumerate(vecs):
+        lines = sum(b << i for i, b in enumerate(v.wl))
+        weights = sum(b << i for i, b in enumerate(v.w))
+        events.append((round(sch.vector_start(k) * 1e12), 0, f"V {lines:04x} {weights:04x}"))
+        events.append((round(sch.level_sample(k) * 1e12), 1, f"L {k}"))
+        events.append((round(sch.code_sample(k) * 1e12), 2, f"C {k} {v.s}"))
+    events.sort()
+    end = events[-1][0] + 1000
+    path.write_text("".join(f"{t} {e}\n" for t, _, e in events) + f"{end} E\n")
+
+
+def compile_model(rundir: Path, params: Parameters, bench: str, top: str, samples: int = 0) -> Path:
+    svh = rundir / f"{top}_params.svh"
+    events = rundir / "events.txt"
+    write_events(events)
+    defines = [f"`define DUBCOL_PARAMS {params.overrides()}",
+               f"`define DUBCOL_EVENTS \"{events}\""]
+    if samples:
+        defines.append(f"`define DUBCOL_SAMPLES {samples}")
+    svh.write_text("\n".join(defines) + "\n")
+    out = rundir / f"{top}.vvp"
+    sources = [str(svh), str(ROOT / bench), str(ROOT / MODEL)] + [str(ROOT / f) for f in RTL]
+    for f in sources[1:]:
+        if not Path(f).is_file():
+            raise ModelError(f"{f} is missing")
+    run_tool(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(out)] + sources, rundir,
+             rundir / f"iverilog_{top}.log")
+    return out
+
+
+@dataclass
+class ModelRun:
+    levels: list[float]
+    codes: list[str]        # D15..D1 as printed
+    trim: str
+    done_ns: float
+
+
+_LEVEL = re.compile(r"^level (\d+) (\S+)$")
+_CODE = re.compile(r"^code (\d+) ([01]{15}) (\d+) ([01])$")
+_TRIM = re.compile(r"^trim = ([01]{7})$")
+_DONE = re.compile(r"^done_ns = (\S+)$")
+
+
+def parse_model_log(text: str, count: int) -> ModelRun:
+    """Levels and codes of the model bench's log: every vector once, and the closing line."""
+    levels: dict[int, float] = {}
+    codes: dict[int, str] = {}
+    trim = done = None
+    ended = False
+    for line in text.splitlines():
+        line = line.strip()
+        if m := _LEVEL.match(line):
+            k = int(m.group(1))
+            if k in levels:
+                raise ModelError(f"model log: level {k} printed twice")
+            try:
+                levels[k] = float(m.group(2))
+            except ValueError:
+                raise ModelError(f"model log: level {k} is '{m.group(2)}'") from None
+            if not math.isfinite(levels[k]):
+                raise ModelError(f"model log: level {k} is not finite")
+        elif m := _CODE.match(line):
+            k = int(m.group(1))
+            if k in codes:
+                raise ModelError(f"model log: code {k} printed twice")
+            codes[k] = m.group(2)
+        elif m := _TRIM.match(line):
+            trim = m.group(1)
+        elif m := _DONE.match(line):
+            done = float(m.group(1))
+        elif line == "end":
+            ended = True
+        elif line.startswith(("FATAL", "ERROR", "VVP ERROR")) or "error" in line.lower():
+            raise ModelError(f"model log: {line}")
+    if not ended:
+        raise ModelError("model log: the bench did not reach its end")
+    for what, got in (("level", levels), ("code", codes)):
+        missing = [k for k in range(count) if k not in got]
+        if missing or len(got) != count:
+            raise ModelError(f"model log: {what}s of vectors {missing[:5]} missing")
+    if trim is None or done is None:
+        raise ModelError("model log: no trim code or no DONE")
+    return ModelRun([levels[k] for k in range(count)], [codes[k] for k in range(count)], trim, done)
+
+
+def run_model(corner: Corner, params: Parameters) -> ModelRun:
+    vvp = compile_model(corner.rundir, params, "model/tb_model.sv", "tb_model")
+    text = run_tool(["vvp", "-n", str(vvp)], corner.rundir, corner.rundir / "model.log")
+    return parse_model_log(text, len(read_order()))
+
+
+# ---------------------------------------------------------------- comparison
+
+def agreement(model: list[float], reference: list[float]) -> tuple[float, int]:
+    """Largest |model - reference| and the vector where it occurs."""
+    if len(model) != len(reference) or not model:
+        raise ModelError(f"{len(model)} model levels against {len(reference)} reference levels")
+    diff = np.abs(np.asarray(model) - np.asarray(reference))
+    k = int(np.argmax(diff))
+    return float(diff[k]), k
+
+
+def codes_wrong(codes: list[str]) -> int:
+    vecs = read_order()
+    wrong = 0
+    for v, code in zip(vecs, codes):
+        want = "".join(str(b) for b in thermometer(v.s)[::-1])
+        wrong += code != want
+    return wrong
+
+
+def block_parameters(corner: Corner) -> Parameters:
+    core = measure_core(corner)
+    load = measure_load(corner, core)
+    cmp = measure_comparators(corner, load)
+    return Parameters(core, load, cmp, corner.temp)
+
+
+def main_model() -> dict[str, float]:
+    corner = Corner.from_env()
+    params = block_parameters(corner)
+    ref = measure_reference(corner, params.load.taps_mv[0])
+    run = run_model(corner, params)
+    error, worst = agreement(run.levels, ref.levels)
+    vecs = read_order()
+    print(f"{'vector':>7} {'model V':>10} {'transistors V':>14} {'diff mV':>8}  model code")
+    for k, v in enumerate(vecs):
+        print(f"{v.name:>7} {run.levels[k]:10.5f} {ref.levels[k]:14.5f} "
+              f"{(run.levels[k] - ref.levels[k]) * 1e3:8.3f}  {run.codes[k]}")
+    print(f"trim code TRIM6..TRIM0: model {run.trim}, transistors {ref.trim}")
+    out = {"error_mv": error * 1e3, "error_vector": float(worst),
+           "trim_match": float(run.trim == ref.trim),
+           "model_codes_wrong": float(codes_wrong(run.codes)),
+           "model_done_us": run.done_ns * 1e-3, "ref_done_us": ref.done_ns * 1e-3}
+    out.update(params.printed())
+    return out
+
+
+def report(figs: dict[str, float]) -> None:
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+
+
+def main(argv: list[str]) -> int:
+    if argv:
+        print("usage: python3 -m dubcol.model", file=sys.stderr)
+        return 2
+    try:
+        figs = main_model()
+    except (ModelError, MeasureError, RawError) as exc:
+        print(f"model: no figure: {exc}", file=sys.stderr)
+        return 1
+    report(figs)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,240 @@
+"""Monte Carlo command bench of the column model (`python3 -m dubcol.model_mc`)."""
+from __future__ import annotations
+
+import math
+import re
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from dubcol.measures import MeasureError
+from dubcol.model import (IBIAS, IREF, TRIM_PORTS, Corner, ModelError, block_parameters,
+                          comparator_deck, compile_model, deck_head, figures, ngspice,
+                          read_offsets, report, run_tool)
+from dubcol.raw import RawError, read_raw
+from dubcol.vectors import ROWS
+
+SAMPLES = 200
+N_CORES = 10            # cores in unity gain: offset before trim, trim cells
+N_RF = 20               # copies of R_F (two units in series)
+N_LADDERS = 4           # ladders: top tap and segments (14 segments each)
+N_CMP = 8               # comparators of each type
+CMP_CM = {"p": 0.6, "n": 1.0}   # middle of each type's range
+CELL_UNITS = (1, 2, 4, 8, 16)   # TRIM1..TRIM5
+
+
+# ---------------------------------------------------------------- block spreads
+
+def core_mc_deck(corner: Corner) -> tuple[list[str], list[str]]:
+    """N_CORES cores in unity gain, each on its own bias current; the trim code is shared."""
+    lines = deck_head("core mismatch: offset and trim cells", corner, [], mismatch=True) + [
+        "Vdd VDD 0 {vdd}",
+        "Vref REF 0 0.4",
+        "Vcal CAL 0 0",
+        *[f"V{t} {t} 0 0" for t in TRIM_PORTS.split()],
+    ]
+    for c in range(N_CORES):
+        lines += [f"Ib{c} 0 IB{c} {IBIAS:g}",
+                  f"Xcore{c} VDD 0 O{c} REF O{c} O{c} IB{c} CAL {TRIM_PORTS} BP{c} BN{c} dubcol_core"]
+    lines += [".control", "set num_threads=1"]
+    steps = [("code0", None)] + [(f"cell{k}", f"vtrim{k}") for k in range(1, 6)]
+    for name, source in steps:
+        if source:
+            lines.append(f"alter {source} dc = {{vdd}}")
+        lines.append("op")
+        for c in range(N_CORES):
+            lines += [f"let {name}_{c} = v(o{c}) - v(ref)", f"echo \"{name}_{c} = $&{name}_{c}\""]
+        if source:
+            lines.append(f"alter {source} dc = 0")
+    lines += [".endc", ".end"]
+    return lines, [f"{name}_{c}" for name, _ in steps for c in range(N_CORES)]
+
+
+def passive_mc_deck(corner: Corner) -> tuple[list[str], list[str]]:
+    """R_F copies carrying the R_F probe current, and whole ladders on their own IREF."""
+    taps = lambda n: " ".join(f"T{n}_{k}" for k in range(1, ROWS + 1))  # noqa: E731
+    lines = deck_head("passive mismatch: R_F and the ladder", corner, ["dubcol_ladder"],
+                      mismatch=True) + [
+        "Vdd VDD 0 {vdd}",
+        "Vref REF 0 0.4",
+        f"Ibias 0 IBIAS {IBIAS:g}",
+        "* bias line of the ladders' regulators",
+        "Xcore VDD 0 OUT REF OUT OUT IBIAS 0 0 0 0 0 0 0 0 BIASP BIASN dubcol_core",
+    ]
+    names = []
+    for r in range(N_RF):
+        lines += [f"XRFa{r} REF rm{r} 0 sky130_fd_pr__res_high_po w=1.41 l=9.65",
+                  f"XRFb{r} rm{r} RF{r} 0 sky130_fd_pr__res_high_po w=1.41 l=9.65",
+                  f"Irf{r} 0 RF{r} 20u"]
+        names.append(f"rf_{r}")
+    for n in range(N_LADDERS):
+        lines += [f"Iref{n} 0 IREF{n} {IREF:g}",
+                  f"Xlad{n} VDD 0 REF IREF{n} BIASN {taps(n)} T{n}_{ROWS} dubcol_ladder"]
+        names += [f"tap_{n}_{k}" for k in range(1, ROWS + 1)]
+    lines += [".control", "set num_threads=1", "op"]
+    for r in range(N_RF):
+        lines += [f"let rf_{r} = (v(rf{r}) - v(ref))/20u", f"echo \"rf_{r} = $&rf_{r}\""]
+    for n in range(N_LADDERS):
+        for k in range(1, ROWS + 1):
+            lines += [f"let tap_{n}_{k} = v(t{n}_{k}) - v(ref)",
+                      f"echo \"tap_{n}_{k} = $&tap_{n}_{k}\""]
+    lines += [".endc", ".end"]
+    return lines, names
+
+
+def sigma(x: np.ndarray) -> float:
+    x = np.asarray(x, dtype=float)
+    if len(x) < 3:
+        raise ModelError(f"a spread from {len(x)} values")
+    return float(np.std(x, ddof=1))
+
+
+def core_spread(f: dict[str, float]) -> tuple[float, float]:
+    """(offset sigma in mV, relative sigma of one DAC unit) from the cores' operating points.
+
+    Each cell's worth in each core is set against that cell's mean over the cores; a cell of n
+    units spreads 1/sqrt(n) of a unit, so the pooled unit variance is the mean of n * dev^2."""
+    offsets = np.array([f[f"code0_{c}"] for c in range(N_CORES)])
+    pooled = []
+    for k, units in enumerate(CELL_UNITS, start=1):
+        worth = np.array([f[f"cell{k}_{c}"] - f[f"code0_{c}"] for c in range(N_CORES)])
+        if np.any(worth <= 0):
+            raise ModelError(f"TRIM{k} does not raise the output in every core")
+        dev = worth / worth.mean() - 1.0
+        pooled.extend(units * dev ** 2)
+    unit = math.sqrt(np.mean(pooled) * N_CORES / (N_CORES - 1))
+    return sigma(offsets) * 1e3, unit
+
+
+def ladder_spread(f: dict[str, float]) -> tuple[float, float, float]:
+    """(R_F relative sigma, top tap sigma in mV, relative sigma of one segment)."""
+    rf = np.array([f[f"rf_{r}"] for r in range(N_RF)])
+    top = np.array([f[f"tap_{n}_{ROWS}"] for n in range(N_LADDERS)])
+    seg = np.array([[f[f"tap_{n}_{k}"] - (f[f"tap_{n}_{k - 1}"] if k > 1 else 0.0)
+                     for k in range(1, ROWS + 1)] for n in range(N_LADDERS)])
+    if np.any(seg <= 0):
+        raise ModelError("a ladder segment does not drop")
+    # each ladder's segments as shares of its own span, against the mean share
+    share = seg / seg.sum(axis=1, keepdims=True)
+    dev = share / share.mean(axis=0) - 1.0
+    seg_sigma = math.sqrt(np.sum(dev ** 2) / (dev.size - ROWS))
+    return sigma(rf) / rf.mean(), sigma(top) * 1e3, seg_sigma
+
+
+def comparator_spread(corner: Corner) -> tuple[float, float]:
+    cases = [(f"{kind}{i}", kind, cm) for kind, cm in CMP_CM.items() for i in range(N_CMP)]
+    deck = comparator_deck(corner, cases, "comparator mismatch, a handful of each type",
+                           mismatch=True)
+    ngspice(deck, corner)
+    (plot,) = read_raw(corner.rundir / "cmp_mc.raw")
+    off = read_offsets(plot, [c[0] for c in cases])
+    return tuple(sigma([off[f"{kind}{i}"] for i in range(N_CMP)]) * 1e3 for kind in CMP_CM)
+
+
+def run_deck(corner: Corner, name: str, lines: list[str], names: list[str]) -> dict[str, float]:
+    path = corner.rundir / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return figures(ngspice(path, corner), names, path.name)
+
+
+def spreads(corner: Corner) -> dict[str, float]:
+    lines, names = core_mc_deck(corner)
+    vos, unit = core_spread(run_deck(corner, "core_mc", lines, names))
+    lines, names = passive_mc_deck(corner)
+    rf, top, seg = ladder_spread(run_deck(corner, "passive_mc", lines, names))
+    cmp_p, cmp_n = comparator_spread(corner)
+    return {"SIGMA_VOS_MV": vos, "SIGMA_RF": rf, "SIGMA_DAC_UNIT": unit, "SIGMA_T15_MV": top,
+            "SIGMA_SEGMENT": seg, "SIGMA_CMP_P_MV": cmp_p, "SIGMA_CMP_N_MV": cmp_n}
+
+
+# ---------------------------------------------------------------- the samples
+
+@dataclass
+class Sample:
+    wrong: int
+    lsb: float
+    thresholds: list[float]     # ideal level at each comparator's transition, V
+
+
+_SAMPLE = re.compile(r"^sample (\d+) wrong (\d+) trim ([01]{7}) lsb (\S+)$")
+_THRESHOLD = re.compile(r"^threshold (\d+) (\d+) (\S+)$")
+
+
+def parse_mc_log(text: str, count: int) -> list[Sample]:
+    """Every sample's wrong codes, LSB and 15 thresholds; anything missing or doubled fails."""
+    head: dict[int, tuple[int, float]] = {}
+    thr: dict[int, dict[int, float]] = {}
+    ended = False
+    for line in text.splitlines():
+        line = line.strip()
+        if m := _SAMPLE.match(line):
+            i = int(m.group(1))
+            if i in head:
+                raise ModelError(f"model log: sample {i} printed twice")
+            head[i] = (int(m.group(2)), float(m.group(4)))
+        elif m := _THRESHOLD.match(line):
+            i, k = int(m.group(1)), int(m.group(2))
+            if k in thr.setdefault(i, {}):
+                raise ModelError(f"model log: threshold {k} of sample {i} printed twice")
+            thr[i][k] = float(m.group(3))
+        elif line == "end":
+            ended = True
+        elif "error" in line.lower() or line.startswith("FATAL"):
+            raise ModelError(f"model log: {line}")
+    if not ended:
+        raise ModelError("model log: the bench did not reach its end")
+    out = []
+    for i in range(count):
+        if i not in head or sorted(thr.get(i, {})) != list(range(ROWS)):
+            raise ModelError(f"model log: sample {i} incomplete")
+        values = [thr[i][k] for k in range(ROWS)]
+        if not all(math.isfinite(v) for v in values) or not math.isfinite(head[i][1]):
+            raise ModelError(f"model log: sample {i} holds a value that is not finite")
+        out.append(Sample(head[i][0], head[i][1], values))
+    if len(head) != count:
+        raise ModelError(f"model log: {len(head)} samples, not {count}")
+    return out
+
+
+def dnl(sample: Sample) -> np.ndarray:
+    """DNL of the 14 inner codes: spacing of adjacent transitions over the LSB, less one."""
+    if sample.lsb <= 0:
+        raise ModelError("a sample's LSB is not positive")
+    return np.diff(np.asarray(sample.thresholds)) / sample.lsb - 1.0
+
+
+def main_mc() -> dict[str, float]:
+    corner = Corner.from_env()
+    params = block_parameters(corner)
+    params.sigma = spreads(corner)
+    vvp = compile_model(corner.rundir, params, "model/tb_model_mc.sv", "tb_model_mc", SAMPLES)
+    text = run_tool(["vvp", "-n", str(vvp)], corner.rundir, corner.rundir / "model_mc.log")
+    samples = parse_mc_log(text, SAMPLES)
+    all_dnl = np.array([dnl(s) for s in samples])
+    worst = np.max(np.abs(all_dnl), axis=1)
+    out = {"dnl_lsb": float(worst.max()),
+           "wrong_code_share": float(np.mean([s.wrong > 0 for s in samples])),
+           "samples": float(len(samples)),
+           "dnl_sigma_lsb": float(np.std(all_dnl, ddof=1)),
+           "dnl_median_worst_lsb": float(np.median(worst)),
+           "wrong_codes": float(sum(s.wrong for s in samples))}
+    out.update(params.sigma_printed())
+    return out
+
+
+def main(argv: list[str]) -> int:
+    if argv:
+        print("usage: python3 -m dubcol.model_mc", file=sys.stderr)
+        return 2
+    try:
+        figs = main_mc()
+    except (ModelError, MeasureError, RawError) as exc:
+        print(f"model_mc: no figure: {exc}", file=sys.stderr)
+        return 1
+    report(figs)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
