@@ -60,11 +60,11 @@ pex: layout
 	signoff sim $(CONFIG) loop settle --schematic -j $(PEX_JOBS) --out build/pex/schematic
 
 ## datasheet: doc/datasheet.md and its curves from the last sign-off run (make signoff first);
-## the core's area from build/gds/dubcol_core.gds (make layout)
+## the core's area from build/gds/dubcol_core.gds (make layout); DATASHEET_RUN names that run
 datasheet: plots
 	$(LAYOUT_PY) -c 'import klayout.db as k; l = k.Layout(); l.read("build/gds/dubcol_core.gds"); \
 	  b = l.top_cell().dbbox(); print(f"{b.width():.2f} {b.height():.2f}")' > build/core_area.txt
-	$(PYTHON) -m dubcol.datasheet --area $$(cat build/core_area.txt)
+	$(PYTHON) -m dubcol.datasheet --area $$(cat build/core_area.txt) $(if $(DATASHEET_RUN),--source "$(DATASHEET_RUN)")
 
 ## decks: write the generated top-cell decks again
 decks:

@@ -89,19 +89,19 @@ Findings
      - 150 calibration runs at the column's rate would take 675 core-minutes
      - moderate
      - Seconds per simulated us measured first; the calibration deck ends 0.5 us after DONE
-     - every bench's run time, README table of simulation cost: 245 core-minutes, 38.6 minutes on 8 cores (README, simulation cost)
+     - every bench's run time, README table of simulation cost: 217 core-minutes of decks and about 20 of command benches, 41.1 minutes on 8 cores with the faults (README, simulation cost)
 
    * - C1
      - A code found at 0 C and read at 85 C is worth 2.5 mV more (tt)
      - major
      - A retrim request between reads, with the rule of when it is due
-     - trim_drift bench (rows trim_drift, retrim_interval): 2.59 mV worst, at ss_cold (printed); 19.6 K worst, at ff_cold (printed); the retrim request itself is not built (signoff/pending, retrim)
+     - trim_drift bench (rows trim_drift, retrim_interval): 2.59 mV worst, at ss_cold (printed); 19.6 K worst, at ff_cold (printed); rtl bench, row retrim_time (the request in rtl/dubcol_logic.sv): 3.50 us (at most 4)
 
    * - C2
      - N type at 3.0 to 3.9 mV sigma: with the nominal margin some chips misread
      - serious
      - Sigma at most 2 mV for both types at both range ends, every corner: larger low-Vt pairs, preamplifier gain 7 to 10, tails on the bias lines
-     - cmp_offset bench, rows cmp_offset_p and cmp_offset_n: no figure: 2 of 10 runs stopped (Timestep too small); 1.45 to 2.02 mV in the other eight (2.02 at ff_hot), open in signoff/pending; no figure: the same 2 runs stopped; 1.50 to 1.66 mV in the other eight, open in signoff/pending
+     - cmp_offset_p and cmp_offset_n benches (one deck a type), full run: P type 2.03 mV worst, at ff_hot sample 2 (at most 2), missed in 3 of 10 runs and step-dependent at ff, open in signoff/pending; N type 1.72 mV worst, at ff_hot sample 1 (at most 2)
 
    * - C3
      - 15 -> 0 with all lines on, read in order, is never tested

@@ -32,7 +32,7 @@ with the noise gain raised tenfold.
 
 ## Results
 
-Figures of the full sign-off run of `.ci/run` on a clean clone: `signoff run
+Figures of the full sign-off run of `.ci/run` on a clean clone (commit fc344b2, SIGNOFF OPEN): `signoff run
 signoff/dubcol_core.toml` (DRC, LVS and extraction of the drawn core: SIGNOFF PASS), then `signoff
 run signoff/dubcol.toml`, whose table stands below as signoff printed it. Every bench of
 signoff/dubcol.toml simulates the extracted core; the comparators, ladder, interface block and
@@ -44,56 +44,67 @@ writes "met on the schematic" for the rows that include them.
 | Vectors (31, all 16 sums) whose thermometer code is not exact, after trim | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | Output against the level set by the cell resistances, ideal access switches | at most 0.35 | 0.16385 | LSB | ss_hot | 0.0052337 | 0.16385 | met on the schematic |
 | Calibration done, from power-good, transistors with the logic | at most 4 | 3.1507 | us | ss_cold | 3.1504 | 3.1507 | met on the schematic |
-| Input-referred offset after trim, mismatch run | at most 2 | 0.84848 | mV | ff_cold sample 3 | 0.00032928 | 0.84848 | met on the schematic |
-| Input-referred offset before trim, mismatch run (printed) | no limit | 1.0342 | mV | tt sample 1 | 0.026902 | 5.895 | measured on the schematic (stretch) |
+| Input-referred offset after trim, mismatch run | at most 2 | 0.84848 | mV | ff_cold sample 3 | 0.00032884 | 0.84848 | met on the schematic |
+| Input-referred offset before trim, mismatch run (printed) | no limit | 1.0341 | mV | tt sample 1 | 0.026902 | 5.895 | measured on the schematic (stretch) |
 | Trim reach from code zero, the smaller polarity | at least 20 | 22.009 | mV | ss_cold | 22.009 | 35.74 | met |
 | Largest trim step between adjacent codes | at most 1.3 | 1.1798 | mV | ff_hot | 0.72349 | 1.1798 | met |
 | Output within 0.25 LSB after a full-scale word-line step, worse edge | at most 150 | 138.92 | ns | ss_hot | 74.273 | 138.92 | met on the schematic |
 | Phase margin, all 15 rows on | at least 55 | 99.257 | deg | ff_hot | 99.257 | 114.96 | met on the schematic |
 | Phase margin, no row on | at least 55 | 60.04 | deg | ff_hot | 60.04 | 76.792 | met on the schematic |
 | Supply power at 5 MS/s, full scale | at most 2.5 | 1.6544 | mW | tt | 1.6544 | 1.6544 | met on the schematic |
-| Model output against the transistors, 31 vectors of the 16 sums | at most 6 |  | mV |  |  |  | not measured |
-| DNL over 200 model Monte Carlo samples | at most 0.25 |  | LSB |  |  |  | not measured (stretch) |
+| Model output against the transistors, 31 vectors of the 16 sums | at most 6 | 0.70744 | mV | ff_hot | 0.20453 | 0.70744 | met |
+| DNL over 200 model Monte Carlo samples | at most 0.25 | 0.18697 | LSB | ff_hot | 0.12247 | 0.18697 | met (stretch) |
 | Vectors whose code is not exact when reading at 10 MS/s | at most 0 | 29 | codes | ss_hot | 1 | 29 | missed on the schematic (stretch) |
 | Vectors (31, all 16 sums) whose code is not exact after trim, typical corner | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | Failed cases of the logic's self-checking testbench | at most 0 | 0 | cases | tt | 0 | 0 | met |
-| Outputs of the logic that are unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
-| Routing and DRC violations of the logic through the stock OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |
-| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Outputs of the logic that are unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| Routing and DRC violations of the logic through the stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 49.974 | ns | tt | 49.974 | 49.974 | met |
+| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.1108 | ns | tt | 0.1108 | 0.1108 | met |
 | Outputs of comparators 2..15 that move while CAL is closed (review R8) | at most 0 | 0 | toggles | tt | 0 | 0 | met on the schematic |
 | Largest move of a ladder tap over the last four periods before DONE (review R7) | at most 0.3 | 0.0032285 | mV | ss_cold | 0.00091669 | 0.0032285 | met on the schematic |
 | Least margin of OUT to a comparator threshold over the 31 vectors, nominal (review R3; three sigma of comparator offset and the trim residual come on top) | at least 0.25 | 0.34075 | LSB | ss_hot | 0.34075 | 0.35702 | met on the schematic |
 | Vectors (31) whose code is not exact after trim, in every mismatch sample | at most 0 | 0 | codes | tt sample 1 | 0 | 0 | met on the schematic |
 | Loop gain at low frequency with all 15 rows on (budget: amplifier, review R2) | at least 72 | 75.105 | dB | ss_hot | 75.105 | 80.108 | met on the schematic |
 | Worst clock count from PG to DONE in the RTL bench (calibration within 4 us) | at most 16 | 16 | cycles | tt | 16 | 16 | met |
+| Worst time from a retrim request to done in the logic's RTL bench (review C1) | at most 4 | 3.499 | us | tt | 3.499 | 3.499 | met |
+| Largest step between adjacent trim codes against the mean step, less one, from the model bench's trim sweep (trim DAC budget: 3 sigma step error at most 0.3 step) | at most 0.3 | 0.021416 | steps | ff_hot | 0.015928 | 0.021416 | met |
+| Share of the 200 model Monte Carlo samples with any wrong code (printed beside the transistor mismatch run) | no limit | 0 | share | tt | 0 | 0 | measured (stretch) |
 | Change from 0 C to 85 C of a trim code that cancels 12 mV at 0 C (review C1) | no limit | 2.5566 | mV | tt | 2.4729 | 2.5922 | measured (stretch) |
 | Temperature step after which that drift uses the 0.57 mV left after calibration: a retrim is due | no limit | 18.951 | K | tt | 18.691 | 19.592 | measured (stretch) |
 | Change of the trimmed offset when the code set at one end of 1.62-1.98 V is read at the other, both directions, +-12 mV at the pair (review C9) | no limit | 0.47013 | mV | tt | 0.43496 | 0.50568 | measured (stretch) |
+| rms noise at OUT with all 15 rows on, 1 kHz to 10 GHz, comparators idle as load: an estimate from .noise | no limit | 0.014201 | LSB | tt | 0.01214 | 0.017009 | measured on the schematic (stretch) |
+| rms noise of the P type's preamplifier referred to its input, 1 kHz to 10 GHz, at 0.61 V: an estimate from .noise, the latch not in it | no limit | 435.42 | uV | tt | 434.23 | 442.41 | measured on the schematic (stretch) |
+| rms noise of the N type's preamplifier referred to its input, 1 kHz to 10 GHz, at 0.99 V: an estimate from .noise, the latch not in it | no limit | 518.31 | uV | tt | 477.93 | 597.87 | measured on the schematic (stretch) |
 | Least Vds over Vdsat of the core's devices meant to be saturated (switches, inverters and the stacked half unit excluded), no row and full scale, trim codes 0 and +-31 (review C9) | at least 50 | 75.283 | mV | ff_hot | 75.283 | 139.35 | met on the schematic |
 | P-type decision through the latch at 0.5 mV overdrive, both ends of 0.43-0.79 V (review R4, R5) | at most 20 | 5.3528 | ns | ss_cold | 2.2828 | 5.3528 | met on the schematic |
 | N-type decision through the latch at 0.5 mV overdrive, both ends of 0.72-1.26 V (review R4, R5) | at most 20 | 3.2297 | ns | ss_hot | 1.0049 | 3.2297 | met on the schematic |
 | Decisions at 0.5 mV overdrive that come out wrong once the bias has settled, both types | at most 0 | 0 | decisions | tt | 0 | 0 | met on the schematic |
 | Disturbance at a tap fed from 72 kOhm during the strobes (comparator line of the threshold budget) | at most 3 | 2.5856 | mV | ff_hot | 0.67755 | 2.5856 | met on the schematic |
 | The 15 comparators and latches at 5 MHz with their clock load (budget: power) | at most 200 | 150.03 | uW | tt | 150.03 | 150.03 | met on the schematic |
-| Random offset of the P type, sigma over 30 comparators at each end of 0.43-0.79 V, the larger end, each mismatch run (review C2) | at most 2 |  | mV |  |  |  | not measured |
-| Random offset of the N type, sigma over 30 comparators at each end of 0.72-1.26 V, the larger end, each mismatch run (review C2) | at most 2 |  | mV |  |  |  | not measured |
+| Random offset of the P type, sigma over 30 comparators at each end of 0.43-0.79 V, the larger end, each mismatch run (review C2) | at most 2 | 2.0306 | mV | ff_hot sample 2 | 1.4483 | 2.0306 | missed on the schematic |
+| Random offset of the N type, sigma over 30 comparators at each end of 0.72-1.26 V, the larger end, each mismatch run (review C2) | at most 2 | 1.7209 | mV | ff_hot sample 1 | 1.3989 | 1.7209 | met on the schematic |
 | Largest ladder tap error against T_S at that corner's R_F (ladder line of the threshold budget) | at most 1 | 0.12675 | mV | ff_hot | 0.019893 | 0.12675 | met on the schematic |
 | Phase margin of the ladder's tap regulator, which holds T15 at the replica string | at least 55 | 65.744 | deg | ff_cold | 65.744 | 70.356 | met on the schematic |
 | Ladder taps' distance from final 3.4 us after the references ramp from zero (review R7) | at most 0.3 | 4.1266e-05 | mV | ss_cold | 1.2653e-05 | 4.1266e-05 | met on the schematic |
-| Largest shift of a ladder tap once all 15 comparators strobe (ladder line of the threshold budget, 1 mV) | at most 1 | 0.29102 | mV | ff_hot | 0.033964 | 0.29102 | met on the schematic |
+| Largest shift of a ladder tap once all 15 comparators strobe (ladder line of the threshold budget, 1 mV) | at most 1 | 0.29102 | mV | ff_hot | 0.033963 | 0.29102 | met on the schematic |
 
-The two comparator offset rows have no figure because the offset bench stopped with "Timestep
-too small" in 2 of its 10 runs; in the eight runs that finished the N type is 1.50 to 1.66 mV
-and the P type 1.45 to 2.02 mV (2.02 mV at ff_hot, sample 1). Both rows stand in signoff/pending.
+The comparator offset benches now run one deck a type with smooth search and clock sources
+(design note "Comparator offset bench: stops on source breakpoints, and ten minutes a run"); all
+20 runs finished. The N type is met (1.40 to 1.72 mV). The P type reads 1.45 to 2.03 mV and is
+over 2 mV in three runs at ff_cold and ff_hot; at the ff corners its figure also depends on the
+time step, so it stands in signoff/pending with its three recorded attempts.
 The no-row phase margin on the core's schematic, the second view the specification asks for, is
 65.0 deg at ff_hot and at least 68.1 deg elsewhere (`signoff sim signoff/dubcol.toml loop
 --schematic`, the last step of `make test`).
 
-Everything not met or not built stands in signoff/pending, which CI prints: the model and its
-Monte Carlo bench, the read-out logic with its flow and reset test, the retrim request, the
-datasheet, the noise estimate, the offset rows above, the 10 MS/s stretch row and one missed
-crossing.
+Everything not met or not built stands in signoff/pending, which CI prints: the P-type offset
+row, the 10 MS/s stretch row, one missed crossing, and the logic's self-checking bench, which
+runs around a behavioural stand-in of the column rather than around the model. The model
+(model/dubcol.sv, rows model_agreement and dnl_model_mc), the read-out logic with its reset test
+and its OpenROAD flow (routed with no violation; setup slack 49.97 ns, hold 0.11 ns, slow and
+fast corners with a 5 % derate) and the noise estimate are built. doc/datasheet.md
+(`make datasheet`) has every row with its view, the curves and the core's area.
 
 Mismatch and crossings, outside CI:
 
@@ -115,31 +126,37 @@ Curves of the same run at tt (made by `make plots`, dubcol/plots.py, from that r
 |---|---|
 | ![column](doc/img/column_tt.png) | ![loop gain](doc/img/loop_tt.png) |
 | ![trim](doc/img/trim_tt.png) | ![settling](doc/img/settle_tt.png) |
+| ![calibration](doc/img/cal_tt.png) | ![trim drift](doc/img/trim_drift_tt.png) |
 
 Simulation cost of that run (dubcol/runtimes.py; wall-clock seconds from each run's deck to its
 last output, on 8 cores running the run's parallel jobs, so an upper bound of each bench's cost).
-The whole of `.ci/run` took 38.6 minutes on 8 cores (35.9 minutes in a second clean-clone run with the offset rows in signoff/pending, which ended SIGNOFF OPEN), over the 30 minutes it aims at: the ten
-offset runs of ten minutes each started last, after the calibration and column runs (listing the
-offset bench first in the configuration did not change that order).
+The command benches (model, model_mc, rtl, flow) are not in it; model and model_mc take about
+1.5 and 2.5 minutes a corner. The whole of `.ci/run` took 41.1 minutes on 8 cores, over the 30
+minutes it aims at: 34 minutes of benches, of which the offset runs came last (signoff starts the
+project's rows in the configuration's order, after the locked rows), and 6.7 minutes for the four
+planted faults, which run one after the other. Since that run the offset rows stand first among the
+project rows.
 
 | bench | runs | mean s a run | longest s | core-minutes |
 |---|---|---|---|---|
-| cal | 155 | 38 | 55 | 99.2 |
-| cmp | 5 | 64 | 66 | 5.3 |
-| cmp_offset | 10 | 603 | 686 | 100.4 |
-| column | 11 | 106 | 124 | 19.4 |
-| column_10m | 5 | 114 | 124 | 9.5 |
+| cal | 155 | 28 | 39 | 71.9 |
+| cmp | 5 | 60 | 61 | 5.0 |
+| cmp_offset_n | 10 | 281 | 306 | 46.9 |
+| cmp_offset_p | 10 | 356 | 373 | 59.3 |
+| column | 11 | 83 | 95 | 15.1 |
+| column_10m | 5 | 77 | 83 | 6.4 |
 | headroom | 5 | 2 | 2 | 0.1 |
 | ladder | 5 | 2 | 2 | 0.1 |
-| loop | 5 | 11 | 13 | 1.0 |
-| power | 1 | 57 | 57 | 0.9 |
-| settle | 5 | 29 | 31 | 2.4 |
+| loop | 5 | 11 | 13 | 0.9 |
+| noise | 5 | 10 | 11 | 0.8 |
+| power | 1 | 41 | 41 | 0.7 |
+| settle | 5 | 29 | 32 | 2.4 |
 | trim | 5 | 12 | 13 | 1.0 |
-| trim_drift | 5 | 23 | 23 | 1.9 |
-| trim_supply | 5 | 45 | 49 | 3.7 |
-| all | | | | 245.1 |
+| trim_drift | 5 | 24 | 26 | 2.0 |
+| trim_supply | 5 | 47 | 51 | 3.9 |
+| all | | | | 216.6 |
 
-Documents: doc/design_review.rst (the review findings, each with its run and result),
+Documents: doc/datasheet.md, doc/design_review.rst (the review findings, each with its run and result),
 doc/calibration.md (the power-up search), doc/wire-loads.md, doc/mismatch.md, doc/crossings.md
 and the design notes in doc/notes/, one a failure with its cause and fix.
 
@@ -156,8 +173,8 @@ doc/wire-loads.md.
 ## Set-up and use
 
 Two commands on a fresh machine of this kind (ngspice 45 with d_cosim, Icarus, Yosys, Magic,
-Netgen, the SKY130 kit in $PDK_ROOT and `signoff` on the PATH; Python packages from
-requirements.txt):
+Netgen, OpenROAD with its flow scripts in $FLOW_HOME, KLayout, the SKY130 kit in $PDK_ROOT and
+`signoff` on the PATH; Python packages from requirements.txt):
 
 ```
 python3 -m pip install -r requirements.txt && make typ    # the whole column at tt: 31 codes and levels
@@ -167,12 +184,14 @@ make test                                                 # pytest, then the sig
 `make typ` builds the logic (`make rtl`), runs the column bench at tt under `signoff sim` and
 prints the 31 vectors' codes, levels and errors. Other targets: `make corners` (the column at all
 five corners), `make mc` (the calibration bench, 30 fixed-seed mismatch samples at each corner),
-`make decks` (writes the generated top-cell decks again), `make rtl-test` and `make rtl-synth`
-(the logic's testbench and synthesis check), `make layout` (the drawn core and its picture),
-`make pex` (extraction and LVS of the core, then the loop and settle benches on the extracted
-core and on the schematic), and, outside CI, `make mc-column` (the column over 30 mismatch
-samples at each corner) and `make crossings`. `make model` and `make datasheet` are not built
-yet and say so (signoff/pending).
+`make decks` (writes the generated decks again), `make rtl-test` and `make rtl-synth` (the
+logic's testbenches, reset test and synthesis check), `make flow` and `make flow-figures` (the
+logic through the stock OpenROAD flow on sky130hd, build/flow), `make model` and `make model-mc`
+(the real-number model bench and its 200-sample Monte Carlo bench at tt), `make layout` (the drawn
+core and its picture), `make pex` (extraction and LVS of the core, then the loop and settle
+benches on the extracted core and on the schematic), `make plots` and `make datasheet`
+(doc/datasheet.md from the last sign-off run), and, outside CI, `make mc-column` (the column over
+30 mismatch samples at each corner) and `make crossings`.
 
 **signoff** is a tool this project needs: it supplies the kit's models at each corner, runs every
 bench and judges every row of the specification (`signoff run signoff/dubcol.toml`). Only a last
@@ -195,15 +214,22 @@ signoff/pending, which CI prints.
 
 Blocks, one a file under cells/: dubcol_core (TIA, trim DAC, calibration resistor, bias),
 dubcol_ladder, dubcol_cmp_p, dubcol_cmp_n, dubcol_refmux, dubcol_io (input buffers, strobe gate,
-the logic's output stages) and dubcol_array (the bench model of the column, not IP). The logic
-is rtl/dubcol_cal.sv; doc/calibration.md gives its sequence.
+the logic's output stages) and dubcol_array (the bench model of the column, not IP). The
+calibration search is rtl/dubcol_cal.sv (doc/calibration.md gives its sequence); it is what the
+transistor benches co-simulate. The digital top for integration is rtl/dubcol_logic.sv: the same
+search, a retrim request (RETRIM, a one-period pulse between reads with the word lines off; BUSY
+high until DONE again), and the read path of rtl/dubcol_read.sv, which registers D1..D15 at the
+CLK falling edge and gives a 4-bit SUM with bubble correction (a three-input majority) and VALID,
+low while calibrating, so a read is refused rather than wrong. The real-number model
+model/dubcol.sv instantiates dubcol_logic.
 
 ## Layout of the repository
 
 ```
 cells/      one block a file (hand-written SPICE)     benches/   ngspice decks
 rtl/        SystemVerilog logic and its make rules    dubcol/    Python: raw reading, measures
-tests/      pytest, the logic's testbench, faults     doc/       design review, notes, docs
+tests/      pytest, the logic's testbenches, faults   doc/       datasheet, design review, notes
 layout/     the core's layout script                  signoff/   configuration, limits, pending
+model/      real-number model and its testbenches     flow/      OpenROAD flow of the logic
                                                       .ci/run    CI
 ```

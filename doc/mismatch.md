@@ -27,3 +27,20 @@ build/dev/me/col_dec). The mismatch run was made with the 1 pF decoupling and ha
 again since. The change moves only the bias lines' start-up, which at ss_cold, its slowest
 corner, now ends 2.6 us before DONE. The CI run holds three samples at tt and at ss_hot on the present design
 (row codes_exact_mc).
+
+## The model's Monte Carlo beside it
+
+The model_mc bench of the full run of .ci/run (clean clone, commit fc344b2) draws 200 model
+samples a corner, each block's spread from its own short mismatch run:
+
+| corner | model samples with a wrong code | model DNL, worst (LSB) | comparator sigma used, P / N (mV) |
+|---|---|---|---|
+| tt | 0 of 200 | 0.140 | 1.42 / 1.33 |
+| ss_cold | 0 of 200 | 0.125 | 1.21 / 1.34 |
+| ss_hot | 0 of 200 | 0.122 | 1.29 / 1.38 |
+| ff_cold | 0 of 200 | 0.163 | 1.40 / 1.36 |
+| ff_hot | 0 of 200 | 0.187 | 1.66 / 1.42 |
+
+Both agree that no sample reads a wrong code. They differ in the comparator spread: the model
+takes it from 8 comparators of each type at one common mode, below the offset benches' 1.40 to
+2.03 mV from 30 at each end, so its DNL and its share of wrong codes are somewhat optimistic.
