@@ -78,7 +78,7 @@ module dubcol_model #(
 
   // ---------------------------------------------------------------- THIS SAMPLE
   real r_f;
-  real vos;                      // V
+  real vos;                      // V; a bench may move it
   real cell_pos[6], cell_neg[6]; // V, TRIM1..TRIM5 and the half unit
   real tap[ROWS];                // V above REF
   real cmp_os[ROWS];             // V
@@ -163,7 +163,7 @@ module dubcol_model #(
 
   // first order: V(OUT) moves toward the settled output with time constant tau
   real target, decay;
-  always @(wl, w, cal, trim, temp_c, drawn) begin
+  always @(wl, w, cal, trim, temp_c, vos, drawn) begin
     target = settled(g_bitline(wl, w, 0.0), cal, trim);
     decay = $exp(-STEP_NS * NG_TAU / (TAU_NS * noise_gain(g_bitline(wl, w, 0.0), cal)));
   end

@@ -34,7 +34,9 @@ $(RTL_BUILD)/tb_dubcol_cal.vvp: $(RTL_SRC) $(RTL_TB)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s tb_dubcol_cal -o $@.tmp.$$$$ $(RTL_TB) $(RTL_SRC) && mv -f $@.tmp.$$$$ $@
 
-$(RTL_BUILD)/tb_dubcol_logic.vvp: tests/rtl/tb_dubcol_logic.sv $(RTL_STUB) $(RTL_LOGIC)
+# Around the column's model, with the parameters of the model bench at tt (make model-params).
+$(RTL_BUILD)/tb_dubcol_logic.vvp: tests/cases/model_params_tt.svh tests/rtl/tb_dubcol_logic.sv \
+                                  model/dubcol.sv $(RTL_LOGIC)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s tb_dubcol_logic -o $@.tmp.$$$$ $^ && mv -f $@.tmp.$$$$ $@
 

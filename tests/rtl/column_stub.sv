@@ -1,4 +1,4 @@
-// Behavioural stand-in for the column: comparator decisions from the vector, the offset and the trim.
+// Behavioural stand-in for the column, for the reset test (tb_reset.sv) only.
 
 `timescale 1ns / 1ps
 

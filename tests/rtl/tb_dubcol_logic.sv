@@ -1,4 +1,4 @@
-// Self-checking testbench of dubcol_logic around a behavioural column.
+// Self-checking testbench of dubcol_logic inside the real-number model of the column.
 
 `timescale 1ns / 1ps
 
@@ -8,6 +8,7 @@ module tb_dubcol_logic;
   localparam real WL_DELAY_NS = 30.0;   // word lines change this long after a strobe
   localparam real LIMIT_NS = 4000.0;    // done within 4 us of pg or of a retrim request
   localparam integer MAX_REPORTS = 20;  // failure lines printed
+  localparam real OUT_OF_ORDER_V = 2.0; // comparator offset that inverts any decision
 
   logic        clk = 1'b0;
   logic        pg = 1'b0;
@@ -18,17 +19,61 @@ module tb_dubcol_logic;
   wire         cal, done, busy, valid;
   wire  [6:0]  trim;
   wire  [3:0]  sum;
+  real         vout;
 
-  column_stub column (
-      .clk(clk), .pg(pg), .wl(wl), .w(w), .cal(cal), .trim(trim), .done(done), .d(d)
-  );
-
-  dubcol_logic dut (
-      .clk(clk), .pg(pg), .d(d), .retrim(retrim), .cal(cal), .trim(trim), .done(done),
-      .busy(busy), .sum(sum), .valid(valid)
+  dubcol_model #(`DUBCOL_PARAMS) column (
+      .clk(clk), .pg(pg), .wl(wl), .w(w), .retrim(retrim), .d(d), .cal(cal), .trim(trim),
+      .done(done), .busy(busy), .sum(sum), .valid(valid), .vout(vout)
   );
 
   always #(PERIOD_NS / 2.0) clk = !clk;  // rises at 100 ns, falls at 200 ns, ...
+
+  // ---------------------------------------------------------------- the column's draw
+  // Written through the hierarchy: the amplifier offset (V), the trim cells' worth relative to
+  // the draw, and one comparator out of order.
+  real    cell_pos_drawn[6], cell_neg_drawn[6];  // V
+  real    cmp_os_drawn[15];                      // V
+  real    worth = 1.0;
+  integer flip = -1;  // comparator (0..14) out of order for the vector on the lines, -1 for none
+
+  task automatic keep_draw();
+    wait (column.drawn === 1'b1);
+    for (int k = 0; k < 6; k++) begin
+      cell_pos_drawn[k] = column.cell_pos[k];
+      cell_neg_drawn[k] = column.cell_neg[k];
+    end
+    for (int k = 0; k < 15; k++) cmp_os_drawn[k] = column.cmp_os[k];
+  endtask
+
+  task automatic set_worth(input real factor);
+    worth = factor;
+    for (int k = 0; k < 6; k++) begin
+      column.cell_pos[k] = factor * cell_pos_drawn[k];
+      column.cell_neg[k] = factor * cell_neg_drawn[k];
+    end
+  endtask
+
+  // Amplifier offset in mV; it must be within the trim's reach, the sum of the cells.
+  task automatic set_vos(input real vos_mv);
+    real reach_pos, reach_neg;
+    reach_pos = 0.0;
+    reach_neg = 0.0;
+    for (int k = 0; k < 6; k++) begin
+      reach_pos += column.cell_pos[k];
+      reach_neg += column.cell_neg[k];
+    end
+    if (-vos_mv * 1.0e-3 > reach_pos || -vos_mv * 1.0e-3 < reach_neg)
+      $fatal(1, "tb_dubcol_logic: offset %0.3f mV beyond the trim's reach", vos_mv);
+    column.vos = vos_mv * 1.0e-3;
+  endtask
+
+  // Comparator k out of order: a gross offset of the sign that inverts its decision for s weights
+  // of 1 on the lines; the one before gets its drawn offset back.
+  task automatic set_flip(input integer flipped, input integer s);
+    if (flip >= 0) column.cmp_os[flip] = cmp_os_drawn[flip];
+    flip = flipped;
+    if (flip >= 0) column.cmp_os[flip] = (flip < s) ? OUT_OF_ORDER_V : -OUT_OF_ORDER_V;
+  endtask
 
   // ---------------------------------------------------------------- failures
   integer failures = 0;
@@ -37,8 +82,8 @@ module tb_dubcol_logic;
   task automatic fail(input string what);
     failures++;
     if (reports < MAX_REPORTS)
-      $display("FAIL: %s (vos %0.3f mV, step %0.3f mV, t %0.1f ns)", what, column.vos_mv,
-               column.step_mv, $realtime);
+      $display("FAIL: %s (vos %0.3f mV, trim worth x%0.3f, t %0.1f ns)", what, column.vos * 1e3,
+               worth, $realtime);
     else if (reports == MAX_REPORTS)
       $display("FAIL: further failures not printed");
     reports++;
@@ -87,7 +132,7 @@ module tb_dubcol_logic;
       if (valid !== 1'b1) fail("valid low for a code strobed after done");
       else if (sum !== want_strobed[3:0])
         fail($sformatf("sum %0d, want %0d (wl %b, w %b, flip %0d)", sum, want_strobed, wl, w,
-                       column.flip));
+                       flip));
     end else begin
       refused_reads++;
       if (valid !== 1'b0 || sum !== 4'd0)
@@ -114,7 +159,7 @@ module tb_dubcol_logic;
     end
     wl = lines;
     w = weights;
-    column.flip = flipped;
+    set_flip(flipped, ones(lines & weights));
     want_now = expected_sum(lines, weights, flipped);
   endtask
 
@@ -143,17 +188,41 @@ module tb_dubcol_logic;
   endfunction
 
   // ---------------------------------------------------------------- calibration checks
-  function automatic real residual_mv();
-    real magnitude;
-    magnitude = trim[5:1] + 0.5 * trim[0];
-    return column.vos_mv + (trim[6] ? -1.0 : 1.0) * column.step_mv * magnitude;
+  function automatic real magnitude(input real x);
+    return (x < 0.0) ? -x : x;
   endfunction
 
+  // Largest step between adjacent codes the search can end on (half unit on), -31.5 to +31.5 units.
+  function automatic real largest_step();
+    real largest, step;
+    largest = column.trim_worth(7'b0000001, column.temp_c) -
+              column.trim_worth(7'b1000001, column.temp_c);
+    for (int p = 0; p < 2; p++)
+      for (int m = 0; m < 31; m++) begin
+        step = magnitude(column.trim_worth({p[0], 5'(m + 1), 1'b1}, column.temp_c) -
+                         column.trim_worth({p[0], 5'(m), 1'b1}, column.temp_c));
+        if (step > largest) largest = step;
+      end
+    return largest;
+  endfunction
+
+  // The search truncates and the half unit re-centres: the residual is within half the largest
+  // step, plus the half unit's departure from half that step. Comparator 1's own offset in
+  // calibration moves the zero it finds by that offset over the noise gain with CAL closed.
   task automatic check_trim();
-    real resid;
-    resid = residual_mv();
-    if (resid > column.step_mv / 2.0 + 1.0e-9 || resid < -column.step_mv / 2.0 - 1.0e-9)
-      fail($sformatf("residual %0.4f mV after the search (trim %b)", resid, trim));
+    real resid, half_step, half_unit, off_centre, limit;
+    resid = column.vos + column.trim_worth(trim, column.temp_c);
+    half_step = largest_step() / 2.0;
+    off_centre = 0.0;
+    for (int p = 0; p < 2; p++) begin
+      half_unit = magnitude(column.trim_worth({p[0], 6'b000001}, column.temp_c));
+      if (magnitude(half_unit - half_step) > off_centre)
+        off_centre = magnitude(half_unit - half_step);
+    end
+    limit = half_step + off_centre + magnitude(column.cmp1_cal_os) / column.NG_CAL;
+    if (magnitude(resid) > limit)
+      fail($sformatf("residual %0.4f mV after the search, limit %0.4f mV (trim %b)", resid * 1e3,
+                     limit * 1e3, trim));
   endtask
 
   // Waits for done and checks that it came within LIMIT_NS of t_start and that CAL closed once.
@@ -178,14 +247,15 @@ module tb_dubcol_logic;
     end
   endtask
 
-  // pg low for 1 us, then high phase_ns after a clk falling edge; waits for done.
-  task automatic power_up(input real vos, input real step, input real phase_ns);
+  // pg low for 1 us, then high phase_ns after a clk falling edge; waits for done. The offset in
+  // mV, the trim cells' worth relative to the draw.
+  task automatic power_up(input real vos_mv, input real worth_factor, input real phase_ns);
     realtime t_pg;
     pg = 1'b0;
     apply(15'b0, 15'b0, -1);
     #(1000.0);
-    column.vos_mv = vos;
-    column.step_mv = step;
+    set_worth(worth_factor);
+    set_vos(vos_mv);
     @(negedge clk);
     #(phase_ns);
     if (cal !== 1'b0 || trim !== 7'b0 || done !== 1'b0 || busy !== 1'b1 || valid !== 1'b0 ||
@@ -198,9 +268,9 @@ module tb_dubcol_logic;
   endtask
 
   // A retrim request asserted delay_ns after a strobe (before the falling edge that takes it),
-  // held one period; the offset drifts to vos_after at the request. Reads go on throughout, and
+  // held one period; the offset drifts to vos_after_mv at the request. Reads go on throughout, and
   // the first vector after the search is on the word lines 30 ns after done.
-  task automatic retrim_during_reads(input real vos_after, input real delay_ns,
+  task automatic retrim_during_reads(input real vos_after_mv, input real delay_ns,
                                      input integer reads_before);
     realtime t_request;
     integer  valid_before, refused_before;
@@ -225,7 +295,7 @@ module tb_dubcol_logic;
     cal_rises = 0;
     t_request = $realtime;
     retrim = 1'b1;
-    column.vos_mv = vos_after;
+    set_vos(vos_after_mv);
     if (delay_ns <= WL_DELAY_NS) begin
       #(WL_DELAY_NS - delay_ns);
       apply(15'h7fff, random_rows(7), -1);
@@ -262,8 +332,9 @@ module tb_dubcol_logic;
   endtask
 
   // ---------------------------------------------------------------- the cases
+  // Offsets within the reach of each worth.
   real    vos_cases[5] = '{-20.0, -6.1, 0.3, 9.7, 24.4};
-  real    step_cases[5] = '{0.65, 0.8, 1.0, 0.8, 0.8};
+  real    worth_cases[5] = '{0.8, 1.0, 1.25, 1.0, 1.0};
   logic [14:0] rows;
   integer checked;
 
@@ -272,9 +343,11 @@ module tb_dubcol_logic;
   end
 
   initial begin
-    // Every sum, both forms, with every single comparator flipped, after each power-up.
+    keep_draw();
+
+    // Every sum, both forms, with every single comparator out of order, after each power-up.
     for (int c = 0; c < 5; c++) begin
-      power_up(vos_cases[c], step_cases[c], 37.0 * c);
+      power_up(vos_cases[c], worth_cases[c], 37.0 * c);
       for (int s = 0; s < 16; s++)
         for (int flipped = -1; flipped < 15; flipped++) begin
           rows = random_rows(s);
@@ -288,7 +361,7 @@ module tb_dubcol_logic;
 
     // Retrim between reads: offset drift of either sign, the request 1 to 90 ns after a strobe
     // (90 ns is 10 ns before the falling edge that takes it), after none to ten reads.
-    power_up(3.1, 0.8, 50.0);
+    power_up(3.1, 1.0, 50.0);
     retrim_during_reads(9.6, 30.0, 10);
     retrim_during_reads(-4.4, 90.0, 5);
     retrim_during_reads(-14.9, 30.0, 0);
@@ -298,7 +371,7 @@ module tb_dubcol_logic;
     // A request during the power-up search is dropped: that search ends as usual.
     pg = 1'b0;
     #(1000.0);
-    column.vos_mv = -8.8;
+    set_vos(-8.8);
     @(negedge clk);
     #(20.0);
     cal_rises = 0;
@@ -331,13 +404,13 @@ module tb_dubcol_logic;
       if (cal !== 1'b0 || trim !== 7'b0 || done !== 1'b0 || busy !== 1'b1 || valid !== 1'b0 ||
           sum !== 4'd0)
         fail("pg low did not clear the outputs in a search");
-      power_up(-19.9 + 2.5 * i, 0.8, 50.0);
+      power_up(-19.9 + 2.5 * i, 1.0, 50.0);
       for (int s = 0; s < 16; s++) read(15'h7fff, random_rows(s), -1);
     end
 
     // pg dropping during reads, and during a retrim search.
     for (int i = 0; i < 4; i++) begin
-      power_up(5.0 - 3.0 * i, 0.8, 120.0);
+      power_up(5.0 - 3.0 * i, 1.0, 120.0);
       for (int s = 0; s < 5; s++) read(15'h7fff, random_rows(s + 3 * i), -1);
       if (i >= 2) begin
         @(posedge clk);
@@ -358,7 +431,7 @@ module tb_dubcol_logic;
 
     // Every pg phase against clk, 1 ns apart, then the first read right at done.
     for (int i = 0; i < 200; i++) begin
-      power_up(($random(seed) % 20000) / 1000.0, 0.8, i);
+      power_up(($random(seed) % 20000) / 1000.0, 1.0, i);
       #(WL_DELAY_NS - 1.0);
       rows = random_rows(($random(seed) & 32'h7fffffff) % 16);
       apply(15'h7fff, rows, -1);
@@ -366,7 +439,7 @@ module tb_dubcol_logic;
       idle(2);
     end
     for (int i = 0; i < 8; i++) begin
-      power_up(-11.1, 0.8, 199.5 + 0.0625 * i);
+      power_up(-11.1, 1.0, 199.5 + 0.0625 * i);
       for (int s = 0; s < 3; s++) read(15'h7fff, random_rows(5 * s), -1);
       idle(2);
     end

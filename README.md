@@ -99,9 +99,9 @@ The no-row phase margin on the core's schematic, the second view the specificati
 --schematic`, the last step of `make test`).
 
 Everything not met or not built stands in signoff/pending, which CI prints: the P-type offset
-row, the 10 MS/s stretch row, one missed crossing, and the logic's self-checking bench, which
-runs around a behavioural stand-in of the column rather than around the model. The model
-(model/dubcol.sv, rows model_agreement and dnl_model_mc), the read-out logic with its reset test
+row, the 10 MS/s stretch row and one missed crossing. The model (model/dubcol.sv, rows
+model_agreement and dnl_model_mc), the read-out logic with its self-checking bench around the
+model (tests/rtl/tb_dubcol_logic.sv, with the model bench's tt parameters) and its reset test
 and its OpenROAD flow (routed with no violation; setup slack 49.97 ns, hold 0.11 ns, slow and
 fast corners with a 5 % derate) and the noise estimate are built. doc/datasheet.md
 (`make datasheet`) has every row with its view, the curves and the core's area.

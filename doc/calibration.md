@@ -12,7 +12,10 @@ and read by the logic at CLK falling.
 | TRIM0 | half-unit rounding cell, turned on in the chosen polarity when the search ends |
 
 The search truncates (it keeps the largest magnitude that does not overshoot), and the half
-unit then centres the residual in ±step/2.
+unit then centres the residual in about ±step/2. The half cell is worth its drawn half unit, not
+half of each step: at tt (model bench parameters, tests/cases/model_params_tt.svh) it is
+0.420 mV against a largest step of 0.915 mV, so a residual reaches -0.482 mV, and the logic's
+bench allows half the largest step plus the half cell's distance from it.
 
 Every output changes at a falling edge of CLK only, so the strobe of comparators 2..15 can be
 gated with DONE while CLK is low without a glitch. Counting the falling edges F1, F2, ... after
