@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from dubcol.schedule import EDGE, I_TEST, PG_RISE, RAMP, CLK_DELAY, Schedule  # noqa: E402
+from dubcol import searchdeck  # noqa: E402
 from dubcol.vectors import ROWS, read_order, vector  # noqa: E402
 
 IBIAS = 10e-6
@@ -139,29 +140,14 @@ def power_deck(sch: Schedule) -> str:
 OS_PER_END = 30
 OS_STROBES = 8
 OS_FIRST_STEP = 8e-3
-OS_ENDS = {   # type: ((tag, common mode) at each end, bias line, maximum step)
-    "p": ((("plo", 0.43), ("phi", 0.79)), "biasp", "0.1n"),
-    "n": ((("nlo", 0.72), ("nhi", 1.26)), "biasn", "0.1n"),
+OS_ENDS = {   # type: ((tag, common mode) at each end, bias line)
+    "p": ((("plo", 0.43), ("phi", 0.79)), "biasp"),
+    "n": ((("nlo", 0.72), ("nhi", 1.26)), "biasn"),
 }
-OS_STEP_REASON = {
-    "p": "0.1 ns: at 0.2 and 0.5 ns the sigma reads 2 to 3 % low at tt (0.05 ns agrees)",
-    "n": "0.1 ns: at 0.5 ns the decisions at ff_cold follow the steps (0.05 ns agrees)",
-}
-
-
-def search_source() -> str:
-    """The search steps as one smooth source: after strobe k a window of 10 ns worth
-    8 mV / 2^k, edges 0.5 ns wide (tanh); a smooth source sets no breakpoint."""
-    terms = []
-    for k in range(OS_STROBES - 1):
-        a = 180 + 200 * k
-        terms.append(f"{OS_FIRST_STEP / 2 ** k * 1e3:g}m*(tanh((time-{a}n)/0.5n)"
-                     f"-tanh((time-{a + 10}n)/0.5n))")
-    return "Bamp amp 0 V = 0.5*(" + " + ".join(terms) + ")"
 
 
 def offset_deck(kind: str) -> str:
-    ends, bias, tmax = OS_ENDS[kind]
+    ends, bias = OS_ENDS[kind]
     other = "p" if kind == "n" else "n"
     lines = [
         f"dubcol comparator offset bench, {kind.upper()} type: {OS_PER_END} separate comparators "
@@ -179,7 +165,7 @@ def offset_deck(kind: str) -> str:
         "* CLOCK",
         "* 5 MHz, 1 ns edges (10 to 90 %), 50 % at 0.1005 + 0.2 k us, k = 0..7; low from the start",
         "* smooth: a pulse's falling edge at 1.4 us stopped a run (Timestep too small)",
-        "Bck clk 0 V = {vdd}*0.25*(1+tanh(70*sin(2*pi*5e6*(time-100.5n))))*(1+tanh((time-50n)/1n))",
+        searchdeck.CLOCK,
         "",
         "* COMMON MODES",
     ]
@@ -190,18 +176,11 @@ def offset_deck(kind: str) -> str:
         "* 80 ns after strobe k, a 10 ns window worth 8 mV / 2^k against the decision: each",
         "* comparator's INP walks a binary search around its own threshold (bench loop, not the IP).",
         "* smooth: a PWL window's breakpoints stopped runs at 0.38 and 0.98 us (Timestep too small)",
-        search_source(),
+        searchdeck.search_source(180.0, OS_STROBES - 1, OS_FIRST_STEP),
         "",
-        f".subckt search_{kind} vdd clk cm amp vb inp q",
-        "* smooth in Q: a hard switch at VDD/2 chattered on an undecided Q and stopped the run",
-        "Bs 0 d I = -v(amp)*1e-4*tanh((v(q) - 0.5*v(vdd))/0.05)",
-        "Cs d 0 1p",
-        "Rs d 0 1T",
-        "Es inp cm d 0 1",
-        f"Xc vdd 0 clk inp cm q vb dubcol_cmp_{kind}",
-        "* a logic gate input",
-        "Cq q 0 5f",
-        ".ends",
+        *searchdeck.search_subckt(kind),
+        "",
+        *searchdeck.step_guide(),
         "",
         "* COMPARATORS",
         f"* {OS_PER_END} separate instances at each end: each draws its own mismatch.",
@@ -221,9 +200,10 @@ def offset_deck(kind: str) -> str:
         "* Gear: trapezoidal steps ring undamped in the latches (stack nodes, body networks), "
         "then stop on a step too small",
         "option method=gear",
-        f"* maximum step {OS_STEP_REASON[kind]}",
+        f"* maximum step {searchdeck.TMAX_NS:g} ns outside the step guide's windows: against 0.1 ns everywhere, the same",
+        "* offsets (N type, tt and ff_cold, and P type at tt; design note on the step guide)",
         "* last read at 1.57 us",
-        f"tran 0.05n 1.59u 0 {tmax}",
+        f"tran 0.05n 1.59u 0 {searchdeck.TMAX}",
         f"write cmp_offset_{kind}.raw",
         ".endc",
         ".end",

@@ -25,6 +25,13 @@ at every corner. Mismatch adds two terms to it, largest at the smallest LSB (41.
 Together they take 0.207 LSB. The 0.043 LSB (1.8 mV) left covers the ladder's tap error and the
 tap shift once all comparators strobe, which their rows hold below 0.12 mV and 0.3 mV.
 
+Noise is not in the 0.25 LSB. The .noise estimates of the noise bench (stretch rows noise_out,
+noise_cmp_p, noise_cmp_n; ngspice has no periodic noise analysis, so these leave out the latch
+and the sampling) give at most 0.017 LSB rms at OUT and 0.6 mV rms at an N-type preamplifier's
+input (0.015 LSB at the smallest LSB): three sigma of their root sum of squares is 0.067 LSB. The least nominal margin
+measured, 0.341 LSB at ss_hot (column bench of the full run), leaves 0.091 LSB over the gate, so
+it holds the noise as well, with 0.024 LSB to spare; a design at exactly 0.25 LSB would not.
+
 Findings
 --------
 

@@ -84,7 +84,7 @@ def view_of(run: Path, bench: str) -> str:
     """The view a bench simulated: the extracted core where its cells came from the layout."""
     if bench in ("rtl", "flow"):
         return "RTL in Icarus" if bench == "rtl" else "routed logic"
-    if bench in ("model", "model_mc"):
+    if bench in ("model", "model_dac", "model_mc"):
         return "model"
     folders = sorted(d for d in (run / bench).glob("*") if d.is_dir())
     if not folders:

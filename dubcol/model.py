@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from dubcol import searchdeck
 from dubcol.blocks import read_q, search_offset
 from dubcol.measures import MeasureError, crossings, settling_time, value_at
 from dubcol.raw import Plot, RawError, read_raw
@@ -409,36 +410,6 @@ SEARCH_READ = 70e-9         # Q read after CLK rises
 SEARCH_END = 1.79e-6
 
 
-def search_lines(kind: str, bias: str) -> list[str]:
-    """A comparator whose INP walks a binary search around its threshold (bench loop)."""
-    return [
-        f".subckt search_{kind} vdd clk cm amp vb inp q",
-        "* smooth in Q: a hard switch chatters on an undecided Q",
-        "Bs 0 d I = -v(amp)*1e-4*tanh((v(q) - 0.5*v(vdd))/0.05)",
-        "Cs d 0 1p",
-        "Rs d 0 1T",
-        "* the search starts half its last step off zero: with no offset, a nominal comparator",
-        "* would otherwise decide at zero input",
-        f"Vstart cms cm {SEARCH_LAST / 2 * 1e3:g}m",
-        "Es inp cms d 0 1",
-        f"Xc vdd 0 clk inp cm q vb dubcol_cmp_{kind}",
-        "* a logic gate input",
-        "Cq q 0 5f",
-        ".ends",
-    ]
-
-
-def search_source() -> str:
-    """After decision k a 10 ns window worth SEARCH_FIRST / 2^k, smooth edges (no breakpoints).
-    Decision k is the strobe at 0.3005 + 0.2 k us; the strobe at 0.1005 us only sets the latches."""
-    terms = []
-    for k in range(SEARCH_STROBES - 1):
-        a = 380 + 200 * k
-        terms.append(f"{SEARCH_FIRST / 2 ** k * 1e3:g}m*(tanh((time-{a}n)/0.5n)"
-                     f"-tanh((time-{a + 10}n)/0.5n))")
-    return "Bamp amp 0 V = 0.5*(" + " + ".join(terms) + ")"
-
-
 def comparator_deck(corner: Corner, cases: list[tuple[str, str, float]], title: str,
                     mismatch: bool = False) -> Path:
     """One search instance a case (name, type, common mode in V)."""
@@ -449,10 +420,12 @@ def comparator_deck(corner: Corner, cases: list[tuple[str, str, float]], title: 
         "Vref ref 0 0.4",
         "Xcore vdd 0 bl ref out out ibias 0 0 0 0 0 0 0 0 biasp biasn dubcol_core",
         "* 5 MHz, 1 ns edges, rising through VDD/2 at 0.1005 + 0.2 k us",
-        "Bck clk 0 V = {vdd}*0.25*(1+tanh(70*sin(2*pi*5e6*(time-100.5n))))*(1+tanh((time-50n)/1n))",
-        search_source(),
-        *search_lines("p", "biasp"),
-        *search_lines("n", "biasn"),
+        searchdeck.CLOCK,
+        "* after decision k a 10 ns window worth 8 mV / 2^k; the strobe at 0.1005 us only sets the latches",
+        searchdeck.search_source(380.0, SEARCH_STROBES - 1, SEARCH_FIRST),
+        *searchdeck.search_subckt("p", SEARCH_LAST / 2 * 1e3),
+        *searchdeck.search_subckt("n", SEARCH_LAST / 2 * 1e3),
+        *searchdeck.step_guide(),
     ]
     save = ["v(clk)", "v(vdd)"]
     for name, kind, cm in cases:
@@ -465,8 +438,8 @@ def comparator_deck(corner: Corner, cases: list[tuple[str, str, float]], title: 
         lines.append("save " + " ".join(save[i:i + 12]))
     stem = "cmp_mc" if mismatch else "cmp"
     lines += [
-        "* 0.1 ns steps: at 0.5 ns the N type's decisions at ff_cold follow the steps",
-        f"tran 0.05n {SEARCH_END * 1e9:g}n 0 0.1n",
+        f"* {searchdeck.TMAX_NS:g} ns steps at most outside the step guide's windows",
+        f"tran 0.05n {SEARCH_END * 1e9:g}n 0 {searchdeck.TMAX}",
         f"write {stem}.raw",
         ".endc",
         ".end",
@@ -656,6 +629,22 @@ def sv_list(values: list[float]) -> str:
     return '"' + " ".join(f"{v:.9g}" for v in values) + '"'
 
 
+def dac_printed(c: Core) -> dict[str, float]:
+    """The trim DAC's parameters as the model takes them."""
+    out = {}
+    for k in range(5):
+        out[f"trim{k + 1}_pos_mv"] = c.trim_pos_mv[k]
+        out[f"trim{k + 1}_neg_mv"] = c.trim_neg_mv[k]
+    out["trim_half_pos_mv"] = c.trim_pos_mv[5]
+    out["trim_half_neg_mv"] = c.trim_neg_mv[5]
+    out["trim_unit_mv"] = (c.trim_pos_mv[0] - c.trim_neg_mv[0]) / 2
+    out["trim_msb_units"] = (c.trim_pos_mv[4] - c.trim_neg_mv[4]) / (c.trim_pos_mv[0] - c.trim_neg_mv[0])
+    out["trim_fit_mv"] = c.trim_fit_mv
+    out["trim_dnl_steps"] = c.trim_dnl_steps
+    out["trim_tc_ppm_k"] = c.trim_tc * 1e6
+    return out
+
+
 @dataclass
 class Parameters:
     core: Core
@@ -690,16 +679,7 @@ class Parameters:
         out = {"rf_ohm": c.rf_ohm, "gain_db": 20 * math.log10(c.gain), "vos_mv": c.vos_mv,
                "tau_ns": ld.tau_ns, "ng_tau": ld.ng_tau, "settle_ns": ld.settle_ns,
                "ng_cal": c.ng_cal, "r_access_ohm": c.r_access_ohm, "r_row0_kohm": c.r_row0_ohm / 1e3}
-        for k in range(5):
-            out[f"trim{k + 1}_pos_mv"] = c.trim_pos_mv[k]
-            out[f"trim{k + 1}_neg_mv"] = c.trim_neg_mv[k]
-        out["trim_half_pos_mv"] = c.trim_pos_mv[5]
-        out["trim_half_neg_mv"] = c.trim_neg_mv[5]
-        out["trim_unit_mv"] = (c.trim_pos_mv[0] - c.trim_neg_mv[0]) / 2
-        out["trim_msb_units"] = (c.trim_pos_mv[4] - c.trim_neg_mv[4]) / (c.trim_pos_mv[0] - c.trim_neg_mv[0])
-        out["trim_fit_mv"] = c.trim_fit_mv
-        out["trim_dnl_steps"] = c.trim_dnl_steps
-        out["trim_tc_ppm_k"] = c.trim_tc * 1e6
+        out.update(dac_printed(c))
         for k in range(ROWS):
             out[f"tap{k + 1}_mv"] = ld.taps_mv[k]
         for k in range(ROWS):
@@ -861,12 +841,17 @@ def report(figs: dict[str, float]) -> None:
         print(f"{k} = {v:.6g}")
 
 
+def main_dac() -> dict[str, float]:
+    """The trim DAC's parameters alone, from the core deck at this corner."""
+    return dac_printed(measure_core(Corner.from_env()))
+
+
 def main(argv: list[str]) -> int:
-    if argv:
-        print("usage: python3 -m dubcol.model", file=sys.stderr)
+    if argv not in ([], ["dac"]):
+        print("usage: python3 -m dubcol.model [dac]", file=sys.stderr)
         return 2
     try:
-        figs = main_model()
+        figs = main_dac() if argv else main_model()
     except (ModelError, MeasureError, RawError) as exc:
         print(f"model: no figure: {exc}", file=sys.stderr)
         return 1

@@ -1,0 +1,90 @@
+"""Sources of the comparator search decks (offset benches and the model bench): clock, search
+steps, the search loop around one comparator, and the step guide."""
+from __future__ import annotations
+
+PERIOD_NS = 200.0
+FIRST_RISE_NS = 100.5
+
+# 5 MHz, 1 ns edges (10 to 90 %), rising through VDD/2 at 0.1005 + 0.2 k us, low from the start;
+# smooth: a pulse's falling edge stopped a run (Timestep too small)
+CLOCK = ("Bck clk 0 V = {vdd}*0.25*(1+tanh(70*sin(2*pi*5e6*(time-100.5n))))"
+         "*(1+tanh((time-50n)/1n))")
+
+# maximum step outside the guide's windows
+TMAX_NS = 1.0
+TMAX = f"{TMAX_NS:g}n"
+
+# guide windows: from this long before a CLK edge to this long after it
+GUIDE_BEFORE_NS = 2.0
+GUIDE_AFTER_RISE_NS = 30.0      # decision and the SR latch, also at a fraction of a mV
+GUIDE_AFTER_FALL_NS = 14.5      # reset and kickback
+GUIDE_PERIOD_NS = 0.8
+
+
+def search_source(first_ns: float, steps: int, first_step: float) -> str:
+    """After strobe k a 10 ns window at first_ns + 200 k ns worth first_step / 2^k against the
+    decision; tanh edges 0.5 ns wide, so the source sets no breakpoint."""
+    terms = []
+    for k in range(steps):
+        a = first_ns + PERIOD_NS * k
+        terms.append(f"{first_step / 2 ** k * 1e3:g}m*(tanh((time-{a:g}n)/0.5n)"
+                     f"-tanh((time-{a + 10:g}n)/0.5n))")
+    return "Bamp amp 0 V = 0.5*(" + " + ".join(terms) + ")"
+
+
+def search_subckt(kind: str, start_mv: float | None = None) -> list[str]:
+    """A comparator whose INP walks a binary search around its own threshold (bench loop)."""
+    lines = [
+        f".subckt search_{kind} vdd clk cm amp vb inp q",
+        "* smooth in Q: a hard switch at VDD/2 chattered on an undecided Q and stopped the run",
+        "Bs 0 d I = -v(amp)*1e-4*tanh((v(q) - 0.5*v(vdd))/0.05)",
+        "Cs d 0 1p",
+        "Rs d 0 1T",
+    ]
+    if start_mv is None:
+        lines.append("Es inp cm d 0 1")
+    else:
+        lines += [
+            "* the search starts half its last step off zero: with no offset, a nominal comparator",
+            "* would otherwise decide at zero input",
+            f"Vstart cms cm {start_mv:g}m",
+            "Es inp cms d 0 1",
+        ]
+    lines += [
+        f"Xc vdd 0 clk inp cm q vb dubcol_cmp_{kind}",
+        "* a logic gate input",
+        "Cq q 0 5f",
+        ".ends",
+    ]
+    return lines
+
+
+def _window(first_edge_ns: float, after_ns: float) -> str:
+    """1 from GUIDE_BEFORE_NS before the edge to after_ns after it, 0 elsewhere, smooth; one
+    window a period."""
+    half = (GUIDE_BEFORE_NS + after_ns) / 2
+    centre = first_edge_ns - GUIDE_BEFORE_NS + half
+    return (f"0.5*(1+tanh(60*(cos(2*pi*(time-{centre:g}n)/{PERIOD_NS:g}n)"
+            f"-cos(2*pi*{half:g}n/{PERIOD_NS:g}n))))")
+
+
+def step_guide() -> list[str]:
+    """Two 1 pF capacitors on sources that wiggle only around the CLK edges, where the latches
+    decide and reset: their truncation error holds the step near 0.1 ns there, and elsewhere the
+    step may grow to TMAX."""
+    rise = _window(FIRST_RISE_NS, GUIDE_AFTER_RISE_NS)
+    fall = _window(FIRST_RISE_NS + PERIOD_NS / 2, GUIDE_AFTER_FALL_NS)
+    return [
+        "* STEP GUIDE",
+        f"* {GUIDE_BEFORE_NS:g} ns before each CLK edge to {GUIDE_AFTER_RISE_NS:g} ns after a rising and "
+        f"{GUIDE_AFTER_FALL_NS:g} ns after a falling one,",
+        f"* two capacitors on sources with a {GUIDE_PERIOD_NS:g} ns wiggle (sine and cosine) hold the step "
+        "near 0.1 ns;",
+        f"* elsewhere it may grow to {TMAX_NS:g} ns. No node of the circuit touches them.",
+        f"Bwr wr 0 V = {rise}",
+        f"Bwf wf 0 V = {fall}",
+        f"Bgs gs 0 V = 1 + 0.5*(v(wr)+v(wf))*sin(2*pi*time/{GUIDE_PERIOD_NS:g}n)",
+        "Cgs gs 0 1p",
+        f"Bgc gc 0 V = 1 + 0.5*(v(wr)+v(wf))*cos(2*pi*time/{GUIDE_PERIOD_NS:g}n)",
+        "Cgc gc 0 1p",
+    ]
