@@ -9,7 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from dubcol.schedule import EDGE, I_TEST, PG_RISE, RAMP, CLK_DELAY, Schedule  # noqa: E402
+from dubcol.schedule import (EDGE, I_TEST, PG_RISE, RAMP, CLK_LEAD, OFFSET_AFTER_DONE,  # noqa: E402
+                             Schedule)
 from dubcol import searchdeck  # noqa: E402
 from dubcol.vectors import ROWS, read_order, vector  # noqa: E402
 
@@ -61,8 +62,11 @@ def header(title: str, what: str, sch: Schedule) -> list[str]:
         f"Vsl sl 0 pwl(0 0 {RAMP * 1e9:g}n 0.2)",
         f"Ibias 0 ibias pwl(0 0 {RAMP * 1e9:g}n {IBIAS:g})",
         f"Iref 0 iref pwl(0 0 {RAMP * 1e9:g}n {IREF:g})",
-        "* CLK and PG from a driver with 1 kOhm output resistance and 1 ns edges",
-        f"Vclk clk_drv 0 pulse(0 {{vdd}} {CLK_DELAY * 1e9:g}n {EDGE * 1e9:g}n {EDGE * 1e9:g}n "
+        "* CLK and PG from a driver with 1 kOhm output resistance and 1 ns edges. The clock starts",
+        f"* {CLK_LEAD * 1e9:g} ns or more before PG, on its grid: the logic is in reset until PG and "
+        "no Q is read before;",
+        "* comparator 1 sees the same last edges before PG as with a clock from the start.",
+        f"Vclk clk_drv 0 pulse(0 {{vdd}} {sch.clock_start * 1e9:g}n {EDGE * 1e9:g}n {EDGE * 1e9:g}n "
         f"{(p / 2 - EDGE) * 1e9:g}n {p * 1e9:g}n)",
         f"Rclk clk_drv clk {R_DRIVER:g}",
         f"Vpg pg_drv 0 pwl(0 0 {PG_RISE * 1e9:g}n 0 {(PG_RISE + EDGE) * 1e9:g}n {{vdd}})",
@@ -112,7 +116,8 @@ def column_deck(sch: Schedule, title: str) -> str:
 
 
 def cal_deck(sch: Schedule) -> str:
-    lines = header("cal", "power-up and calibration with every word line off; ends 0.5 us after "
+    lines = header("cal", "power-up and calibration with every word line off; ends "
+                   f"{OFFSET_AFTER_DONE * 1e6:g} us after "
                    "the latest DONE", sch)
     off = [vector(0, False)]
     lines += logic_pwls(off, [0.0])
@@ -120,7 +125,7 @@ def cal_deck(sch: Schedule) -> str:
     save = ["v(xtop.out)", "v(ref)", "v(done)", "v(xtop.cal)"]
     save += [f"v(xtop.trim{b})" for b in range(7)]
     save += [f"v(d{i})" for i in range(1, ROWS + 1)]
-    lines += control(sch.done_latest + 0.5e-6 + 20e-9, "cal.raw", save)
+    lines += control(sch.done_latest + OFFSET_AFTER_DONE + 20e-9, "cal.raw", save)
     return "\n".join(lines) + "\n"
 
 

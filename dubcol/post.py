@@ -12,7 +12,7 @@ import numpy as np
 from dubcol.measures import (MeasureError, digital, first_crossing, loop_margin, mean_power,
                              settling_time, value_at)
 from dubcol.raw import Plot, RawError, read_raw
-from dubcol.schedule import EDGE, I_TEST, PG_RISE, Schedule
+from dubcol.schedule import EDGE, I_TEST, OFFSET_AFTER_DONE, PG_RISE, Schedule
 from dubcol.vectors import ROWS, lsb, read_order
 
 
@@ -100,7 +100,7 @@ def cal(rundir: Path) -> dict[str, float]:
     t_done = done_time(t, p["v(done)"], vdd)
     vout, vref = p["v(xtop.out)"], p["v(ref)"]
     before = abs(value_at(t, vout - vref, PG_RISE - 2e-9))
-    after = abs(value_at(t, vout - vref, t_done + 0.5e-6 - 2e-9))
+    after = abs(value_at(t, vout - vref, t_done + OFFSET_AFTER_DONE - 2e-9))
     # Q2..Q15 must stay put while CAL is closed (the review's finding on strobes during calibration)
     cal_on = (t > t_pg) & (t < t_done)
     toggles = 0

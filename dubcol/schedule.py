@@ -6,7 +6,9 @@ from dataclasses import dataclass
 RAMP = 100e-9
 PG_RISE = 1e-6
 EDGE = 1e-9
-CLK_DELAY = 50e-9      # first rising edge; falling edges sit half a period later
+CLK_DELAY = 50e-9      # first rising edge of the clock's grid; falling edges sit half a period later
+CLK_LEAD = 150e-9      # the bench's clock starts on the grid at least this long before PG
+OFFSET_AFTER_DONE = 0.3e-6  # offset after trim read this long after DONE, just before a strobe
 WL_AFTER_STROBE = 30e-9
 CAL_CYCLES_MAX = 16    # PG synchroniser (2), settle (1), polarity and five bits (12), end (1): 16 falling edges
 I_TEST = 20e-6         # R_F probe current drawn from BL after the reads
@@ -18,6 +20,14 @@ class Schedule:
 
     def rising(self, n: int) -> float:
         return CLK_DELAY + n * self.period
+
+    @property
+    def clock_start(self) -> float:
+        """First rising edge the benches drive: on the grid, CLK_LEAD or more before PG."""
+        n = 0
+        while self.rising(n + 1) <= PG_RISE - CLK_LEAD + 1e-12:
+            n += 1
+        return self.rising(n)
 
     @property
     def done_latest(self) -> float:
