@@ -48,7 +48,7 @@ Findings
      - ss_hot, step 1.2 mV, comparator 1 at +9 mV: a truncating search leaves 2.15 mV
      - serious
      - Half-unit rounding cell switched on in the chosen polarity when the search ends; step 0.65 to 1.2 mV over the corners
-     - RTL bench, offsets -25 to +25 mV at three steps and comparator offsets 0 and ±6 mV, every PG phase (row logic_failures): 0 cases worst, at tt (at most 0); offset_after_trim over 30 mismatch samples at each corner: 0.848 mV worst, at ff_cold sample 3 (at most 2)
+     - RTL bench, offsets -25 to +25 mV at three steps and comparator offsets 0 and ±6 mV, every PG phase (row logic_failures): 0 cases worst, at tt (at most 0); offset_after_trim over 30 mismatch samples at each corner: 0.843 mV worst, at ff_cold sample 3 (at most 2)
 
    * - R2
      - ss_hot, 1.62 V, S = 15: full scale 1.28 V, an output stage clipping at 1.2 V gives 0.46 LSB
@@ -95,8 +95,8 @@ Findings
    * - R9
      - 150 calibration runs at the column's rate would take 675 core-minutes
      - moderate
-     - Seconds per simulated us measured first; the calibration deck ends 0.5 us after DONE
-     - every bench's run time, README table of simulation cost: 217 core-minutes of decks and about 20 of command benches, 41.1 minutes on 8 cores with the faults (README, simulation cost)
+     - Seconds per simulated us measured first; the calibration deck's clock starts 150 ns before PG and the deck ends 0.3 us after DONE; the search decks hold a 0.1 ns step only around the clock edges; the planted DAC fault runs the DAC's own model bench
+     - every bench's run time, README table of simulation cost: 170 core-minutes of decks and about 30 of command benches, 28.0 minutes on 8 cores with the faults, full run (README, simulation cost)
 
    * - C1
      - A code found at 0 C and read at 85 C is worth 2.5 mV more (tt)
@@ -108,7 +108,7 @@ Findings
      - N type at 3.0 to 3.9 mV sigma: with the nominal margin some chips misread
      - serious
      - Sigma at most 2 mV for both types at both range ends, every corner: larger low-Vt pairs, preamplifier gain 7 to 10, tails on the bias lines
-     - cmp_offset_p and cmp_offset_n benches (one deck a type), full run: P type 2.03 mV worst, at ff_hot sample 2 (at most 2), missed in 3 of 10 runs and step-dependent at ff, open in signoff/pending; N type 1.72 mV worst, at ff_hot sample 1 (at most 2)
+     - cmp_offset_p and cmp_offset_n benches (one deck a type), full run: P type 2.06 mV worst, at ff_hot sample 1 (at most 2), missed in both ff_hot runs of 10 and following the integration at ff, open in signoff/pending; N type 1.71 mV worst, at ff_hot sample 1 (at most 2)
 
    * - C3
      - 15 -> 0 with all lines on, read in order, is never tested
@@ -179,8 +179,8 @@ Findings
    * - P5
      - The bias lines are high impedance and run beside CLKG
      - note
-     - 1 pF MIM on each at the far end of the row (interface block); shielding from CLKG noted for the top's layout
-     - cmp bench (cmp_kick, cmp_wrong) with the decoupling in place: 2.59 mV worst, at ff_hot (at most 3)
+     - 0.25 pF MIM on each at the far end of the row (interface block; 1 pF held their start-up past DONE at ss_cold); shielding from CLKG noted for the top's layout
+     - cmp bench (cmp_kick, cmp_wrong) with the decoupling in place, full run: 2.59 mV worst, at ff_hot (at most 3); column bench, row ladder_at_done: 0.0032 mV worst, at ss_cold (at most 0.3)
 
    * - P6
      - The 0.35 LSB margin is for ideal taps; with mismatch the 1% least margin is 0.16 to 0.18 LSB

@@ -32,7 +32,7 @@ with the noise gain raised tenfold.
 
 ## Results
 
-Figures of the full sign-off run of `.ci/run` on a clean clone (commit fc344b2, SIGNOFF OPEN): `signoff run
+Figures of the full sign-off run of `.ci/run` on a clean clone (commit 4787f38, SIGNOFF OPEN, 28.0 minutes on 8 cores): `signoff run
 signoff/dubcol_core.toml` (DRC, LVS and extraction of the drawn core: SIGNOFF PASS), then `signoff
 run signoff/dubcol.toml`, whose table stands below as signoff printed it. Every bench of
 signoff/dubcol.toml simulates the extracted core; the comparators, ladder, interface block and
@@ -42,10 +42,10 @@ writes "met on the schematic" for the rows that include them.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Vectors (31, all 16 sums) whose thermometer code is not exact, after trim | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| Output against the level set by the cell resistances, ideal access switches | at most 0.35 | 0.16385 | LSB | ss_hot | 0.0052337 | 0.16385 | met on the schematic |
+| Output against the level set by the cell resistances, ideal access switches | at most 0.35 | 0.16357 | LSB | ss_hot | 0.005235 | 0.16357 | met on the schematic |
 | Calibration done, from power-good, transistors with the logic | at most 4 | 3.1507 | us | ss_cold | 3.1504 | 3.1507 | met on the schematic |
-| Input-referred offset after trim, mismatch run | at most 2 | 0.84848 | mV | ff_cold sample 3 | 0.00032884 | 0.84848 | met on the schematic |
-| Input-referred offset before trim, mismatch run (printed) | no limit | 1.0341 | mV | tt sample 1 | 0.026902 | 5.895 | measured on the schematic (stretch) |
+| Input-referred offset after trim, mismatch run | at most 2 | 0.84299 | mV | ff_cold sample 3 | 0.0011104 | 0.84299 | met on the schematic |
+| Input-referred offset before trim, mismatch run (printed) | no limit | 1.034 | mV | tt sample 1 | 0.027011 | 5.8953 | measured on the schematic (stretch) |
 | Trim reach from code zero, the smaller polarity | at least 20 | 22.009 | mV | ss_cold | 22.009 | 35.74 | met |
 | Largest trim step between adjacent codes | at most 1.3 | 1.1798 | mV | ff_hot | 0.72349 | 1.1798 | met |
 | Output within 0.25 LSB after a full-scale word-line step, worse edge | at most 150 | 138.92 | ns | ss_hot | 74.273 | 138.92 | met on the schematic |
@@ -53,7 +53,7 @@ writes "met on the schematic" for the rows that include them.
 | Phase margin, no row on | at least 55 | 60.04 | deg | ff_hot | 60.04 | 76.792 | met on the schematic |
 | Supply power at 5 MS/s, full scale | at most 2.5 | 1.6544 | mW | tt | 1.6544 | 1.6544 | met on the schematic |
 | Model output against the transistors, 31 vectors of the 16 sums | at most 6 | 0.70744 | mV | ff_hot | 0.20453 | 0.70744 | met |
-| DNL over 200 model Monte Carlo samples | at most 0.25 | 0.18697 | LSB | ff_hot | 0.12247 | 0.18697 | met (stretch) |
+| DNL over 200 model Monte Carlo samples | at most 0.25 | 0.19024 | LSB | ff_hot | 0.12247 | 0.19024 | met (stretch) |
 | Vectors whose code is not exact when reading at 10 MS/s | at most 0 | 29 | codes | ss_hot | 1 | 29 | missed on the schematic (stretch) |
 | Vectors (31, all 16 sums) whose code is not exact after trim, typical corner | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | Failed cases of the logic's self-checking testbench | at most 0 | 0 | cases | tt | 0 | 0 | met |
@@ -61,14 +61,16 @@ writes "met on the schematic" for the rows that include them.
 | Routing and DRC violations of the logic through the stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 49.974 | ns | tt | 49.974 | 49.974 | met |
 | Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.1108 | ns | tt | 0.1108 | 0.1108 | met |
+| Random offset of the P type, sigma over 30 comparators at each end of 0.43-0.79 V, the larger end, each mismatch run (review C2) | at most 2 | 2.0643 | mV | ff_hot sample 1 | 1.4727 | 2.0643 | missed on the schematic |
+| Random offset of the N type, sigma over 30 comparators at each end of 0.72-1.26 V, the larger end, each mismatch run (review C2) | at most 2 | 1.7093 | mV | ff_hot sample 1 | 1.3988 | 1.7093 | met on the schematic |
 | Outputs of comparators 2..15 that move while CAL is closed (review R8) | at most 0 | 0 | toggles | tt | 0 | 0 | met on the schematic |
-| Largest move of a ladder tap over the last four periods before DONE (review R7) | at most 0.3 | 0.0032285 | mV | ss_cold | 0.00091669 | 0.0032285 | met on the schematic |
-| Least margin of OUT to a comparator threshold over the 31 vectors, nominal (review R3; three sigma of comparator offset and the trim residual come on top) | at least 0.25 | 0.34075 | LSB | ss_hot | 0.34075 | 0.35702 | met on the schematic |
+| Largest move of a ladder tap over the last four periods before DONE (review R7) | at most 0.3 | 0.0032305 | mV | ss_cold | 0.00091664 | 0.0032305 | met on the schematic |
+| Least margin of OUT to a comparator threshold over the 31 vectors, nominal (review R3; three sigma of comparator offset and the trim residual come on top) | at least 0.25 | 0.34075 | LSB | ss_hot | 0.34075 | 0.35701 | met on the schematic |
 | Vectors (31) whose code is not exact after trim, in every mismatch sample | at most 0 | 0 | codes | tt sample 1 | 0 | 0 | met on the schematic |
 | Loop gain at low frequency with all 15 rows on (budget: amplifier, review R2) | at least 72 | 75.105 | dB | ss_hot | 75.105 | 80.108 | met on the schematic |
 | Worst clock count from PG to DONE in the RTL bench (calibration within 4 us) | at most 16 | 16 | cycles | tt | 16 | 16 | met |
 | Worst time from a retrim request to done in the logic's RTL bench (review C1) | at most 4 | 3.499 | us | tt | 3.499 | 3.499 | met |
-| Largest step between adjacent trim codes against the mean step, less one, from the model bench's trim sweep (trim DAC budget: 3 sigma step error at most 0.3 step) | at most 0.3 | 0.021416 | steps | ff_hot | 0.015928 | 0.021416 | met |
+| Largest step between adjacent trim codes against the mean step, less one, from the trim sweep the model takes its DAC cells from (trim DAC budget: 3 sigma step error at most 0.3 step) | at most 0.3 | 0.021416 | steps | ff_hot | 0.015928 | 0.021416 | met |
 | Share of the 200 model Monte Carlo samples with any wrong code (printed beside the transistor mismatch run) | no limit | 0 | share | tt | 0 | 0 | measured (stretch) |
 | Change from 0 C to 85 C of a trim code that cancels 12 mV at 0 C (review C1) | no limit | 2.5566 | mV | tt | 2.4729 | 2.5922 | measured (stretch) |
 | Temperature step after which that drift uses the 0.57 mV left after calibration: a retrim is due | no limit | 18.951 | K | tt | 18.691 | 19.592 | measured (stretch) |
@@ -82,20 +84,20 @@ writes "met on the schematic" for the rows that include them.
 | Decisions at 0.5 mV overdrive that come out wrong once the bias has settled, both types | at most 0 | 0 | decisions | tt | 0 | 0 | met on the schematic |
 | Disturbance at a tap fed from 72 kOhm during the strobes (comparator line of the threshold budget) | at most 3 | 2.5856 | mV | ff_hot | 0.67755 | 2.5856 | met on the schematic |
 | The 15 comparators and latches at 5 MHz with their clock load (budget: power) | at most 200 | 150.03 | uW | tt | 150.03 | 150.03 | met on the schematic |
-| Random offset of the P type, sigma over 30 comparators at each end of 0.43-0.79 V, the larger end, each mismatch run (review C2) | at most 2 | 2.0306 | mV | ff_hot sample 2 | 1.4483 | 2.0306 | missed on the schematic |
-| Random offset of the N type, sigma over 30 comparators at each end of 0.72-1.26 V, the larger end, each mismatch run (review C2) | at most 2 | 1.7209 | mV | ff_hot sample 1 | 1.3989 | 1.7209 | met on the schematic |
 | Largest ladder tap error against T_S at that corner's R_F (ladder line of the threshold budget) | at most 1 | 0.12675 | mV | ff_hot | 0.019893 | 0.12675 | met on the schematic |
 | Phase margin of the ladder's tap regulator, which holds T15 at the replica string | at least 55 | 65.744 | deg | ff_cold | 65.744 | 70.356 | met on the schematic |
 | Ladder taps' distance from final 3.4 us after the references ramp from zero (review R7) | at most 0.3 | 4.1266e-05 | mV | ss_cold | 1.2653e-05 | 4.1266e-05 | met on the schematic |
-| Largest shift of a ladder tap once all 15 comparators strobe (ladder line of the threshold budget, 1 mV) | at most 1 | 0.29102 | mV | ff_hot | 0.033963 | 0.29102 | met on the schematic |
+| Largest shift of a ladder tap once all 15 comparators strobe (ladder line of the threshold budget, 1 mV) | at most 1 | 0.29102 | mV | ff_hot | 0.033965 | 0.29102 | met on the schematic |
 
-The comparator offset benches now run one deck a type with smooth search and clock sources
-(design note "Comparator offset bench: stops on source breakpoints, and ten minutes a run"); all
-20 runs finished. The N type is met (1.40 to 1.72 mV). The P type reads 1.45 to 2.03 mV and is
-over 2 mV in three runs at ff_cold and ff_hot; at the ff corners its figure also depends on the
-time step, so it stands in signoff/pending with its three recorded attempts.
+The comparator offset benches run one deck a type, with smooth search and clock sources and a
+step guide that holds the step near 0.1 ns only around the clock edges (design notes "Comparator
+offset bench: stops on source breakpoints, and ten minutes a run" and "Comparator search decks: a
+0.1 ns step everywhere, where only the clock edges need it"); their new deck text drew new
+mismatch. The N type is met (1.43 to 1.71 mV). The P type reads 1.47 to 2.06 mV and is over
+2 mV in both ff_hot runs; at the ff corners its figure also follows the integration, so it stands
+in signoff/pending with its three recorded attempts.
 The no-row phase margin on the core's schematic, the second view the specification asks for, is
-65.0 deg at ff_hot and at least 68.1 deg elsewhere (`signoff sim signoff/dubcol.toml loop
+65.05 deg at ff_hot and at least 68.1 deg elsewhere (`signoff sim signoff/dubcol.toml loop
 --schematic`, the last step of `make test`).
 
 Everything not met or not built stands in signoff/pending, which CI prints: the P-type offset
@@ -109,8 +111,8 @@ fast corners with a 5 % derate) and the noise estimate are built. doc/datasheet.
 Mismatch and crossings, outside CI:
 
 - `make mc-column`: 30 fixed-seed mismatch samples of the whole column at each of the five
-  corners, 150 in all. Every sample gives all 31 codes exact; the least margin to a threshold is
-  0.252 LSB (ss_hot). doc/mismatch.md has the table and what changed since.
+  corners, 150 in all, run on commit 4787f38. Every sample gives all 31 codes exact; the least
+  margin to a threshold is 0.252 LSB (ss_hot). doc/mismatch.md has the table.
 - `make crossings`: each block's shortest bench at seven crossings of the supply, temperature and
   process ranges that the five corners miss. Every row holds except the core's headroom at fs,
   1.62 V, 85 C (1.7 mV against 50 mV); doc/crossings.md has the table and the reason.
@@ -130,31 +132,32 @@ Curves of the same run at tt (made by `make plots`, dubcol/plots.py, from that r
 
 Simulation cost of that run (dubcol/runtimes.py; wall-clock seconds from each run's deck to its
 last output, on 8 cores running the run's parallel jobs, so an upper bound of each bench's cost).
-The command benches (model, model_mc, rtl, flow) are not in it; model and model_mc take about
-1.5 and 2.5 minutes a corner. The whole of `.ci/run` took 41.1 minutes on 8 cores, over the 30
-minutes it aims at: 34 minutes of benches, of which the offset runs came last (signoff starts the
-project's rows in the configuration's order, after the locked rows), and 6.7 minutes for the four
-planted faults, which run one after the other. Since that run the offset rows stand first among the
-project rows.
+The command benches (model, model_dac, model_mc, rtl, flow) are not in it; model and model_mc
+take about 1.8 and 3.3 minutes a corner, model_dac 15 s. The whole of `.ci/run` took 28.0
+minutes on 8 cores: 25.1 minutes of benches and 2.4 minutes for the four planted faults, which
+signoff runs side by side with two cores each. The run before the step guide and the shorter
+calibration bench took 32.6 minutes (design notes "Comparator search decks: a 0.1 ns step
+everywhere, where only the clock edges need it", "Planted DAC fault: the whole model bench five
+times, two at a time" and "Calibration bench: a fifth of its time before power-good").
 
 | bench | runs | mean s a run | longest s | core-minutes |
 |---|---|---|---|---|
-| cal | 155 | 28 | 39 | 71.9 |
-| cmp | 5 | 60 | 61 | 5.0 |
-| cmp_offset_n | 10 | 281 | 306 | 46.9 |
-| cmp_offset_p | 10 | 356 | 373 | 59.3 |
-| column | 11 | 83 | 95 | 15.1 |
-| column_10m | 5 | 77 | 83 | 6.4 |
+| cal | 155 | 30 | 38 | 76.7 |
+| cmp | 5 | 41 | 44 | 3.4 |
+| cmp_offset_n | 10 | 165 | 213 | 27.4 |
+| cmp_offset_p | 10 | 171 | 176 | 28.4 |
+| column | 11 | 88 | 109 | 16.1 |
+| column_10m | 5 | 82 | 92 | 6.8 |
 | headroom | 5 | 2 | 2 | 0.1 |
-| ladder | 5 | 2 | 2 | 0.1 |
-| loop | 5 | 11 | 13 | 0.9 |
-| noise | 5 | 10 | 11 | 0.8 |
-| power | 1 | 41 | 41 | 0.7 |
-| settle | 5 | 29 | 32 | 2.4 |
-| trim | 5 | 12 | 13 | 1.0 |
-| trim_drift | 5 | 24 | 26 | 2.0 |
-| trim_supply | 5 | 47 | 51 | 3.9 |
-| all | | | | 216.6 |
+| ladder | 5 | 1 | 1 | 0.1 |
+| loop | 5 | 12 | 14 | 1.0 |
+| noise | 5 | 11 | 14 | 0.9 |
+| power | 1 | 52 | 52 | 0.9 |
+| settle | 5 | 40 | 44 | 3.3 |
+| trim | 5 | 8 | 9 | 0.7 |
+| trim_drift | 5 | 17 | 18 | 1.4 |
+| trim_supply | 5 | 35 | 41 | 2.9 |
+| all | | | | 170.3 |
 
 Documents: doc/datasheet.md, doc/design_review.rst (the review findings, each with its run and result),
 doc/calibration.md (the power-up search), doc/wire-loads.md, doc/mismatch.md, doc/crossings.md
