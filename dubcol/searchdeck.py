@@ -7,7 +7,7 @@ FIRST_RISE_NS = 100.5
 
 # 5 MHz, 1 ns edges (10 to 90 %), rising through VDD/2 at 0.1005 + 0.2 k us, low from the start;
 # smooth: a pulse's falling edge stopped a run (Timestep too small)
-CLOCK = ("Bck clk 0 V = {vdd}*0.25*(1+tanh(70*sin(2*pi*5e6*(time-100.5n))))"
+CLOCK = (f"Bck clk 0 V = {{vdd}}*0.25*(1+tanh(70*sin(2*pi*{1e3 / PERIOD_NS:g}e6*(time-{FIRST_RISE_NS:g}n))))"
          "*(1+tanh((time-50n)/1n))")
 
 # maximum step outside the guide's windows
