@@ -14,7 +14,7 @@ Vddc vddc 0 pwl(0 0 100n {vdd})
 * The core in unity gain, trim code zero, CAL low: its BIASP and BIASN lines bias the tails.
 Ibias 0 ibias pwl(0 0 100n 10u)
 Vref ref 0 pwl(0 0 100n 0.4)
-Xcore vddc 0 bl ref out out ibias 0 0 0 0 0 0 0 0 biasp biasn dubcol_core
+Xcore vddc 0 bl ref out out ibias 0 0 0 0 0 0 0 0 biasp biasn 0 dubcol_core
 
 * CLOCKS
 * 5 MHz, 1 ns edges, first rising edge at 700 ns; one source per measured instance.

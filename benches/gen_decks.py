@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from dubcol.schedule import (EDGE, I_TEST, PG_RISE, RAMP, CLK_LEAD, OFFSET_AFTER_DONE,  # noqa: E402
-                             Schedule)
+                             READ_10M, READ_5M, Schedule)
 from dubcol import searchdeck  # noqa: E402
 from dubcol.vectors import ROWS, read_order, vector  # noqa: E402
 
@@ -71,6 +71,9 @@ def header(title: str, what: str, sch: Schedule) -> list[str]:
         f"Rclk clk_drv clk {R_DRIVER:g}",
         f"Vpg pg_drv 0 pwl(0 0 {PG_RISE * 1e9:g}n 0 {(PG_RISE + EDGE) * 1e9:g}n {{vdd}})",
         f"Rpg pg_drv pg {R_DRIVER:g}",
+        f"* RATE {sch.rate}: {1e-6 / sch.period:g} MS/s, static from the start",
+        f"Vrate rate_drv 0 pwl(0 0 {RAMP * 1e9:g}n {{vdd * {sch.rate}}})",
+        f"Rrate rate_drv rate {R_DRIVER:g}",
     ]
 
 
@@ -80,7 +83,7 @@ def top_lines() -> list[str]:
     w = " ".join(f"w{i}" for i in range(1, ROWS + 1))
     return [
         f"xarr 0 bl sl {wl} {w} dubcol_array",
-        f"xtop vdd 0 bl ref ibias iref clk pg {d} done dubcol",
+        f"xtop vdd 0 bl ref ibias iref clk pg rate {d} done dubcol",
     ]
 
 
@@ -102,8 +105,9 @@ def column_deck(sch: Schedule, title: str) -> str:
     vecs = read_order()
     starts = [sch.vector_start(k) for k in range(len(vecs))]
     t0, t1, t2, t3 = sch.rf_window(len(vecs))
-    lines = header(title, f"calibration, then the 31 read vectors at {1e-6 / sch.period:g} MS/s "
-                   "(order: dubcol/vectors.py), then the R_F probe", sch)
+    lines = header(title, f"calibration, then the 31 read vectors at {1e-6 / sch.period:g} MS/s, word "
+                   f"lines {sch.wl_delay * 1e9:g} ns after each strobe (order: dubcol/vectors.py), "
+                   "then the R_F probe", sch)
     lines += logic_pwls(vecs, starts, t0)
     lines.append(f"* R_F probe: {I_TEST * 1e6:g} uA drawn from BL with all word lines off")
     lines.append(f"Itest bl 0 pwl(0 0 {t2 * 1e9:.3f}n 0 {(t2 + EDGE) * 1e9:.3f}n {I_TEST:g})")
@@ -165,7 +169,7 @@ def offset_deck(kind: str) -> str:
         "Vdd vdd 0 {vdd}",
         f"Ibias 0 ibias {IBIAS:g}",
         "Vref ref 0 0.4",
-        "Xcore vdd 0 bl ref out out ibias 0 0 0 0 0 0 0 0 biasp biasn dubcol_core",
+        "Xcore vdd 0 bl ref out out ibias 0 0 0 0 0 0 0 0 biasp biasn 0 dubcol_core",
         "",
         "* CLOCK",
         "* 5 MHz, 1 ns edges (10 to 90 %), 50 % at 0.1005 + 0.2 k us, k = 0..7; low from the start",
@@ -218,10 +222,10 @@ def offset_deck(kind: str) -> str:
 
 def main() -> None:
     out = ROOT / "benches"
-    (out / "column.sp").write_text(column_deck(Schedule(200e-9), "column"))
-    (out / "column_10m.sp").write_text(column_deck(Schedule(100e-9), "column_10m"))
-    (out / "cal.sp").write_text(cal_deck(Schedule(200e-9)))
-    (out / "power.sp").write_text(power_deck(Schedule(200e-9)))
+    (out / "column.sp").write_text(column_deck(READ_5M, "column"))
+    (out / "column_10m.sp").write_text(column_deck(READ_10M, "column_10m"))
+    (out / "cal.sp").write_text(cal_deck(READ_5M))
+    (out / "power.sp").write_text(power_deck(READ_5M))
     for kind in OS_ENDS:
         (out / f"cmp_offset_{kind}.sp").write_text(offset_deck(kind))
 

@@ -14,7 +14,7 @@ Vt3 TRIM3 0 0
 Vt2 TRIM2 0 0
 Vt1 TRIM1 0 0
 Vt0 TRIM0 0 0
-Xcore VDD 0 OUT REF OUT OUT IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BIASP BIASN dubcol_core
+Xcore VDD 0 OUT REF OUT OUT IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BIASP BIASN 0 dubcol_core
 
 * LADDER, regulator loop opened at SNS for a double injection
 Xlad VDD 0 REF IREF BIASN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 SNS dubcol_ladder

@@ -4,6 +4,8 @@ Vref REF 0 0.4
 Vsl SL 0 0.2
 Ibias 0 IBIAS 10u
 Vcal CAL 0 0
+* 5 MS/s (RATE low), then 10 MS/s
+Vrate RATE 0 0
 * trim code zero
 Vt6 TRIM6 0 0
 Vt5 TRIM5 0 0
@@ -15,7 +17,7 @@ Vt0 TRIM0 0 0
 * word lines and weights: all rows driven together, set per case below
 Vwl WL 0 {vdd}
 Vw W 0 {vdd}
-Xcore VDD 0 BL REF OUT FB IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BIASP BIASN dubcol_core
+Xcore VDD 0 BL REF OUT FB IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BIASP BIASN RATE dubcol_core
 Xarr 0 BL SL WL WL WL WL WL WL WL WL WL WL WL WL WL WL WL W W W W W W W W W W W W W W W dubcol_array
 * OUT's load: the 15 comparators, idle (CLK low), on the ladder's taps, as in the top cell
 Vclk0 CLK0 0 0
@@ -45,93 +47,43 @@ set num_threads=1
 op
 let vddv = v(vdd)
 set vddv = "$&vddv"
-* ---- case all: all 15 word lines on, weights 1
-alter vwl dc = $vddv
-alter vw dc = $vddv
-alter vz acmag = 1
-alter iz acmag = 0
-ac dec 40 10 10g
-set pv = $curplot
-alter vz acmag = 0
-alter iz acmag = 1
-ac dec 40 10 10g
-set pall = $curplot
-let tv = -{$pv}.v(out)/{$pv}.v(fb)
-let ia = -i(vz)
-let ti = -ia/(ia + 1)
-let tloop = (tv*ti - 1)/(tv + ti + 2)
-let tmag = mag(tloop)
-let tph = 180/pi*cph(tloop)
-meas ac fu when tmag=1 fall=1
-meas ac phu find tph at=fu
-meas ac t0 find tmag at=10
-let pmk = 180 + phu
-let t0db = 20*log10(t0)
-let fumhz = fu/1e6
-set pm_all = "$&pmk"
-echo "t0_all_db = $&t0db"
-echo "fu_all_mhz = $&fumhz"
-* ---- case none_w1: no word line on, weights 1
-alter vwl dc = 0
-alter vw dc = $vddv
-alter vz acmag = 1
-alter iz acmag = 0
-ac dec 40 10 10g
-set pv = $curplot
-alter vz acmag = 0
-alter iz acmag = 1
-ac dec 40 10 10g
-set pnone_w1 = $curplot
-let tv = -{$pv}.v(out)/{$pv}.v(fb)
-let ia = -i(vz)
-let ti = -ia/(ia + 1)
-let tloop = (tv*ti - 1)/(tv + ti + 2)
-let tmag = mag(tloop)
-let tph = 180/pi*cph(tloop)
-meas ac fu when tmag=1 fall=1
-meas ac phu find tph at=fu
-meas ac t0 find tmag at=10
-let pmk = 180 + phu
-let t0db = 20*log10(t0)
-let fumhz = fu/1e6
-set pm_none_w1 = "$&pmk"
-echo "t0_none_w1_db = $&t0db"
-echo "fu_none_w1_mhz = $&fumhz"
-* ---- case none_w0: no word line on, weights 0
-alter vwl dc = 0
-alter vw dc = 0
-alter vz acmag = 1
-alter iz acmag = 0
-ac dec 40 10 10g
-set pv = $curplot
-alter vz acmag = 0
-alter iz acmag = 1
-ac dec 40 10 10g
-set pnone_w0 = $curplot
-let tv = -{$pv}.v(out)/{$pv}.v(fb)
-let ia = -i(vz)
-let ti = -ia/(ia + 1)
-let tloop = (tv*ti - 1)/(tv + ti + 2)
-let tmag = mag(tloop)
-let tph = 180/pi*cph(tloop)
-meas ac fu when tmag=1 fall=1
-meas ac phu find tph at=fu
-meas ac t0 find tmag at=10
-let pmk = 180 + phu
-let t0db = 20*log10(t0)
-let fumhz = fu/1e6
-set pm_none_w0 = "$&pmk"
-echo "t0_none_w0_db = $&t0db"
-echo "fu_none_w0_mhz = $&fumhz"
-* ---- the worse no-row margin (the row figures pm_all_deg, pm_none_deg are printed by dubcol.post loop from loop.raw)
-let pmn = $pm_none_w1
-if $pm_none_w0 < $pm_none_w1
-  let pmn = $pm_none_w0
+* each case at each rate, voltage then current injection. Case 1: all 15 word lines on, weights 1;
+* 2: no word line on, weights 1; 3: no word line on, weights 0. Rate 0: 5 MS/s, 1: 10 MS/s.
+foreach rate 0 1
+  if $rate = 1
+    alter vrate dc = $vddv
+  end
+  foreach case 1 2 3
+    alter vwl dc = 0
+    alter vw dc = 0
+    if $case = 1
+      alter vwl dc = $vddv
+    end
+    if $case < 3
+      alter vw dc = $vddv
+    end
+    alter vz acmag = 1
+    alter iz acmag = 0
+    ac dec 40 10 10g
+    set pv = $curplot
+    alter vz acmag = 0
+    alter iz acmag = 1
+    ac dec 40 10 10g
+    let tv = -{$pv}.v(out)/{$pv}.v(fb)
+    let ia = -i(vz)
+    let ti = -ia/(ia + 1)
+    let tloop = (tv*ti - 1)/(tv + ti + 2)
+    set p_{$case}_r{$rate} = $curplot
+  end
 end
-* raw: the complex loop gain T of each case against frequency (last case's plot holds all three)
-let t_all = {$pall}.tloop
-let t_none_w1 = {$pnone_w1}.tloop
-let t_none_w0 = tloop
-write loop.raw t_all t_none_w1 t_none_w0
+* raw: the complex loop gain T of each case and rate against frequency (the margins, crossings and
+* gains are printed by dubcol.post loop)
+let t_all = {$p_1_r0}.tloop
+let t_none_w1 = {$p_2_r0}.tloop
+let t_none_w0 = {$p_3_r0}.tloop
+let t_all_10m = {$p_1_r1}.tloop
+let t_none_w1_10m = {$p_2_r1}.tloop
+let t_none_w0_10m = {$p_3_r1}.tloop
+write loop.raw t_all t_none_w1 t_none_w0 t_all_10m t_none_w1_10m t_none_w0_10m
 .endc
 .end

@@ -15,7 +15,7 @@ Vt0 TRIM0 0 0
 * word lines and weights: all rows driven together, set per case below
 Vwl WL 0 {vdd}
 Vw W 0 {vdd}
-Xcore VDD 0 BL REF OUT OUT IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BIASP BIASN dubcol_core
+Xcore VDD 0 BL REF OUT OUT IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BIASP BIASN 0 dubcol_core
 Xarr 0 BL SL WL WL WL WL WL WL WL WL WL WL WL WL WL WL WL W W W W W W W W W W W W W W W dubcol_array
 * input-referral source of the TIA runs: no DC, AC 1 into the bitline
 Iin 0 BL dc 0 ac 1

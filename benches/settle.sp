@@ -16,7 +16,7 @@ Vwl WL 0 pwl(0 0 10n 0 11n {vdd} 260n {vdd} 261n 0)
 Vw W 0 {vdd}
 * test current into BL for the R_F measurement (0 during the transient)
 Itest 0 BL dc 0
-Xcore VDD 0 BL REF OUT OUT IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BIASP BIASN dubcol_core
+Xcore VDD 0 BL REF OUT OUT IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BIASP BIASN 0 dubcol_core
 Xarr 0 BL SL WL WL WL WL WL WL WL WL WL WL WL WL WL WL WL W W W W W W W W W W W W W W W dubcol_array
 * OUT's load: the 15 comparators, idle (CLK low), on the ladder's taps, as in the top cell
 Vclk0 CLK0 0 0

@@ -14,7 +14,7 @@ Bt4 TRIM4 0 V = V(VDD) * (floor(abs(V(CODE))/8 + 1e-3) - 2*floor(abs(V(CODE))/16
 Bt3 TRIM3 0 V = V(VDD) * (floor(abs(V(CODE))/4 + 1e-3) - 2*floor(abs(V(CODE))/8 + 1e-3))
 Bt2 TRIM2 0 V = V(VDD) * (floor(abs(V(CODE))/2 + 1e-3) - 2*floor(abs(V(CODE))/4 + 1e-3))
 Bt1 TRIM1 0 V = V(VDD) * (floor(abs(V(CODE)) + 1e-3) - 2*floor(abs(V(CODE))/2 + 1e-3))
-Xcore VDD 0 BL REF OUT OUT IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BIASP BIASN dubcol_core
+Xcore VDD 0 BL REF OUT OUT IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BIASP BIASN 0 dubcol_core
 .control
 set num_threads=1
 * SWEEPS: the 63 codes at 1.62 V and at 1.98 V, with the pair offset at +12 mV and at -12 mV

@@ -1,7 +1,7 @@
-.subckt dubcol VDD VSS BL REF IBIAS IREF CLK PG D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 DONE
+.subckt dubcol VDD VSS BL REF IBIAS IREF CLK PG RATE D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 DONE
 
 * AMPLIFIER CORE: OUT and FB joined here
-xcore VDD VSS BL REF OUT OUT IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BIASP BIASN dubcol_core
+xcore VDD VSS BL REF OUT OUT IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BIASP BIASN RATEI dubcol_core
 
 * REFERENCE LADDER, regulated from IREF
 * its 50 uA return to the REF pin on a line of their own, so the core's REF carries none of it
@@ -28,8 +28,8 @@ xc14 VDD VSS CLKG OUT T14 D14 BIASN dubcol_cmp_n
 xc15 VDD VSS CLKG OUT T15 D15 BIASN dubcol_cmp_n
 
 * DIGITAL INTERFACE: input buffers, strobe gate, the logic's output stages
-xio VDD VSS BIASP BIASN CLK PG cal_l trim6_l trim5_l trim4_l trim3_l trim2_l trim1_l trim0_l done_l
-+ CLKB PGB CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DONE CLKG dubcol_io
+xio VDD VSS BIASP BIASN CLK PG RATE cal_l trim6_l trim5_l trim4_l trim3_l trim2_l trim1_l trim0_l done_l
++ CLKB PGB RATEI CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DONE CLKG dubcol_io
 
 * CALIBRATION LOGIC (rtl/dubcol_cal.sv in Icarus; the deck defines dubcol_cal_logic)
 alogic_in [CLKB PGB D1] [clk_d pg_d d1_d] dubcol_logic_in
@@ -53,6 +53,7 @@ Cw_iref IREF VSS 10f
 Cw_biasp BIASP VSS 40f
 Cw_biasn BIASN VSS 40f
 Cw_done DONE VSS 5f
+Cw_rate RATEI VSS 20f
 Cw_y Y VSS 2f
 Cw_trim0 TRIM0 VSS 10f
 Cw_trim1 TRIM1 VSS 10f

@@ -1,4 +1,4 @@
-.subckt dubcol_core VDD VSS BL REF OUT FB IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BIASP BIASN
+.subckt dubcol_core VDD VSS BL REF OUT FB IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BIASP BIASN RATE
 
 * BIAS
 * 10 uA in; long, so the sinks and DAC units that mirror it match
@@ -72,9 +72,16 @@ XMPC4 N2 VBPC P4 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.75 ad=11.6 as=11.6 pd=
 XM5 OUT N2 VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * 76 x MB2, ~730 uA: twice gm5, output pole ~2x higher; OUT to 1.32 V at 1.62 V; 1.3 mW at tt
 XM6 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=988 l=1 ad=286.52 as=286.52 pd=1976.58 ps=1976.58
-* Miller compensation; the nulling resistor's zero sits near the output pole
-* ~0.4 pF: no-row margin at ff_hot with 50 % more comparator load
-XCC XZ OUT sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* Miller compensation; the nulling resistor's zero sits near the output pole. Cc is 14 x 14 um
+* at 5 MS/s (~0.4 pF: no-row margin at ff_hot with 50 % more comparator load); at 10 MS/s the
+* noise-gain floor holds the no-row margin and part A alone gives 3x the GBW.
+XCCA XZ OUT sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* 8^2 + 11.5^2 = 14^2; open, its lower plate floats on XZ
+XCCB XZ YC sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+* Transmission gate on the OUT side: OUT sits at 0.4 V with no row on, where the margin is least,
+* and the NMOS conducts best; on the XZ side (Vgs5, 0.8 V at ss_cold) neither device did.
+XMSC YC RATEB OUT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSCP YC RATE OUT VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * ~8 kOhm: zero below the output pole; 40 um lost 15 deg at ss_cold (Rz C_N2 pole)
 XRZ N2 XZ VSS sky130_fd_pr__res_high_po w=1.41 l=34.5
 
@@ -82,8 +89,19 @@ XRZ N2 XZ VSS sky130_fd_pr__res_high_po w=1.41 l=34.5
 * Rf = 5 kOhm: two project units (2.5 kOhm each) in series
 XRF1 FB RFM VSS sky130_fd_pr__res_high_po w=1.41 l=9.65
 XRF2 RFM BL VSS sky130_fd_pr__res_high_po w=1.41 l=9.65
-* ~1.6 pF: closes up the Rf-with-bitline pole with no row on; adds R_F*C_F ~ 8-10 ns to settling
-XCF FB BL sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* C_F ~1.6 pF at 5 MS/s: closes up the Rf-with-bitline pole with no row on; adds R_F*C_F ~ 8-10 ns
+* to settling. At 10 MS/s part A alone (R_F*C_F ~3 ns): the floor moves that pole up threefold.
+XCFA FB BL sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* 16^2 + 23^2 = 28^2
+XCFB FB YF sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+* ~0.12 kOhm at ss_hot: its pole with C_FB above 1 GHz
+XMSF YF RATEB BL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* NOISE-GAIN FLOOR (10 MS/s)
+* one project unit, R_F / 2: noise gain 3 with no row on, so the loop keeps its margin at 3x the GBW
+XRFL BL XFL VSS sky130_fd_pr__res_high_po w=1.41 l=9.65
+* REF side, as the calibration switch; ~0.1 kOhm at ss_hot
+XMFL XFL RATE REF VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * CALIBRATION RESISTOR
 * Rf / 9 = 556 Ohm: nine parallel pairs of the project unit (tracks Rf); noise gain ~ 9.5
@@ -110,6 +128,8 @@ XMCAL XC CAL REF VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.5
 
 * TRIM DAC
 * complements of the digital inputs
+XIRN RATEB RATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIRP RATEB RATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XI6N TRIM6B TRIM6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XI6P TRIM6B TRIM6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XI5N TRIM5B TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -1,5 +1,5 @@
-.subckt dubcol_io VDD VSS BIASP BIASN CLK PG CALL TRIM6L TRIM5L TRIM4L TRIM3L TRIM2L TRIM1L TRIM0L DONEL
-+ CLKB PGB CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DONE CLKG
+.subckt dubcol_io VDD VSS BIASP BIASN CLK PG RATE CALL TRIM6L TRIM5L TRIM4L TRIM3L TRIM2L TRIM1L TRIM0L DONEL
++ CLKB PGB RATEI CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DONE CLKG
 
 * BIAS LINE DECOUPLING at the far end of the comparator row
 XCBP BIASP VDD sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ 0.25 pF: 1 pF held the lines' 2 uA start-up past DONE at ss_cold
@@ -16,6 +16,12 @@ XP1N p1 PG VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88
 XP1P p1 PG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP2N PGB p1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XP2P PGB p1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* RATE IN
+XR1N r1 RATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XR1P r1 RATE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR2N RATEI r1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88  $ x1: the core's three mode switches and the logic
+XR2P RATEI r1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * STROBE OF COMPARATORS 2..15: CLKB AND DONE
 XGAN1 g1 CLKB gs VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18  $ NAND2, series pair at twice x1

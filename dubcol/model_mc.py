@@ -36,7 +36,7 @@ def core_mc_deck(corner: Corner) -> tuple[list[str], list[str]]:
     ]
     for c in range(N_CORES):
         lines += [f"Ib{c} 0 IB{c} {IBIAS:g}",
-                  f"Xcore{c} VDD 0 O{c} REF O{c} O{c} IB{c} CAL {TRIM_PORTS} BP{c} BN{c} dubcol_core"]
+                  f"Xcore{c} VDD 0 O{c} REF O{c} O{c} IB{c} CAL {TRIM_PORTS} BP{c} BN{c} 0 dubcol_core"]
     lines += [".control", "set num_threads=1"]
     steps = [("code0", None)] + [(f"cell{k}", f"vtrim{k}") for k in range(1, 6)]
     for name, source in steps:
@@ -60,7 +60,7 @@ def passive_mc_deck(corner: Corner) -> tuple[list[str], list[str]]:
         "Vref REF 0 0.4",
         f"Ibias 0 IBIAS {IBIAS:g}",
         "* bias line of the ladders' regulators",
-        "Xcore VDD 0 OUT REF OUT OUT IBIAS 0 0 0 0 0 0 0 0 BIASP BIASN dubcol_core",
+        "Xcore VDD 0 OUT REF OUT OUT IBIAS 0 0 0 0 0 0 0 0 BIASP BIASN 0 dubcol_core",
     ]
     names = []
     for r in range(N_RF):

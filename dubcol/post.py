@@ -12,7 +12,8 @@ import numpy as np
 from dubcol.measures import (MeasureError, digital, first_crossing, loop_margin, mean_power,
                              settling_time, value_at)
 from dubcol.raw import Plot, RawError, read_raw
-from dubcol.schedule import EDGE, I_TEST, OFFSET_AFTER_DONE, PG_RISE, Schedule
+from dubcol.schedule import (EDGE, I_TEST, OFFSET_AFTER_DONE, PG_RISE, READ_10M, READ_5M,
+                             SEARCH_PERIOD, Schedule)
 from dubcol.vectors import ROWS, lsb, read_order
 
 
@@ -37,11 +38,10 @@ def done_time(t: np.ndarray, done: np.ndarray, vdd: float) -> float:
     return first_crossing(t, done, vdd / 2, rising=True, after=PG_RISE)
 
 
-def column(rundir: Path, period: float) -> dict[str, float]:
+def column(rundir: Path, sch: Schedule) -> dict[str, float]:
     vdd = _env_float("SIGNOFF_VDD")
     p = one_plot(rundir / "column.raw", "transient")
     t = p.scale
-    sch = Schedule(period)
     vecs = read_order()
     t_done = done_time(t, p["v(done)"], vdd)
     if t_done > sch.done_latest:
@@ -76,10 +76,10 @@ def column(rundir: Path, period: float) -> dict[str, float]:
         margin = min(margin, vmargin)
         rows.append((v.name, "".join(str(b) for b in bits[::-1]), lvl, v.ideal_level(rf), err,
                      vmargin, ok))
-    # How far each tap moved over the last four periods before DONE, both samples 2 ns before a
-    # falling edge (the trim code has held for 198 ns, and CAL has not opened yet)
+    # How far each tap moved over the last four search periods before DONE, both samples 2 ns
+    # before a falling edge (the trim code has held since the edge before, and CAL has not opened)
     te = t_done - 2e-9
-    tap_dist = float(np.max(np.abs(taps_at(te) - taps_at(te - 4 * period))))
+    tap_dist = float(np.max(np.abs(taps_at(te) - taps_at(te - 4 * SEARCH_PERIOD))))
     # and how far the taps move once all 15 comparators strobe (kickback's mean current)
     tap_kick = float(np.max(np.abs(taps_at(t3) - taps_at(t_done))))
     print(f"{'vector':>7} {'code D15..D1':>16} {'V(OUT) V':>10} {'ideal V':>10} {'error LSB':>10}"
@@ -118,7 +118,7 @@ def power(rundir: Path) -> dict[str, float]:
     vdd = _env_float("SIGNOFF_VDD")
     p = one_plot(rundir / "power.raw", "transient")
     t = p.scale
-    sch = Schedule(200e-9)
+    sch = READ_5M
     t_done = done_time(t, p["v(done)"], vdd)
     if t_done > sch.done_latest:
         raise MeasureError("DONE came after the schedule's limit")
@@ -194,16 +194,20 @@ def trim_supply(rundir: Path) -> dict[str, float]:
     return {"shift_mv": shift, "held_offset_mv": held}
 
 def loop(rundir: Path) -> dict[str, float]:
-    """Phase margins from the loop gain T of each case (double-injection probe)."""
+    """Phase margins from the loop gain T of each case (double-injection probe) at both rates; the
+    margins of the rows are the worse rate's, the loop gain of its row the 5 MS/s one."""
     p = one_plot(rundir / "loop.raw", "ac")
     f = p.scale
     out: dict[str, float] = {}
-    for case in ("all", "none_w1", "none_w0"):
-        pm, fu, t0 = loop_margin(f, p[f"t_{case}"])
-        out[f"pm_{case}_deg"] = pm
-        out[f"fu_{case}_mhz"] = fu / 1e6
-        out[f"gain_{case}_db"] = t0
-    out["pm_none_deg"] = min(out["pm_none_w1_deg"], out["pm_none_w0_deg"])
+    for rate in ("", "_10m"):
+        for case in ("all", "none_w1", "none_w0"):
+            pm, fu, t0 = loop_margin(f, p[f"t_{case}{rate}"])
+            out[f"pm_{case}{rate}_deg"] = pm
+            out[f"fu_{case}{rate}_mhz"] = fu / 1e6
+            out[f"gain_{case}{rate}_db"] = t0
+    out["pm_all_5m_deg"] = out.pop("pm_all_deg")
+    out["pm_all_deg"] = min(out["pm_all_5m_deg"], out["pm_all_10m_deg"])
+    out["pm_none_deg"] = min(out[f"pm_none_{w}{rate}_deg"] for w in ("w1", "w0") for rate in ("", "_10m"))
     return out
 
 
@@ -412,8 +416,8 @@ BENCHES = {
     "loop": loop,
     "settle": settle,
     "headroom": headroom,
-    "column": lambda d: column(d, 200e-9),
-    "column_10m": lambda d: column(d, 100e-9),
+    "column": lambda d: column(d, READ_5M),
+    "column_10m": lambda d: column(d, READ_10M),
     "cal": cal,
     "power": power,
 }

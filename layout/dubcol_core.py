@@ -18,6 +18,7 @@ DEVICES = {
     "xm6": ("pfet_01v8", dict(w=26, l=1, nf=38, **MOS)),    # 38 fingers of twice MB2's width
     "p2": ("pfet_01v8", dict(w=2, l=2, **MOS)),
     "pinv": ("pfet_01v8", dict(w=0.84, l=0.15, **MOS)),
+    "psw": ("pfet_01v8", dict(w=8, l=0.15, **MOS)),
     "pl10": ("pfet_01v8_lvt", dict(w=10, l=1, **MOS)),       # pair unit, 4 a side
     "plc": ("pfet_01v8_lvt", dict(w=10, l=0.75, **MOS)),     # mirror cascode unit, 4 a side
     "plm": ("pfet_01v8_lvt", dict(w=2, l=2, **MOS)),         # mirror unit, 2 a side; MB6 is one
@@ -30,13 +31,16 @@ DEVICES = {
     "nl0u5": ("nfet_01v8_lvt", dict(w=0.5, l=2, **MOS)),
     "xm5": ("nfet_01v8", dict(w=10, l=0.5, nf=8, **MOS)),
     "ncal": ("nfet_01v8", dict(w=10, l=0.15, **MOS)),
+    "nsw": ("nfet_01v8", dict(w=4, l=0.15, **MOS)),
     "nmin": ("nfet_01v8", dict(w=0.42, l=0.15, **MOS)),
     "dac": ("nfet_01v8", dict(w=0.6, l=14.8, guard=0)),      # gate strips on both sides: units abut
-    "rarr": ("res_high_po_1p41", dict(l=9.65, nx=22, guard=0)),
+    "rarr": ("res_high_po_1p41", dict(l=9.65, nx=23, guard=0)),
     "rz": ("res_high_po_1p41", dict(l=11.5, nx=5, guard=0)),   # R_Z: three in series
     "rb": ("res_high_po_0p35", dict(l=9.75, nx=7, guard=0)),   # R_B: five in series
-    "ccf": ("cap_mim_m3_1", dict(w=28, l=28)),
-    "ccc": ("cap_mim_m3_1", dict(w=14, l=14)),
+    "ccfa": ("cap_mim_m3_1", dict(w=16, l=16)),
+    "ccfb": ("cap_mim_m3_1", dict(w=23, l=23)),
+    "ccca": ("cap_mim_m3_1", dict(w=8, l=8)),
+    "cccb": ("cap_mim_m3_1", dict(w=11.5, l=11.5)),
 }
 
 # PLACEMENT: groups of rows, each row a list of units (device, gate, source, drain) from left to right;
@@ -77,7 +81,8 @@ GROUPS = {
         [dummy("nl5", DN), K1, K2, K2, K1, dummy("nl5", DN), GAP, ("nl4", "VBNC", "SUM", "SUMC"),
          ("nmin", "TRIM6", "SUMC", "N1"), ("nmin", "TRIM6B", "SUMC", "N2"), GAP, ("xm5", "N2", DN, "OUT"), GAP,
          ("rz", [(DN, DN), ("N2", "ZA"), ("ZB", "ZA"), ("ZB", "XZ"), (DN, DN)])],
-        [dummy("n20", DN), NA, NB, NB, NA, dummy("n20", DN), GAP] + [("ncal", "CAL", "REF", "XC")] * 4]),
+        [dummy("n20", DN), NA, NB, NB, NA, dummy("n20", DN), GAP] + [("ncal", "CAL", "REF", "XC")] * 4 +
+        [GAP, ("ncal", "RATE", "REF", "XFL"), ("ncal", "RATEB", "BL", "YF"), ("nsw", "RATEB", "OUT", "YC")]]),
     "E": dict(col="L", well="p", rows=[
         [dummy("n20", DN), ("n20", "IBIAS", DN, "IBIAS"), ("n20", "IBIAS", DN, "VBP"), ("n10", "IBIAS", DN, "VBPC"),
          ("n4", "IBIAS", DN, "BIASP"), dummy("n20", DN), GAP, ("n2l4", "BIASN", DN, "BIASN"),
@@ -87,19 +92,19 @@ GROUPS = {
     # right column, below the capacitors
     "R": dict(col="R", well="p", rows=[[
         ("rarr", [(DN, DN)] + [p for k in range(1, 5) for p in (("BL", f"RC{k}"), ("XC", f"RC{k}"))] +
-         [("FB", "RFM"), ("BL", "RFM")] +
+         [("FB", "RFM"), ("BL", "RFM"), ("BL", "XFL")] +
          [p for k in range(5, 10) for p in (("BL", f"RC{k}"), ("XC", f"RC{k}"))] + [(DN, DN)])]]),
     "D": dict(col="R", well="p", rows=[[("dac",)]]),
     "H": dict(col="R", well="p", rows=[
-        [("nmin", t, DN, t + "B") for t in TRIMS] + [GAP] +
+        [("nmin", t, DN, t + "B") for t in TRIMS] + [("nmin", "RATE", DN, "RATEB"), GAP] +
         [u for k in range(5, -1, -1) for u in (("nmin", f"TRIM{k}", f"D{k}", "SUM"), ("nmin", f"TRIM{k}B", f"D{k}", DP))]]),
-    "HP": dict(col="R", well="n", rows=[[("pinv", t, DP, t + "B") for t in TRIMS]]),
+    "HP": dict(col="R", well="n", rows=[[("pinv", t, DP, t + "B") for t in TRIMS] + [("pinv", "RATE", DP, "RATEB"), GAP, ("psw", "RATE", "OUT", "YC")]]),
 }
 ORDER = {"L": ["A", "P", "F", "B", "E"], "R": ["R", "D", "H", "HP"]}
 
 # TRUNKS: met3 risers. Channel nets in order from the left column; wide ones carry the supplies and OUT.
 CHANNEL = ["VDD", "OUT", "VBP", "XZ", "VBNC", "BL", "REF", "FB", "VBPC", "VBPR", "XC", "IBIAS", "SUM", "BIASP",
-           "TRIM6", "BIASN", "TRIM6B", "CAL", "VSS"]
+           "TRIM6", "BIASN", "TRIM6B", "CAL", "RATE", "RATEB", "XFL", "YF", "YC", "VSS"]
 WIDE = {"VDD": 1.0, "VSS": 1.0, "OUT": 1.0}
 # local risers inside a column: net -> (group, x from the group's inner edge); the first stage's
 # high-impedance nodes stay off the channel
@@ -108,9 +113,9 @@ LOCAL = {"TS": ("A", 9.8), "F1": ("P", 11.5), "F2": ("P", 14.0), "N1": ("F", 16.
 LOCAL |= {t: ("H", 1.0 + 1.6 * i) for i, t in enumerate(TRIMS[1:])}
 LOCAL |= {t + "B": ("H", 1.8 + 1.6 * i) for i, t in enumerate(TRIMS[1:])}
 LOCAL |= {f"D{k}": ("H", 13.0 + 0.8 * (5 - k)) for k in range(6)}
-PORTS = ["VDD", "VSS", "BL", "REF", "OUT", "FB", "IBIAS", "CAL", *TRIMS, "BIASP", "BIASN"]
+PORTS = ["VDD", "VSS", "BL", "REF", "OUT", "FB", "IBIAS", "CAL", *TRIMS, "BIASP", "BIASN", "RATE"]
 # MIMs: top plate net, bottom plate net (the top plate comes first in the schematic)
-MIMS = [("ccf", "FB", "BL"), ("ccc", "XZ", "OUT")]
+MIMS = [("ccfa", "FB", "BL"), ("ccfb", "FB", "YF"), ("ccca", "XZ", "OUT"), ("cccb", "XZ", "YC")]
 
 # GEOMETRY (um)
 PITCH = 0.7          # track pitch in a bank

@@ -8,7 +8,7 @@ from dubcol import post
 from dubcol.measures import (MeasureError, double_injection, loop_margin, mean_power,
                              settling_time, thermometer_errors)
 from dubcol.raw import Plot, RawError, read_raw, write_raw
-from dubcol.schedule import EDGE, I_TEST, PG_RISE, Schedule
+from dubcol.schedule import EDGE, I_TEST, PG_RISE, READ_5M, READ_10M, Schedule
 from dubcol.vectors import ROWS, lsb, read_order, thermometer
 
 VDD = 1.8
@@ -86,8 +86,7 @@ def test_nan_in_raw_fails(tmp_path):
 # ---------------------------------------------------------------- column
 
 def _column_raw(path, rf: float, level_err_lsb: dict[str, float], wrong: set[str],
-                done_at: float, period: float = 200e-9, tap_at_done: dict[int, float] = {}) -> None:
-    sch = Schedule(period)
+                done_at: float, sch: Schedule = READ_5M, tap_at_done: dict[int, float] = {}) -> None:
     vecs = read_order()
     _, t1, t2, t3 = sch.rf_window(len(vecs))
     t = np.arange(0, t3 + 4e-9, 0.5e-9)
@@ -119,7 +118,7 @@ def _column_raw(path, rf: float, level_err_lsb: dict[str, float], wrong: set[str
 def test_column_exact_codes_and_known_level_error(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     _column_raw(tmp_path, 5.1e3, {"S9b": 0.21, "S3a": -0.12}, set(), done_at=4.15e-6)
-    fig = post.column(tmp_path, 200e-9)
+    fig = post.column(tmp_path, READ_5M)
     assert fig["codes_wrong"] == 0
     assert fig["rf_ohm"] == pytest.approx(5.1e3, rel=1e-6)
     assert fig["level_error_lsb"] == pytest.approx(0.21, abs=1e-6)
@@ -129,7 +128,7 @@ def test_column_exact_codes_and_known_level_error(tmp_path, monkeypatch):
 def test_column_counts_wrong_codes(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     _column_raw(tmp_path, 4.2e3, {}, {"S0b", "S15a", "S7b"}, done_at=4.15e-6)
-    fig = post.column(tmp_path, 200e-9)
+    fig = post.column(tmp_path, READ_5M)
     assert fig["codes_wrong"] == 3
     assert fig["level_error_lsb"] == pytest.approx(0.0, abs=1e-6)
 
@@ -138,16 +137,26 @@ def test_column_counts_wrong_codes(tmp_path, monkeypatch):
 def test_column_tap_distance_at_done_takes_the_worse_tap(tmp_path, monkeypatch, first, second):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     _column_raw(tmp_path, 5e3, {}, set(), done_at=4.15e-6, tap_at_done={3: first, 12: second})
-    fig = post.column(tmp_path, 200e-9)
+    fig = post.column(tmp_path, READ_5M)
     assert fig["tap_settle_mv"] == pytest.approx(0.12, abs=1e-6)
     assert fig["codes_wrong"] == 0
+
+
+def test_column_at_10msps_reads_its_own_strobes(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    _column_raw(tmp_path, 5.4e3, {"S12a": -0.3}, {"S2b"}, done_at=3.9e-6, sch=READ_10M)
+    fig = post.column(tmp_path, READ_10M)
+    assert fig["codes_wrong"] == 1
+    assert fig["level_error_lsb"] == pytest.approx(0.3, abs=1e-6)
+    with pytest.raises(MeasureError):
+        post.column(tmp_path, READ_5M)
 
 
 def test_column_late_done_gives_no_figure(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     _column_raw(tmp_path, 5e3, {}, set(), done_at=4.21e-6)
     with pytest.raises(MeasureError, match="DONE"):
-        post.column(tmp_path, 200e-9)
+        post.column(tmp_path, READ_5M)
 
 
 def test_column_post_script_fails_on_garbled_raw(tmp_path, monkeypatch, capsys):
