@@ -13,19 +13,49 @@ XMB2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 p
 XMB3 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=6.5 l=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 * weak diode, W/L ~ 1/10 of the cascodes'
 XMB4 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* PMOS cascode bias: the gate sits I*R below a replica of the mirror's gate, so the mirror and its
-* cascodes share the mirror's Vsg at every corner. I*R follows the resistor corner (high at ss,
-* low at ff), which keeps P3 near the middle of that window: >= 75 mV over Vdsat both sides.
-* 5 uA
-XMB5 VBPC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* replica: one mirror unit (MP3 is two) at the same current density
-XMB6 VBPR VBPR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* R_B: five segments as drawn, each with its heads; 5 x 9.75 centres P3 at ff_hot
-XRB1 VBPR RBA VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
-XRB2 RBA RBB VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
-XRB3 RBB RBC VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
-XRB4 RBC RBD VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
-XRB5 RBD VBPC VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
+* PMOS cascode bias: the gate sits I_B*R_B below a replica of the mirror's gate. I_B is the Vsg
+* of a low-Vt PMOS across R_S, a string of the same units as R_B, so the drop, 0.4 Vsg, does not
+* follow the sheet (the window's split did, with I_B from IBIAS). 0.4 Vsg centres P3 at the corners
+* with the least window (ff, 85 C and fs, 1.62 V, 85 C).
+* replica: one mirror unit (MP3 is two) at the same current density, 5 uA of its own
+XMB6 VBPR VBPR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB5 VBPR IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* R_S: fifteen units from VDD; MR1 holds its own Vsg across them, MR2 passes I_B (5-7 uA)
+XRS1 VDD RS1 VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
+XRS2 RS1 RS2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
+XRS3 RS2 RS3 VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
+XRS4 RS3 RS4 VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
+XRS5 RS4 RS5 VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
+XRS6 RS5 RS6 VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
+XRS7 RS6 RS7 VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
+XRS8 RS7 RS8 VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
+XRS9 RS8 RS9 VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
+XRS10 RS9 RS10 VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
+XRS11 RS10 RS11 VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
+XRS12 RS11 RS12 VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
+XRS13 RS12 RS13 VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
+XRS14 RS13 RS14 VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
+XRS15 RS14 SR VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
+* 5 uA at W/L = 2: in strong inversion its Vsg moves least between the corners that bound the
+* drop (ff and 85 C, ss and 85 C), and it leaves MR2 and MR0 their headroom at 1.62 V, 0 C
+XMR1 DR SR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* also the loop's start-up: it pulls DR low while no current flows
+XMR0 DR IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* wide, in weak inversion, in a well of its own on SR: a small Vsg keeps DR above MR0's Vdsat
+XMR2 RN DR SR SR sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMRN RN RN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* I_B in and out of R_B, so the replica carries its own 5 uA alone
+XMRB VBPC RN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMRM RP RN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMRP RP RP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRT VBPR RP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* R_B: six units, 0.4 R_S
+XRB1 VBPR RB1 VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
+XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
+XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
+XRB4 RB3 RB4 VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
+XRB5 RB4 RB5 VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
+XRB6 RB5 VBPC VSS sky130_fd_pr__res_high_po w=0.35 l=9.75
 
 * BIAS LINES OUT
 * 2 uA diodes at 1 uA/um: a comparator or ladder tail of width k x 2 um (same L) carries k x 2 uA
@@ -54,14 +84,15 @@ XMC1 N1 VBNC F1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 
 * as MC1
 XMC2 N2 VBNC F2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * Wide-swing cascoded mirror, diode side N1. The window that the mirror and its cascode share
-* is Vsg - Vdsat(mirror) - Vdsat(cascode), least at ff_hot (low-Vt Vt ~0.25 V).
-* W/L = 2: Vsg - Vdsat 40 mV more than W/L = 4 at ff_hot. Two 2/2 units a side as drawn:
-* W = 4 is in another model bin than the 2/2 replica, 14 mV more |Vt| at ff_hot
-XMP3A P3 N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP3B P3 N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* is Vsg - Vdsat(mirror) - Vdsat(cascode), least at 85 C with fast PMOS or slow PMOS at 1.62 V.
+* L = 2.5: Vsg - Vdsat grows with the overdrive, 22 mV more window than L = 2 at fs, 1.62 V,
+* 85 C; longer lowers N1 and P4 against the NMOS cascodes and N2. Two 2/2.5 units a side as
+* drawn; the replica is one.
+XMP3A P3 N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP3B P3 N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * as MP3
-XMP4A P4 N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP4B P4 N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP4A P4 N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP4B P4 N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * near weak inversion: Vdsat 0.11 V at ff_hot against 0.24 V at W = 10, L = 1
 XMPC3 N1 VBPC P3 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.75 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * L = 0.75: L = 1 gave +1.4 dB but -1.7 deg (P3, P4 poles)
@@ -74,10 +105,10 @@ XM5 OUT N2 VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 
 XM6 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=988 l=1 ad=286.52 as=286.52 pd=1976.58 ps=1976.58
 * Miller compensation; the nulling resistor's zero sits near the output pole. Cc is 14 x 14 um
 * at 5 MS/s (~0.4 pF: no-row margin at ff_hot with 50 % more comparator load); at 10 MS/s the
-* noise-gain floor holds the no-row margin and part A alone gives 3x the GBW.
-XCCA XZ OUT sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-* 8^2 + 11.5^2 = 14^2; open, its lower plate floats on XZ
-XCCB XZ YC sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+* noise-gain floor holds the no-row margin and part A alone gives 2.4x the GBW.
+XCCA XZ OUT sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+* 9^2 + 10.7^2 = 14^2; open, its lower plate floats on XZ
+XCCB XZ YC sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7
 * Transmission gate on the OUT side: OUT sits at 0.4 V with no row on, where the margin is least,
 * and the NMOS conducts best; on the XZ side (Vgs5, 0.8 V at ss_cold) neither device did.
 XMSC YC RATEB OUT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

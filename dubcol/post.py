@@ -232,7 +232,7 @@ def settle(rundir: Path) -> dict[str, float]:
 # Devices the headroom row leaves out, by their nets (which keep their names once the core is
 # extracted, while the devices are renumbered): switches and inverters have their gate on a
 # logic line, and the half unit's lower device (drain on D0M) works in triode by design.
-LOGIC_NETS = {"cal"} | {f"trim{b}" for b in range(7)} | {f"trim{b}b" for b in range(7)}
+LOGIC_NETS = {"cal", "rate", "rateb"} | {f"trim{b}" for b in range(7)} | {f"trim{b}b" for b in range(7)}
 TRIODE_DRAINS = {"d0m": "lower device of the stacked half unit: triode by design"}
 OFF_CURRENT = 1e-9          # a device that carries less is off in that case, and not judged
 HEADROOM_CASES = ("0_0", "0_31", "0_-31", "15_0")   # rows on, trim code (benches/headroom.sp)

@@ -21,7 +21,10 @@ DEVICES = {
     "psw": ("pfet_01v8", dict(w=8, l=0.15, **MOS)),
     "pl10": ("pfet_01v8_lvt", dict(w=10, l=1, **MOS)),       # pair unit, 4 a side
     "plc": ("pfet_01v8_lvt", dict(w=10, l=0.75, **MOS)),     # mirror cascode unit, 4 a side
-    "plm": ("pfet_01v8_lvt", dict(w=2, l=2, **MOS)),         # mirror unit, 2 a side; MB6 is one
+    "plm": ("pfet_01v8_lvt", dict(w=2, l=2.5, **MOS)),       # mirror unit, 2 a side; MB6 is one
+    "pr1": ("pfet_01v8_lvt", dict(w=2, l=1, **MOS)),
+    "pr2": ("pfet_01v8_lvt", dict(w=10, l=0.5, nf=4, **MOS)),
+    "p8": ("pfet_01v8", dict(w=8, l=2, **MOS)),
     "n20": ("nfet_01v8", dict(w=20, l=8, **MOS)),
     "n10": ("nfet_01v8", dict(w=10, l=8, **MOS)),
     "n4": ("nfet_01v8", dict(w=4, l=8, **MOS)),
@@ -29,6 +32,7 @@ DEVICES = {
     "nl5": ("nfet_01v8_lvt", dict(w=5, l=1, **MOS)),
     "nl4": ("nfet_01v8_lvt", dict(w=4, l=1, **MOS)),
     "nl0u5": ("nfet_01v8_lvt", dict(w=0.5, l=2, **MOS)),
+    "nl20": ("nfet_01v8_lvt", dict(w=20, l=2, **MOS)),
     "xm5": ("nfet_01v8", dict(w=10, l=0.5, nf=8, **MOS)),
     "ncal": ("nfet_01v8", dict(w=10, l=0.15, **MOS)),
     "nsw": ("nfet_01v8", dict(w=4, l=0.15, **MOS)),
@@ -36,11 +40,11 @@ DEVICES = {
     "dac": ("nfet_01v8", dict(w=0.6, l=14.8, guard=0)),      # gate strips on both sides: units abut
     "rarr": ("res_high_po_1p41", dict(l=9.65, nx=23, guard=0)),
     "rz": ("res_high_po_1p41", dict(l=11.5, nx=5, guard=0)),   # R_Z: three in series
-    "rb": ("res_high_po_0p35", dict(l=9.75, nx=7, guard=0)),   # R_B: five in series
+    "rb": ("res_high_po_0p35", dict(l=9.75, nx=23, guard=0)),  # R_S (15) and R_B (6) in series strings
     "ccfa": ("cap_mim_m3_1", dict(w=16, l=16)),
     "ccfb": ("cap_mim_m3_1", dict(w=23, l=23)),
-    "ccca": ("cap_mim_m3_1", dict(w=8, l=8)),
-    "cccb": ("cap_mim_m3_1", dict(w=11.5, l=11.5)),
+    "ccca": ("cap_mim_m3_1", dict(w=9, l=9)),
+    "cccb": ("cap_mim_m3_1", dict(w=10.7, l=10.7)),
 }
 
 # PLACEMENT: groups of rows, each row a list of units (device, gate, source, drain) from left to right;
@@ -63,6 +67,12 @@ def dummy(key, net):
 
 
 GAP = ("gap", 2.0)
+
+
+def string(first, stem, count, last):
+    """Stripes of a series string from first to last: each pair of neighbours shares a pad."""
+    nets = [first] + [f"{stem}{k}" for k in range(1, count)] + [last]
+    return [(nets[k], nets[k + 1]) if k % 2 == 0 else (nets[k + 1], nets[k]) for k in range(count)]
 TRIMS = [f"TRIM{k}" for k in range(6, -1, -1)]
 GROUPS = {
     # left column, top to bottom
@@ -76,7 +86,10 @@ GROUPS = {
     "B": dict(col="L", well="n", rows=[
         [dummy("plc", DP), C3, C4, C4, C3, C3, C4, C4, C3, dummy("plc", DP)],
         [dummy("plm", DP), M3, M4, M4, M3, dummy("plm", DP), GAP,
-         ("plm", "VBPR", DP, "VBPR"), ("p2", "BIASP", DP, "BIASP"), ("p2", "BIASP", DP, "BIASN")]]),
+         ("plm", "VBPR", DP, "VBPR"), ("p2", "BIASP", DP, "BIASP"), ("p2", "BIASP", DP, "BIASN"), GAP,
+         ("pr1", "SR", DP, "DR"), ("p8", "RP", DP, "RP"), ("p8", "RP", DP, "VBPR")]]),
+    # the cascode bias's pass device, in a well of its own on its source
+    "Q": dict(col="L", well="n", body="SR", rows=[[("pr2", "DR", "SR", "RN")]]),
     "F": dict(col="L", well="p", rows=[
         [dummy("nl5", DN), K1, K2, K2, K1, dummy("nl5", DN), GAP, ("nl4", "VBNC", "SUM", "SUMC"),
          ("nmin", "TRIM6", "SUMC", "N1"), ("nmin", "TRIM6B", "SUMC", "N2"), GAP, ("xm5", "N2", DN, "OUT"), GAP,
@@ -84,11 +97,12 @@ GROUPS = {
         [dummy("n20", DN), NA, NB, NB, NA, dummy("n20", DN), GAP] + [("ncal", "CAL", "REF", "XC")] * 4 +
         [GAP, ("ncal", "RATE", "REF", "XFL"), ("ncal", "RATEB", "BL", "YF"), ("nsw", "RATEB", "OUT", "YC")]]),
     "E": dict(col="L", well="p", rows=[
-        [dummy("n20", DN), ("n20", "IBIAS", DN, "IBIAS"), ("n20", "IBIAS", DN, "VBP"), ("n10", "IBIAS", DN, "VBPC"),
-         ("n4", "IBIAS", DN, "BIASP"), dummy("n20", DN), GAP, ("n2l4", "BIASN", DN, "BIASN"),
-         ("nl0u5", "VBNC", DN, "VBNC"), GAP,
-         ("rb", [(DN, DN), ("VBPR", "RBA"), ("RBB", "RBA"), ("RBB", "RBC"), ("RBD", "RBC"), ("RBD", "VBPC"),
-                 (DN, DN)])]]),
+        [dummy("n20", DN), ("n20", "IBIAS", DN, "IBIAS"), ("n20", "IBIAS", DN, "VBP"), ("n10", "IBIAS", DN, "VBPR"),
+         ("n10", "IBIAS", DN, "DR"), ("n4", "IBIAS", DN, "BIASP"), dummy("n20", DN), GAP, ("n2l4", "BIASN", DN, "BIASN"),
+         ("nl0u5", "VBNC", DN, "VBNC")],
+        [dummy("nl20", DN), ("nl20", "RN", DN, "RN"), ("nl20", "RN", DN, "VBPC"), ("nl20", "RN", DN, "RP"),
+         dummy("nl20", DN), GAP,
+         ("rb", [(DN, DN)] + string("VDD", "RS", 15, "SR") + string("VBPR", "RB", 6, "VBPC") + [(DN, DN)])]]),
     # right column, below the capacitors
     "R": dict(col="R", well="p", rows=[[
         ("rarr", [(DN, DN)] + [p for k in range(1, 5) for p in (("BL", f"RC{k}"), ("XC", f"RC{k}"))] +
@@ -100,11 +114,11 @@ GROUPS = {
         [u for k in range(5, -1, -1) for u in (("nmin", f"TRIM{k}", f"D{k}", "SUM"), ("nmin", f"TRIM{k}B", f"D{k}", DP))]]),
     "HP": dict(col="R", well="n", rows=[[("pinv", t, DP, t + "B") for t in TRIMS] + [("pinv", "RATE", DP, "RATEB"), GAP, ("psw", "RATE", "OUT", "YC")]]),
 }
-ORDER = {"L": ["A", "P", "F", "B", "E"], "R": ["R", "D", "H", "HP"]}
+ORDER = {"L": ["A", "P", "F", "B", "Q", "E"], "R": ["R", "D", "H", "HP"]}
 
 # TRUNKS: met3 risers. Channel nets in order from the left column; wide ones carry the supplies and OUT.
 CHANNEL = ["VDD", "OUT", "VBP", "XZ", "VBNC", "BL", "REF", "FB", "VBPC", "VBPR", "XC", "IBIAS", "SUM", "BIASP",
-           "TRIM6", "BIASN", "TRIM6B", "CAL", "RATE", "RATEB", "XFL", "YF", "YC", "VSS"]
+           "TRIM6", "BIASN", "TRIM6B", "CAL", "RATE", "RATEB", "XFL", "YF", "YC", "SR", "DR", "RN", "RP", "VSS"]
 WIDE = {"VDD": 1.0, "VSS": 1.0, "OUT": 1.0}
 # local risers inside a column: net -> (group, x from the group's inner edge); the first stage's
 # high-impedance nodes stay off the channel
