@@ -5,9 +5,10 @@
 `timescale 1ps / 1ps
 
 module dubcol_cal (
-    input  logic       clk,   // read clock, 5 MHz
+    input  logic       clk,   // read clock, 5 MHz (rate 0) or 10 MHz (rate 1)
     input  logic       pg,    // power-good, asynchronous to clk; low resets everything
     input  logic       cmp,   // comparator 1 Q: 1 when OUT is above REF
+    input  logic       rate,  // read rate, static or synchronous to clk falling
     output logic       cal,   // 1: calibration resistor closed (noise gain ~9.5)
     output logic [6:0] trim,  // trim code: polarity, five magnitude bits, half unit
     output logic       done   // 1: calibration over, code held, strobes of comparators 2..15 on
@@ -20,6 +21,19 @@ module dubcol_cal (
     if (!pg) pg_sync <= 2'b00;
     else     pg_sync <= {pg_sync[0], 1'b1};
   end
+
+  // PACE
+  // The state machine steps once every 200 ns: at every falling edge at 5 MHz, at every other
+  // one at 10 MHz (those with phase high). phase stays low at 5 MHz.
+  logic phase;
+  logic step;
+
+  always_ff @(negedge clk or negedge pg) begin
+    if (!pg) phase <= 1'b0;
+    else     phase <= rate & !phase;
+  end
+
+  assign step = !rate | phase;
 
   typedef enum logic [2:0] {
     IDLE,    // before power-good: CAL open, code zero
@@ -43,7 +57,7 @@ module dubcol_cal (
       cal    <= 1'b0;
       trim   <= 7'b0;
       done   <= 1'b0;
-    end else begin
+    end else if (step) begin
       case (state)
         IDLE: begin
           if (pg_sync[1]) begin

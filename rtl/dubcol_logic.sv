@@ -37,6 +37,7 @@ module dubcol_logic (
       .clk (clk),
       .pg  (search_pg),
       .cmp (d[0]),
+      .rate(1'b0),
       .cal (cal),
       .trim(trim),
       .done(done)
