@@ -19,6 +19,10 @@ set_load 0.02 [all_outputs]
 set_input_delay 0.0 -clock clk [get_ports pg]
 set_false_path -from [get_ports pg]
 
+# rate is static and asynchronous: a two-flop synchroniser takes it.
+set_input_delay 0.0 -clock clk [get_ports rate]
+set_false_path -from [get_ports rate]
+
 # 5% derate on every delay
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

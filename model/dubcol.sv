@@ -18,6 +18,11 @@ module dubcol_model #(
     parameter real NG_TAU = 4.75,
     parameter real NG_CAL = 9.5,         // noise gain with CAL closed, no row on
 
+    // AMPLIFIER AT 10 MS/s (RATE = 1)
+    parameter real NG_FLOOR = 2.0,       // noise gain added by the compensation's floor
+    parameter real TAU10_NS = 8.0,       // settling time constant at noise gain NG_TAU10
+    parameter real NG_TAU10 = 7.6,
+
     // TRIM DAC: worth of cells TRIM1..TRIM5, then the half unit, in each polarity (TRIM6)
     parameter string TRIM_POS_MV = "0.8 1.6 3.2 6.4 12.8 0.4",
     parameter string TRIM_NEG_MV = "-0.8 -1.6 -3.2 -6.4 -12.8 -0.4",
@@ -46,6 +51,7 @@ module dubcol_model #(
     input  logic [14:0] wl,      // word line of row i+1
     input  logic [14:0] w,       // its weight, 1 = R_on
     input  logic        retrim,
+    input  logic        rate,    // 0: 5 MS/s, 1: 10 MS/s
     output logic [14:0] d,
     output logic        cal,
     output logic [6:0]  trim,
@@ -148,24 +154,28 @@ module dubcol_model #(
   endfunction
 
   // ---------------------------------------------------------------- AMPLIFIER
-  // Noise gain 1 + R_F (G_BL + G_CAL); the offset left after trim is multiplied by it, and the
-  // finite gain divides the whole output by 1 + ng / A.
-  function automatic real noise_gain(input real g_bl, input logic cal_on);
-    return 1.0 + r_f * (g_bl + (cal_on ? (NG_CAL - 1.0) / R_F : 0.0));
+  // Noise gain 1 + R_F (G_BL + G_CAL), plus the floor at 10 MS/s; the offset left after trim is
+  // multiplied by it, and the finite gain divides the whole output by 1 + ng / A.
+  function automatic real noise_gain(input real g_bl, input logic cal_on, input logic fast);
+    return 1.0 + r_f * (g_bl + (cal_on ? (NG_CAL - 1.0) / R_F : 0.0)) + (fast ? NG_FLOOR : 0.0);
   endfunction
 
-  function automatic real settled(input real g_bl, input logic cal_on, input logic [6:0] code);
+  function automatic real settled(input real g_bl, input logic cal_on, input logic [6:0] code,
+                                  input logic fast);
     real ng, residual;
-    ng = noise_gain(g_bl, cal_on);
+    ng = noise_gain(g_bl, cal_on, fast);
     residual = vos + trim_worth(code, temp_c);
     return V_REF + (r_f * g_bl * (V_REF - V_SL) + ng * residual) / (1.0 + ng / GAIN);
   endfunction
 
-  // first order: V(OUT) moves toward the settled output with time constant tau
-  real target, decay;
-  always @(wl, w, cal, trim, temp_c, vos, drawn) begin
-    target = settled(g_bitline(wl, w, 0.0), cal, trim);
-    decay = $exp(-STEP_NS * NG_TAU / (TAU_NS * noise_gain(g_bitline(wl, w, 0.0), cal)));
+  // first order: V(OUT) moves toward the settled output with time constant
+  // tau = TAU ng / NG_TAU at 5 MS/s, TAU10 ng / NG_TAU10 at 10 MS/s
+  real target, ng_now, tau_ns, decay;
+  always @(wl, w, cal, trim, temp_c, vos, drawn, rate) begin
+    target = settled(g_bitline(wl, w, 0.0), cal, trim, rate);
+    ng_now = noise_gain(g_bitline(wl, w, 0.0), cal, rate);
+    tau_ns = rate ? TAU10_NS * ng_now / NG_TAU10 : TAU_NS * ng_now / NG_TAU;
+    decay = $exp(-STEP_NS / tau_ns);
   end
 
   initial vout = V_REF;
@@ -182,13 +192,14 @@ module dubcol_model #(
 
   // ---------------------------------------------------------------- LOGIC
   dubcol_logic logic_top (
-      .clk(clk), .pg(pg), .d(d), .retrim(retrim), .cal(cal), .trim(trim), .done(done),
-      .busy(busy), .sum(sum), .valid(valid)
+      .clk(clk), .pg(pg), .d(d), .retrim(retrim), .rate(rate), .cal(cal), .trim(trim),
+      .done(done), .busy(busy), .sum(sum), .valid(valid)
   );
 
   // ---------------------------------------------------------------- THRESHOLDS
   // Ideal level (ideal switches and amplifier) at which comparator k (0..14) trips, with s weight-1
-  // cells on and none off, the code held; found by bisection of the settled output.
+  // cells on and none off, the code held, at the present rate; found by bisection of the settled
+  // output.
   function automatic real threshold_level(input integer k);
     real lo, hi, mid, vth;
     vth = V_REF + tap[k] + cmp_os[k];
@@ -196,7 +207,7 @@ module dubcol_model #(
     hi = ROWS + 1.0;
     for (int i = 0; i < 60; i++) begin
       mid = 0.5 * (lo + hi);
-      if (settled(g_bitline('0, '0, mid), 1'b0, trim) > vth) hi = mid;
+      if (settled(g_bitline('0, '0, mid), 1'b0, trim, rate) > vth) hi = mid;
       else lo = mid;
     end
     return V_REF + r_f * 0.5 * (lo + hi) * (V_REF - V_SL) / R_ON;

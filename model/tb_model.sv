@@ -11,6 +11,7 @@ module tb_model;
   logic        clk = 1'b0;
   logic        pg;
   logic        retrim = 1'b0;
+  logic        rate = 1'b0;     // 5 MS/s
   logic [14:0] wl = '0;
   logic [14:0] w = '0;
   wire  [14:0] d;
@@ -20,8 +21,8 @@ module tb_model;
   real         vout;
 
   dubcol_model #(`DUBCOL_PARAMS) column (
-      .clk(clk), .pg(pg), .wl(wl), .w(w), .retrim(retrim), .d(d), .cal(cal), .trim(trim),
-      .done(done), .busy(busy), .sum(sum), .valid(valid), .vout(vout)
+      .clk(clk), .pg(pg), .wl(wl), .w(w), .retrim(retrim), .rate(rate), .d(d), .cal(cal),
+      .trim(trim), .done(done), .busy(busy), .sum(sum), .valid(valid), .vout(vout)
   );
 
   initial begin
