@@ -13,17 +13,14 @@ module tb_reset;
   logic        rate = 1'bx;
   logic        drive_d0 = 1'b0;
   wire  [14:0] d;
-  wire  [14:0] column_d;
+  wire         column_d1;
   wire         cal, done, busy, valid;
   wire  [6:0]  trim;
   wire  [3:0]  sum;
 
   // Comparator 1 from the column once pg is high; every other input stays unknown.
-  column_stub column (
-      .clk(clk), .pg(pg === 1'b1), .wl(15'b0), .w(15'b0), .cal(cal), .trim(trim), .done(done),
-      .d(column_d)
-  );
-  assign d = {14'bx, drive_d0 ? column_d[0] : 1'bx};
+  column_stub column (.clk(clk), .pg(pg === 1'b1), .cal(cal), .trim(trim), .d1(column_d1));
+  assign d = {14'bx, drive_d0 ? column_d1 : 1'bx};
 
   dubcol_logic dut (
       .clk(clk), .pg(pg), .d(d), .retrim(retrim), .rate(rate), .cal(cal), .trim(trim),
