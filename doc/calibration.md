@@ -33,11 +33,45 @@ PG rises (PG's phase to F1 is 0 to 200 ns):
 DONE therefore rises 16 falling edges after PG, 3.0 to 3.2 µs at 5 MHz. PG low is the only
 reset: it clears everything at once (trim code zero, CAL open).
 
-In ngspice the logic runs in Icarus through XSPICE d_cosim with inputs [clk pg cmp] and outputs
-[cal trim6 .. trim0 done] in port order. The bridges stand for the registers' internal nodes;
-the transistor output stages of cells/dubcol_io.spice drive the analog blocks.
+## At 10 MS/s
+
+RATE = 1 runs CLK at 10 MHz. The PG synchroniser takes two 10 MHz edges; from then on the
+search steps only on every other falling edge, so each step is still 200 ns and each decision
+is read from comparator 1's Q of the last strobe before the stepping edge (350 ns after the move
+it judges, against 300 ns at 5 MHz). Counting the 10 MHz falling edges f1, f2, ... after PG
+(PG's phase to f1 is 0 to 100 ns): f1, f2 synchronise PG, CAL closes at f4, and DONE rises at
+f30, 2.9 to 3.0 µs after PG, the table above on every other edge from f4 on. The search takes
+its rate as given (rtl/dubcol_cal.sv expects it static or synchronous to CLK falling), and if
+it changes in a search, the pace follows it.
+
+In the digital top (rtl/dubcol_logic.sv) RATE is asynchronous and goes through a two-flop
+synchroniser, cleared by PG; the logic sees a move of RATE at the second falling edge at or
+after it. Since the amplifier's compensation, and with it the offset at OUT, follows RATE, a code
+found at one rate is not kept at the other:
+
+| a move of RATE seen | action |
+|---|---|
+| before CAL closes | nothing: the search steps at the new rate from its first step |
+| while CAL is closed | a retrim is left pending; the search in progress ends, its code is not shown (DONE stays low, reads are refused) and the retrim starts at the next falling edge |
+| while the code is held | DONE falls at once and the retrim starts at the next falling edge, as at a RETRIM request |
+
+So every code held with DONE high was found wholly at the rate the logic sees. A read strobed
+in the period before the logic sees a move is still taken with the code found at the old rate;
+a read registered at the edge where it sees the move is refused. At 5 MS/s a move just after a
+falling edge is seen two edges later, and the retrim's DONE comes 20 periods after that edge,
+just under 4 µs after the move. A RETRIM request made during a search is still dropped.
+
+## Co-simulation
+
+In ngspice the logic runs in Icarus through XSPICE d_cosim with inputs [clk pg cmp rate] and
+outputs [cal trim6 .. trim0 done] in port order. A deck that connects only [clk pg cmp] draws a
+warning of mismatched input counts, and the search then sees RATE = 0. The bridges stand for
+the registers' internal nodes; the transistor output stages of cells/dubcol_io.spice drive the
+analog blocks.
+
+## Retrim
 
 The code is held until PG falls. A trim unit is worth I_unit / gm1, and gm1 of the input pair
 falls as it warms, so a code found cold is worth more hot: a retrim is due once the temperature
 has moved far enough that the code's change in worth uses the offset left after calibration
-(the trim_drift bench gives the interval; the retrim request is not built yet).
+(the trim_drift bench gives the interval; the RETRIM input of rtl/dubcol_logic.sv requests it).
