@@ -19,9 +19,12 @@ set_load 0.02 [all_outputs]
 set_input_delay 0.0 -clock clk [get_ports pg]
 set_false_path -from [get_ports pg]
 
-# rate is static and asynchronous: a two-flop synchroniser takes it.
+# rate is static and asynchronous: a two-flop synchroniser takes it. No clock bears on it, but
+# a false path alone leaves the synchroniser's first flop unconstrained: its wire is held to one
+# 10 MHz period instead, with no hold check.
 set_input_delay 0.0 -clock clk [get_ports rate]
-set_false_path -from [get_ports rate]
+set_max_delay 100.0 -ignore_clock_latency -from [get_ports rate]
+set_false_path -hold -from [get_ports rate]
 
 # 5% derate on every delay
 set_timing_derate -early 0.95
