@@ -5,29 +5,31 @@ PYTHON  ?= python3
 export TMPDIR := /tmp
 COMMA   := ,
 SPACE   := $(subst ,, )
+LAYOUT_PY := $(or $(PYTHON_EXE),python3)
+CORE_GDS  := build/gds/dubcol_core.gds
 
-.PHONY: typ corners mc mc-column crossings layout pex model datasheet test decks plots pytest signoff clean
+.PHONY: typ corners mc mc-column crossings layout layout-png pex model datasheet test decks plots pytest signoff clean
 
 -include rtl/rtl.mk
 -include flow/flow.mk
 -include model/model.mk
 
-## typ: the whole column at tt: calibration, then all 31 vectors of the 16 sums
-typ: rtl
-	signoff sim $(CONFIG) column --corner tt
+## typ: the whole column at tt, nominal: calibration, then all 31 vectors of the 16 sums
+typ: rtl $(CORE_GDS)
+	signoff sim $(CONFIG) column --corner tt --samples 0
 	@cat build/signoff/dubcol.sim.column/spec/column/tt/post.log
 
 ## corners: the column at every corner
-corners: rtl
+corners: rtl $(CORE_GDS)
 	for c in $(CORNERS); do signoff sim $(CONFIG) column --corner $$c || exit 1; done
 
 ## mc: the calibration bench over the fixed-seed mismatch run (30 samples at each corner)
-mc: rtl
+mc: rtl $(CORE_GDS)
 	for c in $(CORNERS); do signoff sim $(CONFIG) cal --corner $$c --samples 30 || exit 1; done
 
 ## mc-column: the whole column over mismatch, 30 fixed-seed samples at every corner (outside CI)
 MC_JOBS ?= 8
-mc-column: rtl
+mc-column: rtl $(CORE_GDS)
 	signoff sim $(CONFIG) column --corner $(subst $(SPACE),$(COMMA),$(CORNERS)) --samples 30 -j $(MC_JOBS) --out build/mc-column
 	$(PYTHON) -m dubcol.mcsummary build/mc-column/spec/column
 
@@ -36,7 +38,7 @@ mc-column: rtl
 XING_CORNERS := ff_lv_hot ss_hv_cold sf_lv_hot fs_lv_hot ss_rlow_hot ss_rlow_cold ff_rhigh_cold
 XING_BENCHES := loop settle trim headroom cmp ladder cal column
 XING_JOBS    ?= 8
-crossings: rtl
+crossings: rtl $(CORE_GDS)
 	rm -f build/crossings/table.md
 	for c in $(XING_CORNERS); do \
 	  signoff sim benches/crossings.toml $(XING_BENCHES) --corner $$c --samples 0 -j $(XING_JOBS) --out build/crossings/$$c; rc=$$?; \
@@ -44,16 +46,19 @@ crossings: rtl
 	    cat build/crossings/$$c/spec/table.md || echo "no table: the run did not finish"; } >> build/crossings/table.md; \
 	done
 
-## layout: the drawn core, build/gds/dubcol_core.gds (kit device cells from Magic, placed by klayout.db),
-## and its picture doc/img/layout.png
-LAYOUT_PY := $(or $(PYTHON_EXE),python3)
-layout:
+## layout: the drawn core, build/gds/dubcol_core.gds (kit device cells from Magic, placed by klayout.db)
+layout: $(CORE_GDS)
+$(CORE_GDS): layout/dubcol_core.py layout/devices.tcl
+	$(LAYOUT_PY) layout/dubcol_core.py
+
+## layout-png: the core's picture for the docs, doc/img/layout.png
+layout-png:
 	$(LAYOUT_PY) layout/dubcol_core.py --png doc/img/layout.png
 
 ## pex: extraction and LVS of the core, then the loop and settle benches at every corner on the
 ## extracted core (signoff/dubcol.toml holds its layout key) and on the schematic, side by side
 PEX_JOBS ?= 2
-pex: layout
+pex: $(CORE_GDS)
 	signoff extract signoff/dubcol_core.toml dubcol_core
 	signoff run signoff/dubcol_core.toml --only lvs,pex --out build/pex/signoff
 	signoff sim $(CONFIG) loop settle -j $(PEX_JOBS) --out build/pex/extracted
@@ -61,7 +66,7 @@ pex: layout
 
 ## datasheet: doc/datasheet.md and its curves from the last sign-off run (make signoff first);
 ## the core's area from build/gds/dubcol_core.gds (make layout); DATASHEET_RUN names that run
-datasheet: plots
+datasheet: plots $(CORE_GDS)
 	$(LAYOUT_PY) -c 'import klayout.db as k; l = k.Layout(); l.read("build/gds/dubcol_core.gds"); \
 	  b = l.top_cell().dbbox(); print(f"{b.width():.2f} {b.height():.2f}")' > build/core_area.txt
 	$(PYTHON) -m dubcol.datasheet --area $$(cat build/core_area.txt) $(if $(DATASHEET_RUN),--source "$(DATASHEET_RUN)")
@@ -79,7 +84,7 @@ pytest:
 
 ## signoff: the drawn core alone (DRC, LVS, extraction), then the column on the extracted core,
 ## then the phase-margin rows once more on the core's schematic (both views must hold them)
-signoff: rtl layout
+signoff: rtl $(CORE_GDS)
 	signoff run signoff/dubcol_core.toml
 	signoff run $(CONFIG)
 	signoff sim $(CONFIG) loop --schematic --out build/signoff/schematic-loop

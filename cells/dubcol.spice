@@ -32,9 +32,9 @@ xio VDD VSS BIASP BIASN CLK PG RATE cal_l trim6_l trim5_l trim4_l trim3_l trim2_
 + CLKB PGB RATEI CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DONE CLKG dubcol_io
 
 * CALIBRATION LOGIC (rtl/dubcol_cal.sv in Icarus; the deck defines dubcol_cal_logic)
-alogic_in [CLKB PGB D1] [clk_d pg_d d1_d] dubcol_logic_in
+alogic_in [CLKB PGB D1 RATEI] [clk_d pg_d d1_d rate_d] dubcol_logic_in
 .model dubcol_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-acal [clk_d pg_d d1_d] [cal_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d] dubcol_cal_logic
+acal [clk_d pg_d d1_d rate_d] [cal_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d] dubcol_cal_logic
 * the bridges stand for the registers' internal nodes; dubcol_io is their output stage
 alogic_out [cal_d trim6_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d]
 + [cal_l trim6_l trim5_l trim4_l trim3_l trim2_l trim1_l trim0_l done_l] dubcol_logic_out

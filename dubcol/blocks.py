@@ -5,6 +5,9 @@ cmp         benches/cmp.sp: decision time of each comparator type, wrong decisio
             tap, power of all 15 comparators with their clocking.
 ladder      benches/ladder.sp: tap error against T_S (scaled by this corner's R_F), settling at
             DONE, and the phase margin of the tap regulator.
+cmp_10m     benches/cmp_10m.sp: each type at both ends of its range, at the 10 MS/s timing: the
+            input-referred residue of the preamplifier at the strobe after a full-scale step onto a
+            level 0.357 LSB from the tap, and the decisions that come out wrong.
 cmp_offset_p
 cmp_offset_n
             benches/cmp_offset_p.sp, cmp_offset_n.sp: random offset of one type at both ends of
@@ -42,6 +45,11 @@ CMP_STIFF = {               # instance: (type, input node, INN node) with both i
 }
 CMP_KICK = {5: "v(cm1)", 6: "v(cm2)", 7: "v(cm3)", 8: "v(cm4)"}   # INN behind 72 kOhm, 0.5 pF
 N_P, N_N = 7, 8              # comparators of each type in the column (taps 1..7, 8..15)
+
+# ---- comparators at 10 MS/s (benches/cmp_10m.sp)
+STEP_CASES = 4               # P at 0.43 and 0.79 V, N at 0.72 and 1.26 V
+STEP_MARGIN = 0.357 * 41e-3  # the landing level's distance from the tap
+STEP_BEFORE = 0.5e-9         # the preamplifiers are read this long before the strobe
 
 # ---- ladder bench (benches/ladder.sp)
 T_FINAL = 7.99e-6            # settled taps
@@ -325,7 +333,45 @@ def cmp_offset_n(rundir: Path) -> dict[str, float]:
     return _cmp_offset(rundir, "n")
 
 
-BENCHES = {"cmp": cmp, "ladder": ladder, "cmp_offset_p": cmp_offset_p, "cmp_offset_n": cmp_offset_n}
+# ---------------------------------------------------------------- cmp_10m
+
+def step_residue(vd_step: float, vd_above: float, vd_below: float, above: bool) -> float:
+    """Input-referred residue of a preamplifier that should sit at a level above (or below) its
+    tap: its differential output's shortfall against a settled copy at that level, divided by the
+    gain between the settled copies on either side. Positive: still toward the other side."""
+    gain = (vd_above - vd_below) / (2 * STEP_MARGIN)
+    if gain <= 0:
+        raise MeasureError("the settled preamplifiers do not order the levels: no gain")
+    return ((vd_above - vd_step) if above else (vd_step - vd_below)) / gain
+
+
+def cmp_10m(rundir: Path) -> dict[str, float]:
+    p, t, half, tr, per = _clocked_run(rundir / "cmp_10m.raw", "v(vdd)", "v(clk)", CMP_SETTLED)
+    late = tr[tr >= CMP_SETTLED]
+    late = late[late + per / 2 - READ_BEFORE_FALL <= t[-1]]
+    if len(late) < 8:
+        raise MeasureError(f"only {len(late)} read strobes after the bias has settled")
+    bias_settled(p, late)
+    out: dict[str, float] = {}
+    wrong = 0
+    for c in range(1, STEP_CASES + 1):
+        vd = {n: p[f"v(x{n}{c}.on)"] - p[f"v(x{n}{c}.op)"] for n in "shl"}
+        residues = []
+        for te in late:
+            ts = te - STEP_BEFORE
+            level = value_at(t, p[f"v(s{c})"], ts) - value_at(t, p[f"v(tap{c})"], ts)
+            if abs(abs(level) - STEP_MARGIN) > 1e-3:
+                continue   # a full-scale level, not one beside the tap
+            at = {n: value_at(t, vd[n], ts) for n in "shl"}
+            residues.append(step_residue(at["s"], at["h"], at["l"], above=level > 0))
+            if read_q(t, p[f"v(qs{c})"], te + per / 2 - READ_BEFORE_FALL, half) != int(level > 0):
+                wrong += 1
+        if len(residues) < 2:
+            raise MeasureError(f"case {c}: fewer than two strobes read a level beside the tap")
+        out[f"residue_{c}_mv"] = max(residues) * 1e3
+    return {"residue_mv": max(out.values()), "wrong": wrong, **out}
+
+BENCHES = {"cmp_10m": cmp_10m, "cmp": cmp, "ladder": ladder, "cmp_offset_p": cmp_offset_p, "cmp_offset_n": cmp_offset_n}
 
 
 def main(argv: list[str]) -> int:

@@ -222,7 +222,7 @@ def build(run: Path, area: tuple[float, float] | None, source: str = "") -> str:
               "same sign-off run).", ""]
     for png, title in CURVES:
         if not (ROOT / "doc" / "img" / png).exists():
-            raise DatasheetError(f"doc/img/{png} is missing (make plots, make layout)")
+            raise DatasheetError(f"doc/img/{png} is missing (make plots, make layout-png)")
         parts += [f"### {title}", "", f"![{title}](img/{png})", ""]
     return "\n".join(parts) + "\n"
 

@@ -114,18 +114,18 @@ def cal(rundir: Path) -> dict[str, float]:
             "trim_code": (-mag if bits[6] else mag), "trim_half": int(bits[0])}
 
 
-def power(rundir: Path) -> dict[str, float]:
+def power(rundir: Path, sch: Schedule) -> dict[str, float]:
+    """Mean supply power over ten conversions with all rows on, and the energy of one read."""
     vdd = _env_float("SIGNOFF_VDD")
     p = one_plot(rundir / "power.raw", "transient")
     t = p.scale
-    sch = READ_5M
     t_done = done_time(t, p["v(done)"], vdd)
     if t_done > sch.done_latest:
         raise MeasureError("DONE came after the schedule's limit")
-    # ten conversions at 5 MS/s, from the second read strobe with all rows on
+    # ten conversions, from the second read strobe with all rows on
     t0, t1 = sch.read_strobe(2), sch.read_strobe(12)
     pw = mean_power(t, p["v(vdd)"], -p["i(vdd)"], t0, t1)
-    return {"total_mw": pw * 1e3}
+    return {"total_mw": pw * 1e3, "energy_pj": pw * sch.period * 1e12}
 
 
 def trim_sweeps(path: Path, count: int) -> list[Plot]:
@@ -419,7 +419,8 @@ BENCHES = {
     "column": lambda d: column(d, READ_5M),
     "column_10m": lambda d: column(d, READ_10M),
     "cal": cal,
-    "power": power,
+    "power": lambda d: power(d, READ_5M),
+    "power_10m": lambda d: power(d, READ_10M),
 }
 
 

@@ -47,6 +47,86 @@ def _tri(t, tc, width, peak):
     return peak * np.clip(1 - np.abs(t - tc) / (width / 2), 0, None)
 
 
+# ---------------------------------------------------------------- cmp_10m
+
+# benches/cmp_10m.sp: CLK rises at 0.7 + 0.1 k us; OUT levels 0.4 V, tap + m, 1.32 V, tap - m in
+# turn, each set 15 ns after a strobe and read at the next; the preamplifiers' gain is 10
+STEP_TAPS = (0.43, 0.79, 0.72, 1.26)
+STEP_GAIN = 10.0
+
+
+def step_raw(path, residue_mv: dict[int, float], wrong_case: int | None = None):
+    """Each case's stepped preamplifier short of the settled one by residue_mv (input-referred) at
+    every level beside the tap; wrong_case's Q reads the opposite at its first such level."""
+    m = blocks.STEP_MARGIN
+    t = np.arange(0, 2.4e-6, 0.5e-9)
+    edges = [0.7005e-6 + 0.1e-6 * k for k in range(17)]
+    data = {"time": t, "v(vdd)": np.full_like(t, VDD), "v(clk)": _clock(t, 0.7e-6, 0.1e-6, 17, high=49e-9),
+            "v(biasp)": np.full_like(t, 0.8), "v(biasn)": np.full_like(t, 0.6)}
+    for c, tap in enumerate(STEP_TAPS, 1):
+        level = np.full_like(t, 0.4)
+        q = []
+        for k in range(17):
+            lvl = (0.4, tap + m, 1.32, tap - m)[k % 4]
+            level[t >= 0.715e-6 + 0.1e-6 * k] = lvl
+            if k + 1 < 17:
+                want = int(lvl > tap)
+                if wrong_case == c and k == 9:
+                    want ^= 1
+                q.append((edges[k + 1] + 2e-9, want))
+        above = level > tap
+        r = residue_mv.get(c, 0.0) * 1e-3
+        vd_h, vd_l = STEP_GAIN * m, -STEP_GAIN * m
+        beside = np.abs(np.abs(level - tap) - m) < 1e-6
+        vd_s = np.where(beside, np.where(above, vd_h - STEP_GAIN * r, vd_l + STEP_GAIN * r),
+                        np.sign(level - tap) * 0.5)
+        data |= {f"v(s{c})": level, f"v(tap{c})": np.full_like(t, tap), f"v(qs{c})": _q(t, q)}
+        for n, vd in (("s", vd_s), ("h", np.full_like(t, vd_h)), ("l", np.full_like(t, vd_l))):
+            data[f"v(x{n}{c}.on)"] = 0.6 + vd / 2
+            data[f"v(x{n}{c}.op)"] = 0.6 - vd / 2
+    _write(path / "cmp_10m.raw", data)
+
+
+def test_step_residue_known_answer():
+    m = blocks.STEP_MARGIN
+    assert blocks.step_residue(10 * m - 10 * 2e-3, 10 * m, -10 * m, above=True) == pytest.approx(2e-3)
+    assert blocks.step_residue(-10 * m + 10 * 3e-3, 10 * m, -10 * m, above=False) == pytest.approx(3e-3)
+    with pytest.raises(MeasureError):
+        blocks.step_residue(0.0, -1.0, 1.0, above=True)
+
+
+@pytest.mark.parametrize("residues, worst", [({1: 0.8, 3: 2.5}, 2.5), ({1: 2.5, 3: 0.8}, 2.5)])
+def test_cmp_10m_worst_case(tmp_path, residues, worst):
+    step_raw(tmp_path, residues)
+    fig = blocks.cmp_10m(tmp_path)
+    assert fig["residue_mv"] == pytest.approx(worst, abs=1e-6)
+    assert fig["residue_1_mv"] == pytest.approx(residues[1], abs=1e-6)
+    assert fig["wrong"] == 0
+
+
+def test_cmp_10m_counts_a_wrong_decision(tmp_path):
+    step_raw(tmp_path, {}, wrong_case=2)
+    assert blocks.cmp_10m(tmp_path)["wrong"] == 1
+
+
+def test_cmp_10m_missing_vector_fails(tmp_path):
+    step_raw(tmp_path, {})
+    from dubcol.raw import read_raw
+    (plot,) = read_raw(tmp_path / "cmp_10m.raw")
+    data = {k: v for k, v in plot.data.items() if k != "v(xh3.on)"}
+    _write(tmp_path / "cmp_10m.raw", data)
+    with pytest.raises(RawError):
+        blocks.cmp_10m(tmp_path)
+
+
+def test_cmp_10m_truncated_raw_fails(tmp_path):
+    step_raw(tmp_path, {})
+    f = tmp_path / "cmp_10m.raw"
+    f.write_bytes(f.read_bytes()[: len(f.read_bytes()) // 3])
+    with pytest.raises(RawError):
+        blocks.cmp_10m(tmp_path)
+
+
 # ---------------------------------------------------------------- cmp
 
 # strobes as in benches/cmp.sp: CLK rises at 0.7 + 0.2 k us (k = 0..8), 50 % at +0.5 ns; the bias
