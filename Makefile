@@ -8,7 +8,7 @@ SPACE   := $(subst ,, )
 LAYOUT_PY := $(or $(PYTHON_EXE),python3)
 CORE_GDS  := build/gds/dubcol_core.gds
 
-.PHONY: typ corners mc mc-column crossings layout layout-png pex model datasheet test decks plots pytest signoff clean
+.PHONY: typ corners mc mc-column mc-column-10m crossings layout layout-png pex model datasheet test decks plots pytest signoff clean
 
 -include rtl/rtl.mk
 -include flow/flow.mk
@@ -33,9 +33,16 @@ mc-column: rtl $(CORE_GDS)
 	signoff sim $(CONFIG) column --corner $(subst $(SPACE),$(COMMA),$(CORNERS)) --samples 30 -j $(MC_JOBS) --out build/mc-column
 	$(PYTHON) -m dubcol.mcsummary build/mc-column/spec/column
 
+## mc-column-10m: the column read at 10 MS/s over 30 fixed-seed mismatch samples at ss_hot, the corner
+## with the least nominal margin at that rate (outside CI)
+MC10_CORNER ?= ss_hot
+mc-column-10m: rtl $(CORE_GDS)
+	signoff sim $(CONFIG) column_10m --corner $(MC10_CORNER) --samples 30 -j $(MC_JOBS) --out build/mc-column-10m
+	$(PYTHON) -m dubcol.mcsummary build/mc-column-10m/spec/column_10m
+
 ## crossings: each block's shortest bench, nominal, at the crossings the five corners miss (outside CI);
 ## signoff's own table of each crossing, one after the other, in build/crossings/table.md
-XING_CORNERS := ff_lv_hot ss_hv_cold sf_lv_hot fs_lv_hot ss_rlow_hot ss_rlow_cold ff_rhigh_cold
+XING_CORNERS := ff_lv_hot ss_hv_cold sf_lv_hot fs_lv_hot ss_rlow_hot ss_rlow_cold ff_rhigh_cold ff_rhigh_hot fs_lv_hot_rhigh
 XING_BENCHES := loop settle trim headroom cmp ladder cal column
 XING_JOBS    ?= 8
 crossings: rtl $(CORE_GDS)

@@ -4,6 +4,8 @@ Vref REF 0 0.4
 Vsl SL 0 0.2
 Ibias 0 IBIAS 10u
 Vcal CAL 0 0
+* 5 MS/s (RATE low), then once more at 10 MS/s
+Vrate RATE 0 0
 * trim code zero
 Vt6 TRIM6 0 0
 Vt5 TRIM5 0 0
@@ -16,7 +18,7 @@ Vwl WL 0 pwl(0 0 10n 0 11n {vdd} 260n {vdd} 261n 0)
 Vw W 0 {vdd}
 * test current into BL for the R_F measurement (0 during the transient)
 Itest 0 BL dc 0
-Xcore VDD 0 BL REF OUT OUT IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BIASP BIASN 0 dubcol_core
+Xcore VDD 0 BL REF OUT OUT IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BIASP BIASN RATE dubcol_core
 Xarr 0 BL SL WL WL WL WL WL WL WL WL WL WL WL WL WL WL WL W W W W W W W W W W W W W W W dubcol_array
 * OUT's load: the 15 comparators, idle (CLK low), on the ladder's taps, as in the top cell
 Vclk0 CLK0 0 0
@@ -40,6 +42,8 @@ xc15 VDD 0 CLK0 OUT T15 D15 BIASN dubcol_cmp_n
 .control
 set num_threads=1
 op
+let vddv = v(vdd)
+set vddv = "$&vddv"
 let d0 = v(out) - v(bl)
 alter itest dc = 20u
 op
@@ -74,5 +78,11 @@ let out = v(out)
 let rf = 0*time + $rfv
 * the row figure time_ns is printed by dubcol.post settle from settle.raw
 write settle.raw out rf
+* ---- 10 MS/s: the same steps with RATE high (settle_10m.raw; R_F as above)
+alter vrate dc = $vddv
+tran 0.05n 510n 0 0.1n
+let out = v(out)
+let rf = 0*time + $rfv
+write settle_10m.raw out rf
 .endc
 .end

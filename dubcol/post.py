@@ -215,17 +215,29 @@ SETTLE_EDGES = (10e-9, 260e-9)   # word lines 0 -> 15 on, then back (benches/set
 SETTLE_FINAL = (258e-9, 508e-9)  # the end of each window
 
 
-def settle(rundir: Path) -> dict[str, float]:
-    """Settling within 0.25 LSB after the full-scale word-line step, the worse edge."""
-    p = one_plot(rundir / "settle.raw", "transient")
-    t, vout = p.scale, p["v(out)"]
+def _settle_run(path: Path) -> tuple[np.ndarray, np.ndarray, float]:
+    p = one_plot(path, "transient")
     rf = float(np.mean(p["rf"]))
     if not (1e3 < rf < 1e5) or np.ptp(p["rf"]) > 0:
-        raise MeasureError(f"settle.raw's R_F ({rf:.4g} Ohm) is not one feedback resistance")
+        raise MeasureError(f"{path.name}'s R_F ({rf:.4g} Ohm) is not one feedback resistance")
+    return p.scale, p["out"] if "out" in p else p["v(out)"], rf
+
+
+def settle(rundir: Path) -> dict[str, float]:
+    """Settling within 0.25 LSB after the full-scale word-line step, the worse edge; and with RATE
+    high, the distance from final left at the 10 MS/s read (1 ns before the strobe), the worse edge."""
+    t, vout, rf = _settle_run(rundir / "settle.raw")
     tol = 0.25 * lsb(rf)
     rise = settling_time(t, vout, SETTLE_EDGES[0], SETTLE_FINAL[0], tol)
     fall = settling_time(t, vout, SETTLE_EDGES[1], SETTLE_FINAL[1], tol)
-    return {"time_ns": max(rise, fall) * 1e9, "rise_ns": rise * 1e9, "fall_ns": fall * 1e9}
+    t, vout, rf = _settle_run(rundir / "settle_10m.raw")
+    rise10 = settling_time(t, vout, SETTLE_EDGES[0], SETTLE_FINAL[0], tol)
+    fall10 = settling_time(t, vout, SETTLE_EDGES[1], SETTLE_FINAL[1], tol)
+    read = READ_10M.period - READ_10M.wl_delay - 1e-9
+    left = [abs(value_at(t, vout, e + read) - value_at(t, vout, f)) / lsb(rf)
+            for e, f in zip(SETTLE_EDGES, SETTLE_FINAL)]
+    return {"time_ns": max(rise, fall) * 1e9, "rise_ns": rise * 1e9, "fall_ns": fall * 1e9,
+            "time_10m_ns": max(rise10, fall10) * 1e9, "read_10m_lsb": max(left)}
 
 
 

@@ -294,6 +294,68 @@ def test_phase_margin_needs_a_crossover():
         loop_margin(f, double_injection(a, d))
 
 
+# ---------------------------------------------------------------- loop, settle and power benches
+
+def _two_pole(f, t0_db: float, fu1: float, p2: float) -> np.ndarray:
+    s = 2j * np.pi * f
+    return 10 ** (t0_db / 20) / ((1 + s / (2 * np.pi * fu1 / 10 ** (t0_db / 20))) * (1 + s / (2 * np.pi * p2)))
+
+
+@pytest.mark.parametrize("slow_rate", ["", "_10m"])
+def test_loop_margins_are_the_worse_rate(tmp_path, slow_rate):
+    f = np.logspace(1, 10, 2001)
+    data = {"frequency": f.astype(complex)}
+    for rate in ("", "_10m"):
+        p2 = 30e6 if rate == slow_rate else 300e6   # the worse rate's second pole near crossover
+        for case, fu1 in (("all", 10e6), ("none_w1", 40e6), ("none_w0", 45e6)):
+            data[f"t_{case}{rate}"] = _two_pole(f, 80.0, fu1, p2)
+    write_raw(tmp_path / "loop.raw", [_plot("AC Analysis", data, complex_=True)])
+    fig = post.loop(tmp_path)
+    worse = min(fig[f"pm_none_w1{slow_rate}_deg"], fig[f"pm_none_w0{slow_rate}_deg"])
+    assert fig["pm_none_deg"] == pytest.approx(worse)
+    assert fig["pm_all_deg"] == pytest.approx(fig[f"pm_all{slow_rate or '_5m'}_deg"])
+    assert fig["pm_none_deg"] < 65 < max(fig["pm_none_w1_deg"], fig["pm_none_w1_10m_deg"])
+    assert fig["gain_all_db"] == pytest.approx(80.0, abs=0.01)
+
+
+def _settle_plot(rf: float, tau: float) -> Plot:
+    """Word lines on at 10 ns and off at 260 ns; first-order steps with time constant tau."""
+    t = np.arange(0, 510e-9, 0.1e-9)
+    top = 0.4 + 15 * lsb(rf)
+    up = np.where(t > 10e-9, 1 - np.exp(-(t - 10e-9) / tau), 0.0)
+    down = np.where(t > 260e-9, 1 - np.exp(-(t - 260e-9) / tau), 0.0)
+    out = 0.4 + (top - 0.4) * (up - down * up[np.searchsorted(t, 260e-9)])
+    return _plot("Transient Analysis", {"time": t, "v(out)": out, "rf": np.full_like(t, rf)})
+
+
+def test_settle_at_both_rates(tmp_path):
+    rf = 5e3
+    write_raw(tmp_path / "settle.raw", [_settle_plot(rf, 20e-9)])
+    write_raw(tmp_path / "settle_10m.raw", [_settle_plot(rf, 10e-9)])
+    fig = post.settle(tmp_path)
+    assert fig["time_ns"] == pytest.approx(20 * np.log(15 / 0.25), rel=0.01)
+    assert fig["time_10m_ns"] == pytest.approx(10 * np.log(15 / 0.25), rel=0.01)
+    assert fig["read_10m_lsb"] == pytest.approx(15 * np.exp(-84 / 10), rel=0.01)
+
+
+def test_settle_needs_the_10msps_run(tmp_path):
+    write_raw(tmp_path / "settle.raw", [_settle_plot(5e3, 20e-9)])
+    with pytest.raises(RawError):
+        post.settle(tmp_path)
+
+
+@pytest.mark.parametrize("sch", [READ_5M, READ_10M])
+def test_power_and_energy_per_read(tmp_path, monkeypatch, sch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    t = np.arange(0, sch.read_strobe(12) + 2e-9, 0.5e-9)
+    data = {"time": t, "v(vdd)": np.full_like(t, VDD), "i(vdd)": np.full_like(t, -1e-3),
+            "v(done)": _steps(t, [(3.9e-6, VDD)]), "v(xtop.out)": np.full_like(t, 1.2)}
+    write_raw(tmp_path / "power.raw", [_plot("Transient Analysis", data)])
+    fig = post.power(tmp_path, sch)
+    assert fig["total_mw"] == pytest.approx(1.8, rel=1e-4)
+    assert fig["energy_pj"] == pytest.approx(1.8e-3 * sch.period * 1e12, rel=1e-4)
+
+
 # ---------------------------------------------------------------- trim benches
 
 def _trim_plot(step_mv: float, off0_mv: float = 0.0) -> Plot:
