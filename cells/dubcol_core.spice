@@ -105,10 +105,10 @@ XM5 OUT N2 VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 
 XM6 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=988 l=1 ad=286.52 as=286.52 pd=1976.58 ps=1976.58
 * Miller compensation; the nulling resistor's zero sits near the output pole. Cc is 14 x 14 um
 * at 5 MS/s (~0.4 pF: no-row margin at ff_hot with 50 % more comparator load); at 10 MS/s the
-* noise-gain floor holds the no-row margin and part A alone gives 2.4x the GBW.
-XCCA XZ OUT sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-* 9^2 + 10.7^2 = 14^2; open, its lower plate floats on XZ
-XCCB XZ YC sky130_fd_pr__cap_mim_m3_1 w=10.7 l=10.7
+* noise-gain floor holds the no-row margin and part A alone gives 4x the GBW.
+XCCA XZ OUT sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* 7^2 + 12.1^2 = 14^2; open, its lower plate floats on XZ
+XCCB XZ YC sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 * Transmission gate on the OUT side: OUT sits at 0.4 V with no row on, where the margin is least,
 * and the NMOS conducts best; on the XZ side (Vgs5, 0.8 V at ss_cold) neither device did.
 XMSC YC RATEB OUT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -121,7 +121,7 @@ XRZ N2 XZ VSS sky130_fd_pr__res_high_po w=1.41 l=34.5
 XRF1 FB RFM VSS sky130_fd_pr__res_high_po w=1.41 l=9.65
 XRF2 RFM BL VSS sky130_fd_pr__res_high_po w=1.41 l=9.65
 * C_F ~1.6 pF at 5 MS/s: closes up the Rf-with-bitline pole with no row on; adds R_F*C_F ~ 8-10 ns
-* to settling. At 10 MS/s part A alone (R_F*C_F ~3 ns): the floor moves that pole up threefold.
+* to settling. At 10 MS/s part A alone (R_F*C_F ~3 ns): the floor moves that pole up fivefold.
 XCFA FB BL sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * 16^2 + 23^2 = 28^2
 XCFB FB YF sky130_fd_pr__cap_mim_m3_1 w=23 l=23
@@ -129,10 +129,13 @@ XCFB FB YF sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 XMSF YF RATEB BL VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * NOISE-GAIN FLOOR (10 MS/s)
-* one project unit, R_F / 2: noise gain 3 with no row on, so the loop keeps its margin at 3x the GBW
-XRFL BL XFL VSS sky130_fd_pr__res_high_po w=1.41 l=9.65
-* REF side, as the calibration switch; ~0.1 kOhm at ss_hot
-XMFL XFL RATE REF VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* two project units in parallel, R_F / 4: noise gain 5 with no row on, so the loop keeps its margin
+* at 4x the GBW (R_F / 2 with 2.4x: 0.1 LSB left at the read at ss_hot)
+XRFLA BL XFL VSS sky130_fd_pr__res_high_po w=1.41 l=9.65
+XRFLB BL XFL VSS sky130_fd_pr__res_high_po w=1.41 l=9.65
+* REF side, as the calibration switch; ~50 Ohm at ss_hot, two units as drawn
+XMFLA XFL RATE REF VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMFLB XFL RATE REF VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * CALIBRATION RESISTOR
 * Rf / 9 = 556 Ohm: nine parallel pairs of the project unit (tracks Rf); noise gain ~ 9.5

@@ -33,8 +33,10 @@ PORTS = [
     ("REF", "reference in", "0.4 V bitline reference (bench)"),
     ("IBIAS", "current in", "10 uA into the core's bias (bench, at most 10 uA)"),
     ("IREF", "current in", "9.9 uA into the ladder's replica (bench, at most 10 uA)"),
-    ("CLK", "digital in", "5 MHz read clock; comparators strobe at its rising edge"),
+    ("CLK", "digital in", "read clock, 5 MHz (RATE low) or 10 MHz (RATE high); comparators strobe at its rising edge"),
     ("PG", "digital in", "power-good; low resets the logic; calibration starts after it rises"),
+    ("RATE", "digital in", "static: low 5 MS/s, high 10 MS/s (noise-gain floor in, faster compensation); "
+     "a change starts a retrim"),
     ("D1..D15", "digital out", "thermometer code, Q of each comparator, held from the strobe"),
     ("DONE", "digital out", "calibration over, code held, strobes of comparators 2..15 on"),
 ]
@@ -43,7 +45,7 @@ OPERATING = [
     ("Temperature", "0 to 85 C"),
     ("Bitline reference REF", "0.4 V"),
     ("Source lines SL (test column)", "0.2 V"),
-    ("Read rate", "5 MS/s (CLK 5 MHz)"),
+    ("Read rate", "5 MS/s (CLK 5 MHz, RATE low) or 10 MS/s (CLK 10 MHz, RATE high)"),
     ("Corners of the sign-off run", "tt 1.80 V 27 C; ss 1.62 V 0 C and 85 C; ff 1.98 V 0 C and 85 C, "
      "resistors and capacitors at their high (ss) and low (ff) corners"),
 ]
@@ -135,6 +137,14 @@ def figure(values: dict[str, list[dict[str, str]]], row: str, where: str = "tt")
     raise DatasheetError(f"values.csv has no {row} at {where}")
 
 
+def energy(values: dict[str, list[dict[str, str]]], row: str, period: float) -> str:
+    """Energy of one read at tt: the row's power times the read period."""
+    for rec in values.get(row, []):
+        if rec["where"] == "tt":
+            return f"{float(rec['value']) * 1e-3 * period * 1e12:.0f} pJ"
+    raise DatasheetError(f"values.csv has no {row} at tt")
+
+
 def side_by_side(run: Path, schematic: Path, rows: dict[str, dict]) -> str:
     """The rows that the schematic-view run holds, extracted core and schematic core per corner."""
     ext = read_values(run / "values.csv")
@@ -165,7 +175,8 @@ def build(run: Path, area: tuple[float, float] | None, source: str = "") -> str:
         "",
         "dubcol is the self-trimming read-out of one 15-row 1T1R ReRAM compute-in-memory column on "
         "SKY130: a two-stage Miller TIA holds the bitline at 0.4 V, fifteen comparators on a "
-        "res_high_po ladder give a 16-level thermometer code at 5 MS/s, and a SystemVerilog "
+        "res_high_po ladder give a 16-level thermometer code at 5 MS/s or, with RATE high, at "
+        "10 MS/s, and a SystemVerilog "
         "successive-approximation search trims the TIA's offset at power-up with the noise gain "
         "raised about tenfold.",
         "",
@@ -184,7 +195,15 @@ def build(run: Path, area: tuple[float, float] | None, source: str = "") -> str:
         "CAL opens, the code is held and DONE rises, "
         f"{figure(values, 'cal_time')} after PG at tt (row cal_time for every corner). From DONE "
         "on, each CLK rising edge strobes the 15 comparators; D1..D15 hold the code until the next "
-        "strobe and are read at the falling edge. Word lines change 30 ns after a strobe.",
+        "strobe and are read at the falling edge. Word lines change 30 ns after a strobe at 5 MS/s and "
+        "15 ns after it at 10 MS/s.",
+        "",
+        "Switching rates: set RATE and the clock together. The logic takes the new RATE through two "
+        "flip-flops and starts a retrim, so the code held is always one found at the present rate: "
+        "BUSY rises and VALID falls at the next CLK falling edge, and DONE returns within 4 us (16 "
+        "search periods of 200 ns, which the logic keeps at either clock). A change during a search "
+        "leaves a retrim pending, which starts when that search ends. Reads during a search are "
+        "refused, never wrong; the word lines must be off until DONE.",
         "",
         "## Operating conditions",
         "",
@@ -202,7 +221,9 @@ def build(run: Path, area: tuple[float, float] | None, source: str = "") -> str:
         "",
         results(run, rows),
         "",
-        f"Power at tt, full scale at 5 MS/s: {figure(values, 'power')} (row power).",
+        f"Power at tt, full scale: {figure(values, 'power')} at 5 MS/s (row power) and "
+        f"{figure(values, 'power_10msps')} at 10 MS/s (row power_10msps); the energy of one read is "
+        f"{energy(values, 'power', 200e-9)} and {energy(values, 'power_10msps', 100e-9)}.",
         "",
         "### Extracted and schematic core side by side",
         "",

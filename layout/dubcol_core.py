@@ -38,13 +38,13 @@ DEVICES = {
     "nsw": ("nfet_01v8", dict(w=4, l=0.15, **MOS)),
     "nmin": ("nfet_01v8", dict(w=0.42, l=0.15, **MOS)),
     "dac": ("nfet_01v8", dict(w=0.6, l=14.8, guard=0)),      # gate strips on both sides: units abut
-    "rarr": ("res_high_po_1p41", dict(l=9.65, nx=23, guard=0)),
+    "rarr": ("res_high_po_1p41", dict(l=9.65, nx=24, guard=0)),
     "rz": ("res_high_po_1p41", dict(l=11.5, nx=5, guard=0)),   # R_Z: three in series
     "rb": ("res_high_po_0p35", dict(l=9.75, nx=23, guard=0)),  # R_S (15) and R_B (6) in series strings
     "ccfa": ("cap_mim_m3_1", dict(w=16, l=16)),
     "ccfb": ("cap_mim_m3_1", dict(w=23, l=23)),
-    "ccca": ("cap_mim_m3_1", dict(w=9, l=9)),
-    "cccb": ("cap_mim_m3_1", dict(w=10.7, l=10.7)),
+    "ccca": ("cap_mim_m3_1", dict(w=7, l=7)),
+    "cccb": ("cap_mim_m3_1", dict(w=12.1, l=12.1)),
 }
 
 # PLACEMENT: groups of rows, each row a list of units (device, gate, source, drain) from left to right;
@@ -95,7 +95,7 @@ GROUPS = {
          ("nmin", "TRIM6", "SUMC", "N1"), ("nmin", "TRIM6B", "SUMC", "N2"), GAP, ("xm5", "N2", DN, "OUT"), GAP,
          ("rz", [(DN, DN), ("N2", "ZA"), ("ZB", "ZA"), ("ZB", "XZ"), (DN, DN)])],
         [dummy("n20", DN), NA, NB, NB, NA, dummy("n20", DN), GAP] + [("ncal", "CAL", "REF", "XC")] * 4 +
-        [GAP, ("ncal", "RATE", "REF", "XFL"), ("ncal", "RATEB", "BL", "YF"), ("nsw", "RATEB", "OUT", "YC")]]),
+        [GAP, ("ncal", "RATE", "REF", "XFL"), ("ncal", "RATE", "REF", "XFL"), ("ncal", "RATEB", "BL", "YF"), ("nsw", "RATEB", "OUT", "YC")]]),
     "E": dict(col="L", well="p", rows=[
         [dummy("n20", DN), ("n20", "IBIAS", DN, "IBIAS"), ("n20", "IBIAS", DN, "VBP"), ("n10", "IBIAS", DN, "VBPR"),
          ("n10", "IBIAS", DN, "DR"), ("n4", "IBIAS", DN, "BIASP"), dummy("n20", DN), GAP, ("n2l4", "BIASN", DN, "BIASN"),
@@ -106,7 +106,7 @@ GROUPS = {
     # right column, below the capacitors
     "R": dict(col="R", well="p", rows=[[
         ("rarr", [(DN, DN)] + [p for k in range(1, 5) for p in (("BL", f"RC{k}"), ("XC", f"RC{k}"))] +
-         [("FB", "RFM"), ("BL", "RFM"), ("BL", "XFL")] +
+         [("BL", "XFL"), ("FB", "RFM"), ("BL", "RFM"), ("BL", "XFL")] +
          [p for k in range(5, 10) for p in (("BL", f"RC{k}"), ("XC", f"RC{k}"))] + [(DN, DN)])]]),
     "D": dict(col="R", well="p", rows=[[("dac",)]]),
     "H": dict(col="R", well="p", rows=[
