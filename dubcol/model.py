@@ -15,7 +15,7 @@ from dubcol import searchdeck
 from dubcol.blocks import read_q, search_offset
 from dubcol.measures import MeasureError, crossings, settling_time, value_at
 from dubcol.raw import Plot, RawError, read_raw
-from dubcol.schedule import EDGE, PG_RISE, RAMP, CLK_DELAY, Schedule
+from dubcol.schedule import EDGE, PG_RISE, RAMP, CLK_DELAY, READ_5M, READ_10M, Schedule
 from dubcol.vectors import R_ON, ROWS, V_REF, V_SL, lsb, read_order, thermometer
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,7 +26,6 @@ IREF = 9.9e-6
 I_RF = 20e-6            # R_F probe, as the column's
 I_FULL = 150e-6         # full-scale cell current: loop gain over the whole swing
 P_TYPES = 7             # comparators 1..7 are P type
-PERIOD = 200e-9
 
 
 class ModelError(MeasureError):
@@ -158,11 +157,13 @@ class Core:
     trim_fit_mv: float      # largest misfit of the cell sums over the 62 codes
     trim_tc: float          # relative change of the trim's worth, 1/K
     trim_dnl_steps: float   # largest step between adjacent codes less one unit, in units
+    ng_floor: float | None = None   # noise gain the floor adds at RATE high, no row on
 
 
 CORE_FIGURES = ["off0", "bl0", "i_row1", "i_row0", "rf_out", "rf_bl", "fs_out", "fs_bl", "cal0",
                 "cal16", "open16", "half_pos", "half_neg", "pol_zero", "reach_cold", "reach_hot",
                 "reach_mid"]
+FLOOR_FIGURES = ["fast0", "fast16"]
 
 
 def op_echo(values: dict[str, str]) -> list[str]:
@@ -173,7 +174,8 @@ def op_echo(values: dict[str, str]) -> list[str]:
     return lines
 
 
-def core_deck(corner: Corner) -> Path:
+def core_deck(corner: Corner, fast: bool = False) -> Path:
+    """fast: also the trim's worth at RATE high (the noise-gain floor), CAL open."""
     wl = " ".join(["WL"] * ROWS)
     w = " ".join(["W"] * ROWS)
     on = " ".join(["WLON"] * ROWS)
@@ -188,12 +190,13 @@ def core_deck(corner: Corner) -> Path:
         "Vcode CODE 0 0",
         "Vpol POL 0 0",
         "Vhalf TRIM0 0 0",
+        "Vrate RATE 0 0",
         *trim_decoder(),
         "Vwl WL 0 0",
         "Vw W 0 {vdd}",
         "* test current drawn from BL, as a cell's",
         "Itest BL 0 0",
-        f"Xcore VDD 0 BL REF OUT OUT IBIAS CAL {TRIM_PORTS} BIASP BIASN 0 dubcol_core",
+        f"Xcore VDD 0 BL REF OUT OUT IBIAS CAL {TRIM_PORTS} BIASP BIASN RATE dubcol_core",
         f"Xarr 0 BL SL {wl} {w} dubcol_array",
         "* ACCESS DEVICES: two more columns, bitline held at REF, every row on",
         "Vwlon WLON 0 {vdd}",
@@ -220,6 +223,7 @@ def core_deck(corner: Corner) -> Path:
         *op_echo({"cal16": "v(out) - v(ref)"}),
         "alter vcal dc = 0",
         *op_echo({"open16": "v(out) - v(ref)"}),
+        *(floor_ops() if fast else []),
         "alter vcode dc = 0",
         "* half units, in each polarity",
         "alter vhalf dc = {vdd}",
@@ -243,6 +247,29 @@ def core_deck(corner: Corner) -> Path:
     path = corner.rundir / "core.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def floor_ops() -> list[str]:
+    """Code 16 and code 0 at RATE high, CAL open (from code 16): the trim's worth against
+    RATE low is the noise gain with the floor."""
+    return ["* noise-gain floor: trim worth at RATE high against RATE low, CAL open",
+            "alter vrate dc = {vdd}",
+            *op_echo({"fast16": "v(out) - v(ref)"}),
+            "alter vcode dc = 0",
+            *op_echo({"fast0": "v(out) - v(ref)"}),
+            "alter vrate dc = 0"]
+
+
+def gain_ratio(on16: float, on0: float, open16: float, off0: float, what: str) -> float:
+    """Noise gain against the one with CAL open and RATE low (~1): the worth of code 16 in a
+    state over its worth there."""
+    open_worth = open16 - off0
+    if open_worth == 0:
+        raise ModelError("code 16 does not move the output")
+    ratio = (on16 - on0) / open_worth
+    if not ratio > 1.0:
+        raise ModelError(f"{what}: the noise gain reads {ratio:.4g}, not above the open one")
+    return ratio
 
 
 def reach_echo(name: str, temp: float) -> list[str]:
@@ -280,9 +307,9 @@ def trim_dnl(offset: np.ndarray) -> float:
     return float(np.max(np.abs(steps / unit - 1.0)))
 
 
-def measure_core(corner: Corner) -> Core:
-    deck = core_deck(corner)
-    f = figures(ngspice(deck, corner), CORE_FIGURES, deck.name)
+def measure_core(corner: Corner, fast: bool = False) -> Core:
+    deck = core_deck(corner, fast)
+    f = figures(ngspice(deck, corner), CORE_FIGURES + (FLOOR_FIGURES if fast else []), deck.name)
     rf = ((f["rf_out"] - f["rf_bl"]) - (f["off0"] - f["bl0"])) / I_RF
     if not (1e3 < rf < 1e5):
         raise ModelError(f"R_F reads {rf:.4g} Ohm")
@@ -291,10 +318,7 @@ def measure_core(corner: Corner) -> Core:
     gain = -(f["fs_out"] - f["off0"]) / (f["fs_bl"] - f["bl0"])
     if gain <= 0:
         raise ModelError(f"open-loop gain reads {gain:.4g}: the loop is not negative")
-    open_worth = f["open16"] - f["off0"]
-    if open_worth == 0:
-        raise ModelError("code 16 does not move the output")
-    ng_cal = (f["cal16"] - f["cal0"]) / open_worth
+    ng_cal = gain_ratio(f["cal16"], f["cal0"], f["open16"], f["off0"], "CAL closed")
     for name in ("i_row1", "i_row0"):
         if f[name] <= 0:
             raise ModelError(f"{name} is {f[name]:.4g} A: the row does not conduct")
@@ -307,7 +331,9 @@ def measure_core(corner: Corner) -> Core:
         r_row0_ohm=(V_REF - V_SL) / f["i_row0"],
         trim_pos_mv=[x * 1e3 for x in pos] + [(f["half_pos"] - f["off0"]) * 1e3],
         trim_neg_mv=[x * 1e3 for x in neg] + [(f["half_neg"] - f["pol_zero"]) * 1e3],
-        trim_fit_mv=misfit * 1e3, trim_tc=tc, trim_dnl_steps=trim_dnl(sweep["offset"]))
+        trim_fit_mv=misfit * 1e3, trim_tc=tc, trim_dnl_steps=trim_dnl(sweep["offset"]),
+        ng_floor=(gain_ratio(f["fast16"], f["fast0"], f["open16"], f["off0"], "RATE high") - 1.0
+                  if fast else None))
 
 
 # ---------------------------------------------------------------- ladder and settling
@@ -318,11 +344,20 @@ class Load:
     tau_ns: float           # first-order time constant at noise gain ng_tau, true at the read
     ng_tau: float
     settle_ns: float        # to 0.25 LSB, the worse edge
+    # RATE high: the same, fitted at the read of READ_10M; settling of the rising edge alone
+    tau10_ns: float | None = None
+    ng_tau10: float | None = None
+    settle10_rise_ns: float | None = None
 
 
 SETTLE_EDGES = (10e-9, 410e-9)      # word lines 0 -> 15 on, then back
 SETTLE_END = (408e-9, 608e-9)
-READ_AFTER = Schedule(PERIOD).level_sample(1) - Schedule(PERIOD).vector_start(1)
+SETTLE10_END = 208e-9               # RATE high: the rising edge alone, before the lines fall
+
+
+def read_after(sch: Schedule) -> float:
+    """From a vector's word lines to the level read before its strobe."""
+    return sch.level_sample(1) - sch.vector_start(1)
 
 
 def comparator_row(clock: str, taps: list[str]) -> list[str]:
@@ -333,7 +368,8 @@ def comparator_row(clock: str, taps: list[str]) -> list[str]:
     return lines
 
 
-def load_deck(corner: Corner) -> Path:
+def load_deck(corner: Corner, fast: bool = False) -> Path:
+    """fast: a second transient with RATE high, to SETTLE10_END."""
     taps = [f"T{k}" for k in range(1, ROWS + 1)]
     lines = deck_head("ladder taps and settling with the comparators as load", corner,
                       ["dubcol_array", "dubcol_ladder", "dubcol_cmp_p", "dubcol_cmp_n"]) + [
@@ -348,7 +384,8 @@ def load_deck(corner: Corner) -> Path:
         f"Vwl WL 0 pwl(0 0 {SETTLE_EDGES[0] * 1e9:g}n 0 {(SETTLE_EDGES[0] + EDGE) * 1e9:g}n {{vdd}} "
         f"{SETTLE_EDGES[1] * 1e9:g}n {{vdd}} {(SETTLE_EDGES[1] + EDGE) * 1e9:g}n 0)",
         "Vw W 0 {vdd}",
-        f"Xcore VDD 0 BL REF OUT OUT IBIAS CAL {TRIM_PORTS} BIASP BIASN 0 dubcol_core",
+        "Vrate RATE 0 0",
+        f"Xcore VDD 0 BL REF OUT OUT IBIAS CAL {TRIM_PORTS} BIASP BIASN RATE dubcol_core",
         f"Xarr 0 BL SL {' '.join(['WL'] * ROWS)} {' '.join(['W'] * ROWS)} dubcol_array",
         "* the ladder as in the top cell; the comparators idle (CLK low)",
         f"xlad VDD 0 REF IREF BIASN {' '.join(taps)} T15 dubcol_ladder",
@@ -361,6 +398,10 @@ def load_deck(corner: Corner) -> Path:
         *[f"echo \"tap{k} = $&tap{k}\"" for k in range(1, ROWS + 1)],
         f"tran 0.05n {SETTLE_END[1] * 1e9 + 2:g}n 0 0.2n",
         "write load.raw v(out)",
+        *(["* the same word lines at RATE high: the rising edge",
+           "alter vrate dc = {vdd}",
+           f"tran 0.05n {SETTLE10_END * 1e9 + 2:g}n 0 0.2n",
+           "write load_10m.raw v(out)"] if fast else []),
         ".endc",
         ".end",
     ]
@@ -371,21 +412,36 @@ def load_deck(corner: Corner) -> Path:
 
 def read_tau(t: np.ndarray, v: np.ndarray, edge: float, end: float, after: float) -> float:
     """The first-order time constant that leaves the same error as v at `after` past the edge:
-    after / ln(step / error). The output must have settled by `end`."""
+    after / ln(step / error). The output must have settled by `end`.
+
+    An exponential never overshoots. If v is past its final value at the read, the constant is
+    the one that leaves that error where v first came as close from the start's side: the model
+    is then settled at the read, rather than as far short of it as v is past it."""
     final = value_at(t, v, end)
     if abs(final - value_at(t, v, end - 5e-9)) > 0.1e-3:
         raise ModelError("the output still moves at the end of the settling window")
-    step = abs(final - value_at(t, v, edge))
-    error = abs(value_at(t, v, edge + after) - final)
+    start = value_at(t, v, edge)
+    step = abs(final - start)
     if step < 0.1:
         raise ModelError(f"the step is only {step * 1e3:.3g} mV")
-    if error >= step:
+    sign = 1.0 if final > start else -1.0
+    short = (final - value_at(t, v, edge + after)) * sign      # < 0: past final
+    if short >= step:
         raise ModelError("the output has not left its start at the read instant")
-    return after / math.log(step / max(error, 1e-9))
+    error = max(abs(short), 1e-9)
+    if short >= 0:
+        return after / math.log(step / error)
+    sel = (t >= edge) & (t <= edge + after)
+    ts, gap = t[sel], (final - v[sel]) * sign
+    k = int(np.nonzero(gap <= error)[0][0])
+    if k == 0:
+        raise ModelError("the output is past its final value at the edge")
+    t_x = ts[k - 1] + (ts[k] - ts[k - 1]) * (gap[k - 1] - error) / (gap[k - 1] - gap[k])
+    return (t_x - edge) / math.log(step / error)
 
 
-def measure_load(corner: Corner, core: Core) -> Load:
-    deck = load_deck(corner)
+def measure_load(corner: Corner, core: Core, fast: bool = False) -> Load:
+    deck = load_deck(corner, fast)
     text = ngspice(deck, corner)
     f = figures(text, [f"tap{k}" for k in range(1, ROWS + 1)], deck.name)
     taps = [f[f"tap{k}"] * 1e3 for k in range(1, ROWS + 1)]
@@ -396,9 +452,18 @@ def measure_load(corner: Corner, core: Core) -> Load:
     tol = 0.25 * lsb(core.rf_ohm)
     settle = max(settling_time(t, vout, edge, end, tol) for edge, end in zip(SETTLE_EDGES, SETTLE_END))
     # the rising edge ends at full scale, the largest noise gain: the model scales tau from there
-    tau = read_tau(t, vout, SETTLE_EDGES[0], SETTLE_END[0], READ_AFTER)
+    tau = read_tau(t, vout, SETTLE_EDGES[0], SETTLE_END[0], read_after(READ_5M))
     ng_full = 1.0 + core.rf_ohm * ROWS / (R_ON + core.r_access_ohm)
-    return Load(taps, tau * 1e9, ng_full, settle * 1e9)
+    load = Load(taps, tau * 1e9, ng_full, settle * 1e9)
+    if fast:
+        if core.ng_floor is None:
+            raise ModelError("no noise-gain floor for the settling at RATE high")
+        (plot,) = read_raw(corner.rundir / "load_10m.raw")
+        t, vout = plot.scale, plot["v(out)"]
+        load.tau10_ns = read_tau(t, vout, SETTLE_EDGES[0], SETTLE10_END, read_after(READ_10M)) * 1e9
+        load.ng_tau10 = ng_full + core.ng_floor
+        load.settle10_rise_ns = settling_time(t, vout, SETTLE_EDGES[0], SETTLE10_END, tol) * 1e9
+    return load
 
 
 # ---------------------------------------------------------------- comparator offsets
@@ -515,14 +580,20 @@ def vector_sources(sch: Schedule) -> list[str]:
     return lines
 
 
-def reference_deck(corner: Corner, vvp: Path, tap1_mv: float) -> Path:
-    sch = Schedule(PERIOD)
+def tag(sch: Schedule) -> str:
+    """File name tag of a schedule's runs: none at 5 MS/s, _10m at 10 MS/s."""
+    return "_10m" if sch.rate else ""
+
+
+def reference_deck(corner: Corner, vvp: Path, tap1_mv: float, sch: Schedule = READ_5M) -> Path:
+    p = sch.period
     wl = " ".join(f"wl{i}" for i in range(1, ROWS + 1))
     w = " ".join(f"w{i}" for i in range(1, ROWS + 1))
     trims = " ".join(f"trim{b}" for b in range(6, -1, -1))
     trims_d = " ".join(f"trim{b}_d" for b in range(6, -1, -1))
     trims_l = " ".join(f"trim{b}_l" for b in range(6, -1, -1))
-    lines = deck_head("transistor reference: calibration, then the 31 vectors", corner,
+    lines = deck_head(f"transistor reference: calibration, then the 31 vectors at "
+                      f"{1e-6 / p:g} MS/s", corner,
                       ["dubcol_array", "dubcol_refmux", "dubcol_cmp_p", "dubcol_io"]) + [
         "* The top cell less the ladder and comparators 2..15, which do not set V(OUT): the core,",
         "* comparator 1 behind the reference switch, the digital interface and the logic. T1 is",
@@ -554,24 +625,25 @@ def reference_deck(corner: Corner, vvp: Path, tap1_mv: float) -> Path:
         f"Vsl sl 0 pwl(0 0 {RAMP * 1e9:g}n 0.2)",
         f"Vt1 t1 0 pwl(0 0 {RAMP * 1e9:g}n {V_REF + tap1_mv * 1e-3:.6f})",
         "Vclk clk_drv 0 pulse(0 {vdd} "
-        f"{CLK_DELAY * 1e9:g}n {EDGE * 1e9:g}n {EDGE * 1e9:g}n {(PERIOD / 2 - EDGE) * 1e9:g}n "
-        f"{PERIOD * 1e9:g}n)",
+        f"{CLK_DELAY * 1e9:g}n {EDGE * 1e9:g}n {EDGE * 1e9:g}n {(p / 2 - EDGE) * 1e9:g}n "
+        f"{p * 1e9:g}n)",
         "Rclk clk_drv clk 1000",
         f"Vpg pg_drv 0 pwl(0 0 {PG_RISE * 1e9:g}n 0 {(PG_RISE + EDGE) * 1e9:g}n {{vdd}})",
         "Rpg pg_drv pg 1000",
         *vector_sources(sch),
         f"xarr 0 bl sl {wl} {w} dubcol_array",
-        "Vrate rate 0 0",
+        f"Vrate rate 0 pwl(0 0 {RAMP * 1e9:g}n {{vdd * {sch.rate}}})",
         "xref vdd 0 bl ref t1 clk pg rate d1 done reference",
         ".control",
         "set num_threads=1",
         "save v(xref.out) v(done) " + " ".join(f"v(xref.trim{b})" for b in range(7)),
         f"tran 0.5n {(sch.read_strobe(len(read_order()) - 1) + 2e-9) * 1e9:.1f}n 0 5n",
-        "write reference.raw v(xref.out) v(done) " + " ".join(f"v(xref.trim{b})" for b in range(7)),
+        f"write reference{tag(sch)}.raw v(xref.out) v(done) "
+        + " ".join(f"v(xref.trim{b})" for b in range(7)),
         ".endc",
         ".end",
     ]
-    path = corner.rundir / "reference.sp"
+    path = corner.rundir / f"reference{tag(sch)}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -593,21 +665,25 @@ def trim_bits(t: np.ndarray, plot: Plot, tq: float, vdd: float, prefix: str) -> 
     return bits
 
 
-def measure_reference(corner: Corner, tap1_mv: float) -> Reference:
-    vvp = compile_cal(corner)
-    deck = reference_deck(corner, vvp, tap1_mv)
+def measure_reference(corner: Corner, tap1_mv: float, sch: Schedule = READ_5M,
+                      vvp: Path | None = None) -> Reference:
+    deck = reference_deck(corner, vvp or compile_cal(corner), tap1_mv, sch)
     ngspice(deck, corner)
-    (plot,) = read_raw(corner.rundir / "reference.raw")
+    (plot,) = read_raw(corner.rundir / f"reference{tag(sch)}.raw")
+    return read_reference(plot, sch, corner.vdd)
+
+
+def read_reference(plot: Plot, sch: Schedule, vdd: float) -> Reference:
+    """DONE, the level before each read strobe and the trim code at the first read."""
     t = plot.scale
-    sch = Schedule(PERIOD)
-    done = crossings(t, plot["v(done)"], corner.vdd / 2, rising=True, after=PG_RISE)
+    done = crossings(t, plot["v(done)"], vdd / 2, rising=True, after=PG_RISE)
     if len(done) == 0:
         raise ModelError("the reference never raised DONE")
     if done[0] > sch.done_latest:
         raise ModelError(f"the reference's DONE rose at {done[0] * 1e6:.3f} us, after "
                          f"{sch.done_latest * 1e6:.3f} us")
     levels = [value_at(t, plot["v(xref.out)"], sch.level_sample(k)) for k in range(len(read_order()))]
-    return Reference(levels, trim_bits(t, plot, sch.read_strobe(0), corner.vdd, "xref."),
+    return Reference(levels, trim_bits(t, plot, sch.read_strobe(0), vdd, "xref."),
                      float(done[0]) * 1e9)
 
 
@@ -673,6 +749,9 @@ class Parameters:
             "CMP_OS_MV": sv_list(self.cmp.offsets_mv),
             "CMP1_CAL_OS_MV": sv_real(self.cmp.cal_mv),
         }
+        if c.ng_floor is not None and ld.tau10_ns is not None:
+            items.update({"NG_FLOOR": sv_real(c.ng_floor), "TAU10_NS": sv_real(ld.tau10_ns),
+                          "NG_TAU10": sv_real(ld.ng_tau10)})
         items.update({k: sv_real(v) for k, v in self.sigma.items()})
         return ", ".join(f".{k}({v})" for k, v in items.items())
 
@@ -681,6 +760,9 @@ class Parameters:
         out = {"rf_ohm": c.rf_ohm, "gain_db": 20 * math.log10(c.gain), "vos_mv": c.vos_mv,
                "tau_ns": ld.tau_ns, "ng_tau": ld.ng_tau, "settle_ns": ld.settle_ns,
                "ng_cal": c.ng_cal, "r_access_ohm": c.r_access_ohm, "r_row0_kohm": c.r_row0_ohm / 1e3}
+        if c.ng_floor is not None and ld.tau10_ns is not None:
+            out.update({"ng_floor": c.ng_floor, "tau10_ns": ld.tau10_ns, "ng_tau10": ld.ng_tau10,
+                        "settle10_rise_ns": ld.settle10_rise_ns})
         out.update(dac_printed(c))
         for k in range(ROWS):
             out[f"tap{k + 1}_mv"] = ld.taps_mv[k]
@@ -694,9 +776,8 @@ class Parameters:
         return {k.lower(): v for k, v in self.sigma.items()}
 
 
-def write_events(path: Path) -> None:
+def write_events(path: Path, sch: Schedule = READ_5M) -> None:
     """The vectors of the column bench, in its order and at its times (dubcol.schedule)."""
-    sch = Schedule(PERIOD)
     events = []
     vecs = read_order()
     for k, v in enumerate(vecs):
@@ -785,9 +866,16 @@ def parse_model_log(text: str, count: int) -> ModelRun:
     return ModelRun([levels[k] for k in range(count)], [codes[k] for k in range(count)], trim, done)
 
 
-def run_model(corner: Corner, params: Parameters) -> ModelRun:
-    vvp = compile_model(corner.rundir, params, "model/tb_model.sv", "tb_model")
-    text = run_tool(["vvp", "-n", str(vvp)], corner.rundir, corner.rundir / "model.log")
+def run_model(corner: Corner, params: Parameters, sch: Schedule = READ_5M,
+              vvp: Path | None = None) -> ModelRun:
+    """The model bench on a schedule: its period and RATE, its events (one compiled bench
+    serves both rates)."""
+    vvp = vvp or compile_model(corner.rundir, params, "model/tb_model.sv", "tb_model")
+    events = corner.rundir / f"events{tag(sch)}.txt"
+    write_events(events, sch)
+    args = [f"+events={events}", f"+period_ns={sch.period * 1e9:g}", f"+rate={sch.rate}"]
+    text = run_tool(["vvp", "-n", str(vvp)] + args, corner.rundir,
+                    corner.rundir / f"model{tag(sch)}.log")
     return parse_model_log(text, len(read_order()))
 
 
@@ -811,29 +899,46 @@ def codes_wrong(codes: list[str]) -> int:
     return wrong
 
 
-def block_parameters(corner: Corner) -> Parameters:
-    core = measure_core(corner)
-    load = measure_load(corner, core)
+def block_parameters(corner: Corner, fast: bool = False) -> Parameters:
+    """fast: the parameters of RATE high too (the model bench; Monte Carlo reads at 5 MS/s)."""
+    core = measure_core(corner, fast)
+    load = measure_load(corner, core, fast)
     cmp = measure_comparators(corner, load)
     return Parameters(core, load, cmp, corner.temp)
 
 
-def main_model() -> dict[str, float]:
-    corner = Corner.from_env()
-    params = block_parameters(corner)
-    ref = measure_reference(corner, params.load.taps_mv[0])
-    run = run_model(corner, params)
+def compare(run: ModelRun, ref: Reference, sch: Schedule) -> tuple[float, int]:
+    """Print the model's levels and codes beside the transistors'; the agreement."""
     error, worst = agreement(run.levels, ref.levels)
-    vecs = read_order()
+    print(f"{1e-6 / sch.period:g} MS/s (RATE {sch.rate})")
     print(f"{'vector':>7} {'model V':>10} {'transistors V':>14} {'diff mV':>8}  model code")
-    for k, v in enumerate(vecs):
+    for k, v in enumerate(read_order()):
         print(f"{v.name:>7} {run.levels[k]:10.5f} {ref.levels[k]:14.5f} "
               f"{(run.levels[k] - ref.levels[k]) * 1e3:8.3f}  {run.codes[k]}")
     print(f"trim code TRIM6..TRIM0: model {run.trim}, transistors {ref.trim}")
+    return error, worst
+
+
+def main_model() -> dict[str, float]:
+    corner = Corner.from_env()
+    params = block_parameters(corner, fast=True)
+    cal = compile_cal(corner)
+    vvp = compile_model(corner.rundir, params, "model/tb_model.sv", "tb_model")
+    tap1 = params.load.taps_mv[0]
+    ref = measure_reference(corner, tap1, READ_5M, cal)
+    run = run_model(corner, params, READ_5M, vvp)
+    error, worst = compare(run, ref, READ_5M)
+    ref10 = measure_reference(corner, tap1, READ_10M, cal)
+    run10 = run_model(corner, params, READ_10M, vvp)
+    error10, worst10 = compare(run10, ref10, READ_10M)
     out = {"error_mv": error * 1e3, "error_vector": float(worst),
            "trim_match": float(run.trim == ref.trim),
            "model_codes_wrong": float(codes_wrong(run.codes)),
-           "model_done_us": run.done_ns * 1e-3, "ref_done_us": ref.done_ns * 1e-3}
+           "model_done_us": run.done_ns * 1e-3, "ref_done_us": ref.done_ns * 1e-3,
+           "error_10m_mv": error10 * 1e3, "error_10m_vector": float(worst10),
+           "trim_match_10m": float(run10.trim == ref10.trim),
+           "codes_wrong_10m": float(codes_wrong(run10.codes)),
+           "model_done_10m_us": run10.done_ns * 1e-3, "ref_done_10m_us": ref10.done_ns * 1e-3}
     out.update(params.printed())
     return out
 

@@ -1,17 +1,21 @@
 // Bench of the column model: power-up, calibration, then the vectors of an event file.
+// Plusargs: +period_ns=P (default 200), +rate=R (default 0), +events=FILE (default DUBCOL_EVENTS).
 
 `timescale 1ps / 1ps
 
 module tb_model;
 
-  localparam real PERIOD_NS = 200.0;    // 5 MHz read clock
   localparam real CLK_DELAY_NS = 50.0;  // first rising edge
   localparam real PG_NS = 1000.0;       // power-good rises
+
+  real         period_ns = 200.0;      // 5 MHz read clock
+  string       events = `DUBCOL_EVENTS;
+  integer      rate_arg;
 
   logic        clk = 1'b0;
   logic        pg;
   logic        retrim = 1'b0;
-  logic        rate = 1'b0;     // 5 MS/s
+  logic        rate = 1'b0;     // 5 MS/s unless +rate=1
   logic [14:0] wl = '0;
   logic [14:0] w = '0;
   wire  [14:0] d;
@@ -29,9 +33,9 @@ module tb_model;
     #(CLK_DELAY_NS * 1000.0);
     forever begin
       clk = 1'b1;
-      #(PERIOD_NS * 500.0);
+      #(period_ns * 500.0);
       clk = 1'b0;
-      #(PERIOD_NS * 500.0);
+      #(period_ns * 500.0);
     end
   end
 
@@ -50,8 +54,15 @@ module tb_model;
   logic [14:0] lines, weights;
 
   initial begin
-    file = $fopen(`DUBCOL_EVENTS, "r");
-    if (file == 0) $fatal(1, "no event file %s", `DUBCOL_EVENTS);
+    if ($value$plusargs("period_ns=%f", period_ns) && !(period_ns > 0.0))
+      $fatal(1, "period_ns must be positive");
+    if ($value$plusargs("rate=%d", rate_arg)) begin
+      if (rate_arg != 0 && rate_arg != 1) $fatal(1, "rate must be 0 or 1");
+      rate = rate_arg[0];
+    end
+    void'($value$plusargs("events=%s", events));
+    file = $fopen(events, "r");
+    if (file == 0) $fatal(1, "no event file %s", events);
     forever begin
       got = $fscanf(file, "%d %s", t_ps, kind);
       if (got != 2) $fatal(1, "event file: unreadable line or no end event");
