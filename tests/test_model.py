@@ -2,6 +2,7 @@
 known answers, and the model itself in Icarus on a small case."""
 from __future__ import annotations
 
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -12,6 +13,7 @@ import pytest
 from dubcol import model, model_mc
 from dubcol.model import ModelError
 from dubcol.raw import Plot, read_raw, write_raw
+from dubcol.schedule import READ_5M, READ_10M
 from dubcol.vectors import ROWS, read_order, thermometer
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -88,6 +90,25 @@ def test_trim_dnl_refuses_a_flat_sweep():
         model.trim_dnl(np.zeros(63))
 
 
+# ---------------------------------------------------------------- noise gains
+
+def test_gain_ratio_known_answer():
+    # offset 0.1 mV, code 16 worth 14 mV open: noise gain 2.92 with the floor
+    off0, open16 = 0.1e-3, 14.1e-3
+    on0, on16 = 2.92 * 0.1e-3, 2.92 * 14.1e-3
+    assert model.gain_ratio(on16, on0, open16, off0, "x") == pytest.approx(2.92)
+
+
+@pytest.mark.parametrize("on16, on0, open16, off0", [
+    (3e-3, 1e-3, 1e-3, 1e-3),      # code 16 does not move the output open
+    (1e-3, 1e-3, 2e-3, 0.0),       # nor in the state: no gain at all
+    (-4e-3, 0.0, 2e-3, 0.0),       # inverted
+])
+def test_gain_ratio_refuses_a_dead_or_inverted_state(on16, on0, open16, off0):
+    with pytest.raises(ModelError):
+        model.gain_ratio(on16, on0, open16, off0, "x")
+
+
 # ---------------------------------------------------------------- settling tail
 
 def _step(tau, t_edge=10e-9, t_end=208e-9, delay=20e-9, size=0.75, ring=0.0):
@@ -110,6 +131,36 @@ def test_read_tau_of_a_delayed_step_and_a_falling_one():
     assert model.read_tau(t, v, 10e-9, 408e-9, 169e-9) == pytest.approx(20e-9 * 169 / 149, rel=1e-3)
     assert model.read_tau(t, 2 * 0.4 - v, 10e-9, 408e-9, 169e-9) == pytest.approx(
         20e-9 * 169 / 149, rel=1e-3)
+
+
+def test_read_windows_of_both_rates():
+    # word lines 30 ns after a strobe, level 1 ns before the next: 169 ns; at 10 MS/s 15 ns, 84 ns
+    assert model.read_after(READ_5M) == pytest.approx(169e-9)
+    assert model.read_after(READ_10M) == pytest.approx(84e-9)
+
+
+def test_read_tau_in_the_window_of_10_ms():
+    t, v = _step(8e-9, delay=0.0, t_end=model.SETTLE10_END)
+    assert model.read_tau(t, v, 10e-9, model.SETTLE10_END, model.read_after(READ_10M)) == \
+        pytest.approx(8e-9, rel=1e-3)
+
+
+def test_read_tau_of_a_step_past_its_final_value_at_the_read():
+    """A 0.75 V step settling with 8 ns and an overshoot of 1 mV held over the read (gone by the
+    end): the constant leaves that 1 mV where the output first came within 1 mV, not at the
+    read."""
+    tau, size, over, after = 8e-9, 0.75, 1e-3, 84e-9
+    t = np.linspace(0, 210e-9, 42001)
+    x = np.clip(t - 10e-9, 0, None)
+    hold = np.where(x < 120e-9, 1.0, np.exp(-(x - 120e-9) / 5e-9))
+    gap = size * np.exp(-x / tau) - over * (1 - np.exp(-x / tau)) * hold
+    for v, sign in ((0.4 + size - gap, 1), (0.4 - size + gap, -1)):
+        error = over * (1 - np.exp(-after / tau)) - size * np.exp(-after / tau)
+        # first within `error` short of final: size e^(-x/tau) - over (1 - e^(-x/tau)) = error
+        t_x = -tau * np.log((error + over) / (size + over))
+        got = model.read_tau(t, v, 10e-9, 208e-9, after)
+        assert got == pytest.approx(t_x / np.log(size / error), rel=1e-3), sign
+        assert got < after / np.log(size / error)     # faster than the magnitude alone
 
 
 def test_read_tau_refuses_a_step_that_has_not_settled():
@@ -235,6 +286,112 @@ def test_events_follow_the_schedule(tmp_path):
     assert int(v1[0]) == 4_280_000 and v1[2:] == ["7fff", "7fff"]
 
 
+def test_events_at_10_ms(tmp_path):
+    path = tmp_path / "events.txt"
+    model.write_events(path, READ_10M)
+    rows = [line.split() for line in path.read_text().splitlines()]
+    # the first read strobe is at 4.25 us too; vector 1 starts 15 ns after it, levels 1 ns before
+    # each strobe, 100 ns apart
+    v1 = [r for r in rows if r[1] == "V"][1]
+    assert int(v1[0]) == 4_265_000
+    levels = [int(r[0]) for r in rows if r[1] == "L"]
+    assert levels[:3] == [4_249_000, 4_349_000, 4_449_000]
+    assert len(levels) == len(read_order())
+
+
+# ---------------------------------------------------------------- transistor reference
+
+def _reference_plot(sch, done_at=3.9e-6, trim="0000001", vdd=1.8, mid_bit=None):
+    """V(OUT) stepping to 0.4 + 10 mV k one period before read k; DONE and TRIM from done_at."""
+    n = len(read_order())
+    t = np.linspace(0, sch.read_strobe(n - 1) + 2e-9, 400001)
+    out = np.full_like(t, 0.4)
+    for k in range(n):
+        out[t >= sch.read_strobe(k) - sch.period / 2] = 0.4 + 0.01 * k
+    data = {"time": t, "v(xref.out)": out, "v(done)": np.where(t > done_at, vdd, 0.0)}
+    for b in range(7):
+        level = vdd if trim[6 - b] == "1" else 0.0
+        data[f"v(xref.trim{b})"] = np.where(t > done_at, vdd / 2 if b == mid_bit else level, 0.0)
+    plot = Plot("synthetic", "Transient Analysis", False, list(data))
+    plot.data = {k: np.asarray(v, dtype=float) for k, v in data.items()}
+    return plot
+
+
+@pytest.mark.parametrize("sch", [READ_5M, READ_10M])
+def test_read_reference_known_answer(sch):
+    ref = model.read_reference(_reference_plot(sch, trim="1000101"), sch, 1.8)
+    assert ref.levels == pytest.approx([0.4 + 0.01 * k for k in range(len(read_order()))])
+    assert ref.trim == "1000101"
+    assert ref.done_ns == pytest.approx(3900.0, abs=0.1)
+
+
+@pytest.mark.parametrize("damage", ["late", "never", "mid"])
+def test_read_reference_refuses_late_done_and_a_bit_between_levels(damage):
+    sch = READ_10M
+    done_at = {"late": sch.done_latest + 50e-9, "never": 1.0}.get(damage, 3.9e-6)
+    plot = _reference_plot(sch, done_at=done_at, mid_bit=3 if damage == "mid" else None)
+    with pytest.raises(ModelError):
+        model.read_reference(plot, sch, 1.8)
+
+
+def _subckt_ports(text: str) -> dict[str, int]:
+    out = {}
+    for line in _joined(text):
+        tok = line.split()
+        if tok and tok[0].lower() == ".subckt":
+            out[tok[1].lower()] = len([x for x in tok[2:] if "=" not in x])
+    return out
+
+
+def _joined(text: str) -> list[str]:
+    lines: list[str] = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+@pytest.mark.parametrize("deck", ["core", "load", "reference", "reference_10m"])
+def test_decks_instantiate_each_cell_with_its_ports(tmp_path, deck):
+    """Every subcircuit instance of the model's decks against the ports of its cell (the
+    schematics under cells/, the deck's own subcircuits), and the search's d_cosim inputs
+    against rtl/dubcol_cal.sv."""
+    corner = model.Corner("tt", 1.8, 27.0, tmp_path / "h", tmp_path / "n", tmp_path)
+    if deck == "core":
+        path = model.core_deck(corner, fast=True)
+    elif deck == "load":
+        path = model.load_deck(corner, fast=True)
+    else:
+        sch = READ_10M if deck.endswith("10m") else READ_5M
+        path = model.reference_deck(corner, tmp_path / "cal.vvp", 32.5, sch)
+    text = path.read_text()
+    ports = _subckt_ports(text)
+    for cell in (ROOT / "cells").glob("*.spice"):
+        ports.update(_subckt_ports(cell.read_text()))
+    seen = 0
+    for line in _joined(text):
+        tok = [x for x in line.split() if "=" not in x]
+        if tok and tok[0][0] in "xX" and not tok[0].startswith("*"):
+            name = tok[-1].lower()
+            assert name in ports, f"{tok[0]}: no subcircuit {name}"
+            assert len(tok) - 2 == ports[name], f"{tok[0]}: {len(tok) - 2} nodes, {name} has {ports[name]}"
+            seen += 1
+    assert seen >= 2
+    if deck.startswith("reference"):
+        rtl = (ROOT / "rtl/dubcol_cal.sv").read_text()
+        inputs = len(re.findall(r"^\s*input\s", rtl, re.MULTILINE))
+        outputs = sum(int(m.group(1) or 0) + 1 if m.group(1) else 1 for m in
+                      re.finditer(r"^\s*output\s+logic\s*(?:\[(\d+):0\])?", rtl, re.MULTILINE))
+        acal = re.search(r"^acal \[([^]]*)\] \[([^]]*)\]", text, re.MULTILINE)
+        assert len(acal.group(1).split()) == inputs
+        assert len(acal.group(2).split()) == outputs
+        assert f"{{vdd * {1 if deck.endswith('10m') else 0}}}" in text      # the RATE pin
+    if deck in ("core", "load"):
+        assert "alter vrate dc = {vdd}" in text
+
+
 # ---------------------------------------------------------------- model in Icarus
 
 def _nominal(vos_mv: float = 3.0) -> model.Parameters:
@@ -269,6 +426,37 @@ def test_model_calibrates_and_reads_known_levels(tmp_path, monkeypatch):
         g = sum(x / (20e3 if wi else 1e6) for x, wi in zip(v.wl, v.w))
         want = 0.4 + 5000.0 * g * 0.2 + (1 + 5000.0 * g) * residual
         assert level == pytest.approx(want, abs=2e-6), v.name
+
+
+def test_model_reads_at_10_ms_with_the_floor(tmp_path, monkeypatch):
+    """The same case at RATE 1: the search finds the same code, and the residual is multiplied
+    by the noise gain with the floor (NG_FLOOR 1.9) in every level; 100 ns clock."""
+    _icarus()
+    monkeypatch.chdir(ROOT)
+    corner = model.Corner("tt", 1.8, 27.0, tmp_path / "h", tmp_path / "n", tmp_path)
+    params = _nominal()
+    params.core.ng_floor = 1.9
+    params.load.tau10_ns, params.load.ng_tau10 = 1.0, 6.65
+    vvp = model.compile_model(tmp_path, params, "model/tb_model.sv", "tb_model")
+    run = model.run_model(corner, params, READ_10M, vvp)
+    assert run.trim == "1000111"
+    assert model.codes_wrong(run.codes) == 0
+    residual = 3.0e-3 - 3.5 * 0.8e-3
+    for v, level in zip(read_order(), run.levels):
+        g = sum(x / (20e3 if wi else 1e6) for x, wi in zip(v.wl, v.w))
+        want = 0.4 + 5000.0 * g * 0.2 + (1 + 5000.0 * g + 1.9) * residual
+        assert level == pytest.approx(want, abs=2e-6), v.name
+    # the search keeps its 200 ns pace: DONE no later than at 5 MS/s
+    assert run.done_ns <= model.run_model(corner, params, READ_5M, vvp).done_ns
+
+
+def test_model_refuses_a_bad_rate(tmp_path, monkeypatch):
+    _icarus()
+    monkeypatch.chdir(ROOT)
+    vvp = model.compile_model(tmp_path, _nominal(), "model/tb_model.sv", "tb_model")
+    out = subprocess.run(["vvp", "-n", str(vvp), "+rate=2"], capture_output=True, text=True)
+    with pytest.raises(ModelError):
+        model.parse_model_log(out.stdout, len(read_order()))
 
 
 def test_model_follows_the_offset_sign(tmp_path, monkeypatch):
