@@ -14,3 +14,6 @@
   side (68 ns after the edge at tt), so the model is settled at the read: 10.5 ns at tt, and
   error_10m_mv 0.57 mV (S9a; the rest is the transistors' own overshoot, which a first-order
   model cannot follow). The 5 MS/s figures are unchanged (tau_ns 18.54 ns at tt).
+- At ss_hot the edge is still 5.9 mV short at the 10 MS/s read, so the constant is fitted as
+  before (16.8 ns); there the mid-scale rising vectors overshoot by about 1.5 mV at the read,
+  and error_10m_mv is 2.0 mV (S8a, build/dev/model).
