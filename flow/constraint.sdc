@@ -1,16 +1,16 @@
 current_design dubcol_logic
 
-# 5 MHz read clock
-create_clock -name clk -period 200.0 [get_ports clk]
+# 10 MHz read clock, the faster rate (5 MHz has twice every margin)
+create_clock -name clk -period 100.0 [get_ports clk]
 set_clock_uncertainty 0.5 [get_clocks clk]
 
-# Comparator decisions and the retrim request settle within 40 ns of clk rising; the logic
-# takes them at the falling edge.
-set_input_delay -max 40.0 -clock clk [get_ports {d[*] retrim}]
+# Comparator decisions (5.4 ns at worst) and the retrim request settle within 20 ns of clk
+# rising; the logic takes them at the falling edge.
+set_input_delay -max 20.0 -clock clk [get_ports {d[*] retrim}]
 set_input_delay -min 0.0 -clock clk [get_ports {d[*] retrim}]
 
-# Outputs are read 40 ns before the next rising edge.
-set_output_delay -max 40.0 -clock clk [all_outputs]
+# Outputs are read 20 ns before the next rising edge.
+set_output_delay -max 20.0 -clock clk [all_outputs]
 set_output_delay -min 0.0 -clock clk [all_outputs]
 set_load 0.02 [all_outputs]
 
