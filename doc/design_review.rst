@@ -4,12 +4,15 @@ Design review
 The plan was reviewed before design work by reading the specification and the architecture
 (findings R1 to R9). A second reading and the review of the first cut, which ran the column
 under mismatch, added C1 to C9. The change to a regulated ladder, bias lines from the core and
-an interface block was reviewed once more against the specification alone (P1 to P6).
+an interface block was reviewed once more against the specification alone (P1 to P6). The second
+phase (reading at 10 MS/s, the sign-off closed, every block drawn) was reviewed against the design
+as built (D1 to D5); the rows below hold D1, D2 and D4, which the 10 MS/s mode closes.
 
 Every result below names its run. "Full run" is the ``signoff run`` of both configurations by
 ``.ci/run`` on a clean clone (signoff/dubcol.toml on the extracted core, all five corners);
-"mc-column" and "crossings" are the runs of ``make mc-column`` and ``make crossings``
-(build/mc-column, build/crossings), outside CI.
+"mc-column", "mc-column-10m" and "crossings" are the runs of ``make mc-column``,
+``make mc-column-10m`` and ``make crossings`` (build/mc-column, build/mc-column-10m,
+build/crossings), outside CI.
 
 Threshold budget
 ----------------
@@ -31,6 +34,46 @@ and the sampling) give at most 0.017 LSB rms at OUT and 0.6 mV rms at an N-type 
 input (0.015 LSB at the smallest LSB): three sigma of their root sum of squares is 0.067 LSB. The least nominal margin
 measured, 0.341 LSB at ss_hot (column bench of the full run), leaves 0.091 LSB over the gate, so
 it holds the noise as well, with 0.024 LSB to spare; a design at exactly 0.25 LSB would not.
+
+Reading at 10 MS/s
+------------------
+
+With RATE high the clock period is 100 ns and the word lines change 15 ns after the strobe, three
+times the slowest decision at 0.5 mV overdrive (5.35 ns, P type at ss_cold, row
+cmp_decision_p), so OUT and the comparators' preamplifiers have 85 ns. Three poles in cascade
+share that window, each a term of its own (full run; ss_hot is the slowest corner):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - pole
+     - time constant
+     - left at the read, full-scale step
+   * - the loop with all rows on, RATE high (noise gain up to 9.4 with the floor)
+     - 14 ns (crossover 11.3 MHz at ss_hot, loop bench, fu_all_10m_mhz)
+     - together with R_F C_F: 0.007 LSB at ss_hot, 0.037 LSB at worst (tt, where the step
+       overshoots), settle bench, read_10m_lsb
+   * - R_F C_F with C_F's part A (16 x 16 um)
+     - 2.6 ns (tt) to 3.4 ns (ss_hot)
+     - in the line above
+   * - the preamplifier's output, R_L C (P type 16 ns at tt, 20 ns at ss_cold; N type 9 to 11 ns)
+     - unchanged
+     - 6.7 mV referred to its input, P type at ss_hot, 0.12 LSB; N type at most 0.2 mV
+       (cmp_10m bench, row cmp_residue_10msps)
+
+Against the 0.357 LSB a level has at best, at ss_hot: the least nominal margin of OUT at 10 MS/s
+is 0.325 LSB (column_10m bench; it holds the OUT terms above and the static terms of the
+threshold budget, with the offset left after trim times the larger noise gain). The P type's
+residue takes 0.118 LSB of it and three sigma of comparator offset 0.105 LSB (6 mV at 57 mV),
+which leaves 0.10 LSB; the trim residual's spread over samples comes out of that. The residue
+above is for a step onto a still tap. In the column the taps are pulled by the comparators'
+inputs during a full-scale step and still recover at the strobe, and OUT is still rising, so a
+saturated preamplifier lags a difference that moves: over the mismatch run at ss_hot
+(mc-column-10m, doc/mismatch.md) 1 of 30 samples misreads the full-scale vector after the zero
+one (D15, 10.9 mV above its tap at the strobe). The preamplifier pole was not halved in this
+build; that, with the load switched together with a doubled tail at 10 MS/s, is the open step of
+D1.
 
 Findings
 --------
@@ -187,3 +230,21 @@ Findings
      - note
      - None beyond the gate: the threshold budget above covers it
      - mc-column: 150 samples at five corners, no wrong code, least margin 0.252 LSB at ss_hot (doc/mismatch.md)
+
+   * - D1
+     - 10 MS/s: the budget left out R_F C_F and the preamplifiers' R_L C; ss_cold, S = 15 then 0, the P preamplifier 5.7 to 12 mV off at the strobe
+     - serious
+     - A 10 MS/s mode (RATE): noise-gain floor R_F / 4, Cc's and C_F's parts B switched out (C_F 16 x 16 um at 10 MS/s), word lines 15 ns after the strobe; each pole budgeted on its own (above). Open: the preamplifier pole is not halved yet
+     - cmp_10m bench at every corner (row cmp_residue_10msps): 6.7 mV worst, at ss_hot (printed); column_10m at every corner, nominal (row codes_10msps): 0 codes (at most 0); mc-column-10m, 30 samples at ss_hot: 1 sample with one wrong vector (doc/mismatch.md)
+
+   * - D2
+     - The cascode bias drop follows the res_high_po sheet: ff 1.98 V 85 C, resistors high, MPC3 8.5 mV over Vdsat; fs 1.62 V 85 C, resistors high, -28.3 mV
+     - serious
+     - The drop is 0.4 Vsg of a low-Vt PMOS, set by that Vsg across a string matched to R_B; mirror L 2 to 2.5 um for 22 mV more window at fs (design note "Core: the cascode bias drop followed the resistor sheet")
+     - headroom bench at the five corners (row core_headroom): 71.6 mV worst, at ss_hot (at least 50); make crossings at nine crossings with both new ones (doc/crossings.md)
+
+   * - D4
+     - tt, 6.5 mV before trim: RATE rises in the last 1.3 us of the search; the held code is worth 8.8 mV and nothing retrims
+     - serious
+     - A change of RATE, at any time, leaves a retrim pending; a running search ends first, then the retrim starts, so every held code was found at the present rate. The search keeps its 200 ns pace on the 10 MHz clock
+     - logic's bench around the model (row logic_failures): RATE toggled 1 ns before and after each falling edge of a power-up search and of a retrim, both directions, at both rates (192 cases) and while the code is held (12 cases): 0 cases (at most 0); worst RETRIM request to DONE, both rates (row retrim_time): 3.499 us (at most 4)

@@ -20,6 +20,7 @@ CONFIG = ROOT / "signoff" / "dubcol.toml"
 LIMITS = ROOT / "signoff" / "dubcol.limits.toml"
 CURVES = [
     ("column_tt.png", "Transfer of the 16 sums: the 31 vectors' levels against the ladder taps"),
+    ("column_10m_tt.png", "The same at 10 MS/s"),
     ("cal_tt.png", "Calibration search after power-good"),
     ("loop_tt.png", "Loop gain and phase at the OUT-FB boundary"),
     ("settle_tt.png", "Settling after a full-scale word-line step"),

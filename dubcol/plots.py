@@ -12,7 +12,7 @@ import numpy as np  # noqa: E402
 
 from dubcol.measures import value_at  # noqa: E402
 from dubcol.raw import read_raw  # noqa: E402
-from dubcol.schedule import Schedule  # noqa: E402
+from dubcol.schedule import READ_10M, READ_5M, Schedule  # noqa: E402
 from dubcol.vectors import ROWS, read_order  # noqa: E402
 
 OUT = Path("doc/img")
@@ -26,20 +26,20 @@ def _save(fig, name: str, source: str) -> None:
     plt.close(fig)
 
 
-def column(run: Path) -> None:
-    src = run / "column" / "tt" / "column.raw"
+def column(run: Path, bench: str = "column", sch: Schedule = READ_5M) -> None:
+    src = run / bench / "tt" / "column.raw"
     p = read_raw(src)[0]
     t = p.scale
-    sch = Schedule()
     vecs = read_order()
+    rate = f"{1e-6 / sch.period:g} MS/s"
     fig, ax = plt.subplots(1, 2, figsize=(9, 3.4))
-    sel = t > 3.8e-6
+    sel = t > sch.read_strobe(0) - 0.4e-6
     ax[0].plot(t[sel] * 1e6, p["v(xtop.out)"][sel], lw=0.8, label="V(OUT)")
     for j in (1, 8, 15):
         ax[0].plot(t[sel] * 1e6, p[f"v(xtop.t{j})"][sel], lw=0.6, ls="--", label=f"T{j}")
     ax[0].set_xlabel("time (us)")
     ax[0].set_ylabel("V")
-    ax[0].set_title("column at tt: the 31 vectors")
+    ax[0].set_title(f"column at tt, {rate}: the 31 vectors")
     ax[0].legend(fontsize=6, loc="upper right")
     for v, k in zip(vecs, range(len(vecs))):
         lvl = value_at(t, p["v(xtop.out)"], sch.level_sample(k))
@@ -49,7 +49,11 @@ def column(run: Path) -> None:
     ax[1].set_xlabel("sum S")
     ax[1].set_ylabel("V(OUT) before the strobe (V)")
     ax[1].set_title("levels (o: no other line on, x: all on) and taps")
-    _save(fig, "column_tt.png", "signoff run, column bench at tt")
+    _save(fig, f"{bench}_tt.png", f"signoff run, {bench} bench at tt")
+
+
+def column_10m(run: Path) -> None:
+    column(run, "column_10m", READ_10M)
 
 
 def loop(run: Path) -> None:
@@ -57,16 +61,18 @@ def loop(run: Path) -> None:
     p = read_raw(src)[0]
     f = p.scale
     fig, ax = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
-    for case, lab in (("t_all", "all rows on"), ("t_none_w1", "none on, weights 1"),
-                      ("t_none_w0", "none on, weights 0")):
-        tl = p[case]
-        ax[0].semilogx(f, 20 * np.log10(np.abs(tl)), lw=0.9, label=lab)
-        ph = np.degrees(np.unwrap(np.angle(tl)))
-        ax[1].semilogx(f, ph - 360 * np.round(ph[0] / 360), lw=0.9)
+    for rate, ls in (("", "-"), ("_10m", "--")):
+        for k, (case, lab) in enumerate((("t_all", "all rows on"), ("t_none_w1", "none on, weights 1"),
+                                         ("t_none_w0", "none on, weights 0"))):
+            tl = p[case + rate]
+            lab = f"{lab}, {'10' if rate else '5'} MS/s"
+            ax[0].semilogx(f, 20 * np.log10(np.abs(tl)), lw=0.9, ls=ls, color=f"C{k}", label=lab)
+            ph = np.degrees(np.unwrap(np.angle(tl)))
+            ax[1].semilogx(f, ph - 360 * np.round(ph[0] / 360), lw=0.9, ls=ls, color=f"C{k}")
     ax[0].axhline(0, color="0.6", lw=0.5)
     ax[0].set_ylabel("|T| (dB)")
     ax[0].set_ylim(-40, 100)
-    ax[0].legend(fontsize=7)
+    ax[0].legend(fontsize=6, ncol=2)
     ax[0].set_title("loop gain at the OUT-FB boundary, tt")
     ax[1].axhline(-180, color="0.6", lw=0.5)
     ax[1].set_ylabel("phase (deg)")
@@ -88,11 +94,11 @@ def trim(run: Path) -> None:
 
 
 def settle(run: Path) -> None:
-    src = run / "settle" / "tt" / "settle.raw"
-    p = read_raw(src)[0]
-    t = p.scale
     fig, ax = plt.subplots(figsize=(5, 3.2))
-    ax.plot(t * 1e9, p["v(out)"], lw=0.9)
+    for raw, lab in (("settle.raw", "5 MS/s"), ("settle_10m.raw", "10 MS/s (RATE high)")):
+        p = read_raw(run / "settle" / "tt" / raw)[0]
+        ax.plot(p.scale * 1e9, p["v(out)"], lw=0.9, label=lab)
+    ax.legend(fontsize=7)
     ax.set_xlabel("time (ns)")
     ax.set_ylabel("V(OUT) (V)")
     ax.set_title("full-scale word-line step (0 -> 15 rows) and back, tt")
@@ -141,7 +147,7 @@ def trim_drift(run: Path) -> None:
 
 def main(argv: list[str]) -> int:
     run = Path(argv[0]) if argv else Path("build/signoff/dubcol/spec")
-    for f in (column, loop, trim, settle, cal, trim_drift):
+    for f in (column, column_10m, loop, trim, settle, cal, trim_drift):
         f(run)
     return 0
 

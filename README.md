@@ -4,9 +4,9 @@ dubcol is analog IP on SKY130: the self-trimming read-out of one 15-row 1T1R ReR
 compute-in-memory column. A two-stage Miller transimpedance amplifier (TIA) holds the bitline at
 0.4 V and turns the column current of a binary matrix-vector product into a voltage. Fifteen
 StrongARM comparators with preamplifiers compare it with the taps of a regulated res_high_po
-ladder and give a 16-level thermometer code at 5 MS/s. At power-up a successive-approximation
-search in SystemVerilog, co-simulated in ngspice through d_cosim, trims the TIA's input offset
-with the noise gain raised tenfold.
+ladder and give a 16-level thermometer code at 5 MS/s, or at 10 MS/s with the RATE pin high. At
+power-up a successive-approximation search in SystemVerilog, co-simulated in ngspice through
+d_cosim, trims the TIA's input offset with the noise gain raised tenfold.
 
 ```
  WL1..WL15                               dubcol (top cell, cells/dubcol.spice)
@@ -15,19 +15,18 @@ with the noise gain raised tenfold.
  | dubcol_array |----->| folded-cascode + Miller TIA, R_F 5 kOhm || C_F |------->| 15 comparators   |
  | 15 x 1T1R    |      | trim DAC: polarity, 16-8-4-2-1 units, half unit|        | preamp+StrongARM |--> D1..D15
  | (bench model)|      | CAL: 556 Ohm to REF (noise gain about 9.5)     | BIASP, | 1..7 P, 8..15 N  |
- +--------------+      | bias from IBIAS, lines BIASP and BIASN out     | BIASN  | cmp 1 on CLKB,   |
-    SL 0.2 V           +-------^--------------------^-------------------+------->| 2..15 on CLKG    |
-                          REF 0.4 V         CAL, TRIM6..0                        +--^----------^----+
-                                                    |                          Y    |          | T2..T15
+ +--------------+      | RATE: R_F/4 to REF, part of Cc and C_F out     | BIASN  | cmp 1 on CLKB,   |
+    SL 0.2 V           | bias from IBIAS, lines BIASP and BIASN out     |------->| 2..15 on CLKG    |
+                       +-------^--------------------^------------^------+        +--^----------^----+
+                          REF 0.4 V         CAL, TRIM6..0      RATEI                Y    |          | T2..T15
  +------------------+      +------------------------+--+               +----------+--+  +----+-----------+
  | dubcol_io        |----->| dubcol_cal (SystemVerilog |  D1           | dubcol_refmux|  | dubcol_ladder  |
- | CLK, PG buffers  |      | in Icarus, d_cosim)       |<-- from cmp 1 | T1, or REF   |  | replica of R_F |
- | CLKG = CLK.DONE  |<-----| CAL, TRIM, DONE           |--> DONE       | while CAL    |<-| from IREF, OTA |
- | 0.25 pF on BIASP,|      +---------------------------+               +--------------+  | holds T15;     |
- | BIASN            |                                                                T1  | 18 kOhm taps,  |
- +------------------+                                                                    |                |
-                                                                                         | foot on REFL   |
-                                                                                         +----------------+
+ | CLK, PG, RATE    |      | in Icarus, d_cosim)       |<-- from cmp 1 | T1, or REF   |  | replica of R_F |
+ | buffers          |<-----| CAL, TRIM, DONE; 200 ns   |--> DONE       | while CAL    |<-| from IREF, OTA |
+ | CLKG = CLK.DONE  |      | a step at either rate     |               +--------------+  | holds T15;     |
+ | 0.25 pF on BIASP,|      +---------------------------+                             T1  | 18 kOhm taps,  |
+ | BIASN            |                                                                    | foot on REFL   |
+ +------------------+                                                                    +----------------+
 ```
 
 ## Results
@@ -184,17 +183,20 @@ python3 -m pip install -r requirements.txt && make typ    # the whole column at 
 make test                                                 # pytest, then the sign-off runs of both configurations
 ```
 
-`make typ` builds the logic (`make rtl`), runs the column bench at tt under `signoff sim` and
-prints the 31 vectors' codes, levels and errors. Other targets: `make corners` (the column at all
+`make typ` builds the logic (`make rtl`) and the drawn core's GDS, runs the column bench at tt,
+nominal, under `signoff sim` (signoff extracts the core first) and prints the 31 vectors' codes,
+levels and errors. Other targets: `make corners` (the column at all
 five corners), `make mc` (the calibration bench, 30 fixed-seed mismatch samples at each corner),
 `make decks` (writes the generated decks again), `make rtl-test` and `make rtl-synth` (the
 logic's testbenches, reset test and synthesis check), `make flow` and `make flow-figures` (the
 logic through the stock OpenROAD flow on sky130hd, build/flow), `make model` and `make model-mc`
 (the real-number model bench and its 200-sample Monte Carlo bench at tt), `make layout` (the drawn
-core and its picture), `make pex` (extraction and LVS of the core, then the loop and settle
+core, build/gds/dubcol_core.gds, which every target that simulates the core builds first),
+`make layout-png` (its picture for the docs), `make pex` (extraction and LVS of the core, then the loop and settle
 benches on the extracted core and on the schematic), `make plots` and `make datasheet`
 (doc/datasheet.md from the last sign-off run), and, outside CI, `make mc-column` (the column over
-30 mismatch samples at each corner) and `make crossings`.
+30 mismatch samples at each corner), `make mc-column-10m` (the column at 10 MS/s over 30 samples at
+ss_hot) and `make crossings`.
 
 **signoff** is a tool this project needs: it supplies the kit's models at each corner, runs every
 bench and judges every row of the specification (`signoff run signoff/dubcol.toml`). Only a last
@@ -210,8 +212,9 @@ signoff/pending, which CI prints.
 | REF | analog in | bitline reference, 0.4 V (bench) |
 | IBIAS | current in | amplifier bias, 10 uA pushed in (bench) |
 | IREF | current in | ladder reference, 9.9 uA pushed into the ladder's replica of R_F (bench) |
-| CLK | in | read clock, 5 MHz: comparators strobe at the rising edge, outputs read at the falling edge |
+| CLK | in | read clock, 5 MHz (RATE low) or 10 MHz (RATE high): comparators strobe at the rising edge, outputs read at the falling edge |
 | PG | in | power-good; low resets the logic (trim code zero); calibration starts 2 falling edges after it rises |
+| RATE | in | static: low 5 MS/s, high 10 MS/s; a change starts a retrim (pending until a running search ends) |
 | D1..D15 | out | thermometer code: D1..DS high for sum S |
 | DONE | out | calibration over, code held; comparators 2..15 strobe only while it is high |
 
@@ -223,8 +226,17 @@ transistor benches co-simulate. The digital top for integration is rtl/dubcol_lo
 search, a retrim request (RETRIM, a one-period pulse between reads with the word lines off; BUSY
 high until DONE again), and the read path of rtl/dubcol_read.sv, which registers D1..D15 at the
 CLK falling edge and gives a 4-bit SUM with bubble correction (a three-input majority) and VALID,
-low while calibrating, so a read is refused rather than wrong. The real-number model
-model/dubcol.sv instantiates dubcol_logic.
+low while calibrating, so a read is refused rather than wrong. A change of RATE leaves a retrim
+pending, which starts at once while the code is held and when the search in progress ends
+otherwise, so every held code was found wholly at the present rate; the search keeps its 200 ns
+pace on the 10 MHz clock. The real-number model model/dubcol.sv instantiates dubcol_logic.
+
+Reading at 10 MS/s: RATE high closes a switch to two feedback-resistor units from BL to REF
+(R_F / 4, a noise-gain floor of 5 with no row on) and opens the switches of part of the Miller
+capacitor (14 x 14 to 7 x 7 um) and of C_F (28 x 28 to 16 x 16 um), so the loop is about four times
+faster with all rows on at the same power. The word lines change 15 ns after a strobe at
+10 MS/s (30 ns at 5 MS/s). Design note "Core: reading at 10 MS/s, a mode rather than a faster core
+at the same power" has the numbers behind the choice.
 
 ## Layout of the repository
 

@@ -25,6 +25,29 @@ bias lines, missed ladder_at_done at ss_cold (5.05 mV; design note "Bias lines: 
 by their decoupling"); with the 0.25 pF of the present design its samples give the same codes
 and margins to within 0.001 LSB.
 
+## Reading at 10 MS/s
+
+`make mc-column-10m` runs the column at 10 MS/s (RATE high, 100 ns clock, word lines 15 ns after
+each strobe) over 30 fixed-seed mismatch samples at ss_hot, the corner with the largest
+preamplifier residue (comparator bench at 10 MS/s) and, with tt, the least nominal margin at that
+rate (0.325 LSB). The run was made at commit 3d95b62 (build/mc-column-10m, 25 minutes on 7
+cores), printed by `python3 -m dubcol.mcsummary build/mc-column-10m/spec/column_10m`:
+
+| corner | samples | samples with a wrong code | wrong vectors | least margin (LSB) | largest level error (LSB) |
+|---|---|---|---|---|---|
+| ss_hot | 30 | 1 | 1 | 0.168 | 0.274 |
+
+Sample 16 misreads one vector: S15a, the full-scale vector read right after the zero one, gives
+D15 low. At that strobe OUT stands 10.9 mV above T15, but the difference is still rising at
+0.65 mV/ns: OUT is 0.9 mV short of its final level, and T15 was pulled 10 mV down by the
+comparators' inputs during the step and is still recovering through the ladder. The N-type
+preamplifier (10 ns pole), saturated by the step, lags that difference by several mV, and the
+comparator's own offset takes the rest. OUT sits 14 mV lower in this sample than at the nominal
+point, mostly the offset left after trim times the noise gain of 9.4 that the floor gives with
+all rows on. The other 29 samples read every code. The margin above is OUT against the taps as
+they stand, so the comparators' offsets and the preamplifiers' lag come on top of it. Halving
+the preamplifiers' pole at 10 MS/s (design review, D1) is the next step for this case.
+
 ## The model's Monte Carlo beside it
 
 The model_mc bench of the full run of .ci/run (clean clone, commit 4787f38) draws 200 model
