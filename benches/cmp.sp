@@ -73,12 +73,27 @@ Cq6 q6 0 5f
 Cq7 q7 0 5f
 Cq8 q8 0 5f
 
+* STEP GUIDE
+* as in the comparator search decks (dubcol/searchdeck.py), on this deck's clock (first rise
+* through VDD/2 at 700.5 ns, 200 ns): two capacitors on sources that wiggle only from 2 ns before
+* each CLK edge to 30 ns after a rising and 14.5 ns after a falling one hold the step near 0.1 ns
+* there, where the latches decide and reset and the kick peaks; elsewhere it may grow to 1 ns.
+* No node of the circuit touches them. Against 0.1 ns everywhere, at tt, ss_hot and ff_hot:
+* decision times within 0.03 ns, kick within 0.01 mV, power within 0.3 uW, a third of the
+* steps (design note "Bench cost: steps where nothing moves").
+Bwr wr 0 V = 0.5*(1+tanh(60*(cos(2*pi*(time-714.5n)/200n)-cos(2*pi*16n/200n))))
+Bwf wf 0 V = 0.5*(1+tanh(60*(cos(2*pi*(time-806.75n)/200n)-cos(2*pi*8.25n/200n))))
+Bgs gs 0 V = 1 + 0.5*(v(wr)+v(wf))*sin(2*pi*time/0.8n)
+Cgs gs 0 1p
+Bgc gc 0 V = 1 + 0.5*(v(wr)+v(wf))*cos(2*pi*time/0.8n)
+Cgc gc 0 1p
+
 .control
 set num_threads=1
 save v(clk1) v(vdd1) v(inp1) v(inp2) v(inp3) v(inp4) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(inn5) v(inn6) v(inn7) v(inn8) v(cm1) v(cm2) v(cm3) v(cm4) v(d) i(vdd1) i(vdd2) i(vdd3) i(vdd4) i(vck1) i(vck2) i(vck3) i(vck4) v(x1.op) v(x1.on) v(x3.op) v(x3.on) v(x3.cs) v(x2.cs) v(biasp) v(biasn) v(out)
 * Gear: trapezoidal steps ring undamped in the latches (stack nodes, body networks), then stop on a step too small
 option method=gear
-tran 0.05n 2.4u 0 0.1n uic
+tran 0.05n 2.4u 0 1n uic
 meas tran vddv find v(vdd1) at=2.35u
 
 * tail headroom at the range ends (N at 0.72 V, P at 0.79 V)

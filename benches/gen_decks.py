@@ -287,7 +287,9 @@ def step_deck() -> str:
     lines += [
         "* Gear, as the other comparator benches: trapezoidal steps ring in the latches",
         "option method=gear",
-        f"tran 0.05n {tstop * 1e9:.1f}n 0 0.2n uic",
+        "* 0.5 ns largest step: against 0.2 ns, the residues within 0.012 mV at tt and ss_hot, half",
+        "* the time (design note \"Bench cost: steps where nothing moves\")",
+        f"tran 0.05n {tstop * 1e9:.1f}n 0 0.5n uic",
         "write cmp_10m.raw " + " ".join(save),
         ".endc",
         ".end",

@@ -55,7 +55,10 @@ echo "lsb_mv = $&lsb_mv"
 set rfv = "$&rf_ohm"
 set tolv = "$&lsb_mv"
 alter itest dc = 0
-tran 0.05n 510n 0 0.1n
+* 0.5 ns largest step: against 0.1 ns, settling within 0.03 ns and the 10 MS/s residue within
+* 0.0001 LSB at tt and ss_hot, a quarter of the time (design note "Bench cost: steps where
+* nothing moves")
+tran 0.05n 510n 0 0.5n
 let tol = 0.25e-3*$tolv
 meas tran vfin1 find v(out) at=258n
 meas tran vfin2 find v(out) at=508n
@@ -80,7 +83,7 @@ let rf = 0*time + $rfv
 write settle.raw out rf
 * ---- 10 MS/s: the same steps with RATE high (settle_10m.raw; R_F as above)
 alter vrate dc = $vddv
-tran 0.05n 510n 0 0.1n
+tran 0.05n 510n 0 0.5n
 let out = v(out)
 let rf = 0*time + $rfv
 write settle_10m.raw out rf

@@ -353,6 +353,7 @@ class Load:
 SETTLE_EDGES = (10e-9, 410e-9)      # word lines 0 -> 15 on, then back
 SETTLE_END = (408e-9, 608e-9)
 SETTLE10_END = 208e-9               # RATE high: the rising edge alone, before the lines fall
+LOAD_TMAX = "0.5n"                  # largest step of the settling transients: against 0.2 ns, tau within 0.3 %
 
 
 def read_after(sch: Schedule) -> float:
@@ -396,11 +397,11 @@ def load_deck(corner: Corner, fast: bool = False) -> Path:
         "op",
         *[f"let tap{k} = v(t{k}) - v(ref)" for k in range(1, ROWS + 1)],
         *[f"echo \"tap{k} = $&tap{k}\"" for k in range(1, ROWS + 1)],
-        f"tran 0.05n {SETTLE_END[1] * 1e9 + 2:g}n 0 0.2n",
+        f"tran 0.05n {SETTLE_END[1] * 1e9 + 2:g}n 0 {LOAD_TMAX}",
         "write load.raw v(out)",
         *(["* the same word lines at RATE high: the rising edge",
            "alter vrate dc = {vdd}",
-           f"tran 0.05n {SETTLE10_END * 1e9 + 2:g}n 0 0.2n",
+           f"tran 0.05n {SETTLE10_END * 1e9 + 2:g}n 0 {LOAD_TMAX}",
            "write load_10m.raw v(out)"] if fast else []),
         ".endc",
         ".end",
