@@ -6,7 +6,8 @@ The plan was reviewed before design work by reading the specification and the ar
 under mismatch, added C1 to C9. The change to a regulated ladder, bias lines from the core and
 an interface block was reviewed once more against the specification alone (P1 to P6). The second
 phase (reading at 10 MS/s, the sign-off closed, every block drawn) was reviewed against the design
-as built (D1 to D5); the rows below hold D1, D2 and D4, which the 10 MS/s mode closes.
+as built (D1 to D5); the rows below hold D1, D2 and D4, which the 10 MS/s mode closes, and D5 as far as the 10 MS/s
+work has paid for its runs.
 
 Every result below names its run. "Full run" is the ``signoff run`` of both configurations by
 ``.ci/run`` on a clean clone (signoff/dubcol.toml on the extracted core, all five corners);
@@ -248,3 +249,9 @@ Findings
      - serious
      - A change of RATE, at any time, leaves a retrim pending; a running search ends first, then the retrim starts, so every held code was found at the present rate. The search keeps its 200 ns pace on the 10 MHz clock
      - logic's bench around the model (row logic_failures): RATE toggled 1 ns before and after each falling edge of a power-up search and of a retrim, both directions, at both rates (192 cases) and while the code is held (12 cases): 0 cases (at most 0); worst RETRIM request to DONE, both rates (row retrim_time): 3.499 us (at most 4)
+
+   * - D5
+     - CI is near the specification's 30 minutes, and the second phase adds runs with nothing paid for them
+     - serious
+     - Open in part. The 10 MS/s additions are partly paid by measured cuts of largest steps where nothing moves (settle 0.5 ns, the comparator bench on the search decks' step guide, cmp_10m and the model's ladder load 0.5 ns; design note "Bench cost: steps where nothing moves"). Not yet paid: side by side at tt, nominal, every bench together still costs more than before the 10 MS/s work; the 30-minute CI is not reached
+     - ``signoff sim`` of every bench at tt, nominal, this design and commit 259ca36 side by side, four runs at a time each: 56.9 against 46.2 CPU minutes after the cuts (67.4 against 52.5 before them, another pair of runs); the 155 calibration runs cost the same on both designs. A clean-clone ``.ci/run`` of the commit before the cuts took 82 minutes on this machine, where decks ran 2.5 to 3 times slower than when the README's runtimes were taken
