@@ -254,4 +254,4 @@ Findings
      - CI is near the specification's 30 minutes, and the second phase adds runs with nothing paid for them
      - serious
      - Open in part. The 10 MS/s additions are partly paid by measured cuts of largest steps where nothing moves (settle 0.5 ns, the comparator bench on the search decks' step guide, cmp_10m and the model's ladder load 0.5 ns; design note "Bench cost: steps where nothing moves"). Not yet paid: side by side at tt, nominal, every bench together still costs more than before the 10 MS/s work; the 30-minute CI is not reached
-     - ``signoff sim`` of every bench at tt, nominal, this design and commit 259ca36 side by side, four runs at a time each: 56.9 against 46.2 CPU minutes after the cuts (67.4 against 52.5 before them, another pair of runs); the 155 calibration runs cost the same on both designs. A clean-clone ``.ci/run`` of the commit before the cuts took 82 minutes on this machine, where decks ran 2.5 to 3 times slower than when the README's runtimes were taken
+     - ``signoff sim`` of every bench at tt, nominal, this design and commit 259ca36 side by side, four runs at a time each: 56.9 against 46.2 CPU minutes after the cuts (67.4 against 52.5 before them, another pair of runs); the 155 calibration runs cost the same on both designs. The CI of the last landing before the cuts (commit 930cef2) took 82 minutes; on this machine the old commit's decks ran several times slower than when the README's runtimes were taken

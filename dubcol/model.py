@@ -353,7 +353,7 @@ class Load:
 SETTLE_EDGES = (10e-9, 410e-9)      # word lines 0 -> 15 on, then back
 SETTLE_END = (408e-9, 608e-9)
 SETTLE10_END = 208e-9               # RATE high: the rising edge alone, before the lines fall
-LOAD_TMAX = "0.5n"                  # largest step of the settling transients: against 0.2 ns, tau within 0.3 %
+LOAD_TMAX = "0.5n"                  # largest step of the settling transients: 1 ns kept tau within 0.3 % of 0.2 ns
 
 
 def read_after(sch: Schedule) -> float:

@@ -7,11 +7,12 @@
   nominal, four runs at a time each, every bench of the configuration took 67.4 CPU minutes
   against 52.5 for the design before the 10 MS/s work (commit 259ca36): 28 % more at each corner,
   before the calibration bench's 155 runs, which cost the same per run on both designs (55 to 66 s
-  alone on this machine). A clean-clone run of .ci/run took 82 minutes on this machine, where the
-  same commit's decks took about 2.5 to 3 times their earlier times (the calibration deck of
-  259ca36: 66 s alone against about 20 s when the README's runtime table was taken): absolute
-  minutes here are not comparable with the earlier runs, CPU time side by side is.
-- Cause: three transients held a largest step far below what their waveforms need outside the
+  alone on this machine). The CI of the last landing (commit 930cef2) took 82 minutes, and on
+  this machine the old commit's decks took several times their earlier times (the calibration
+  deck of 259ca36: 66 s alone, against 14 s of transient alone in the design note "Calibration
+  bench: a fifth of its time before power-good"): absolute minutes here are not comparable with
+  the earlier runs, CPU time side by side is.
+- Cause: four transients held a largest step far below what their waveforms need outside the
   comparator edges:
   - settle: 0.1 ns over two 510 ns runs (10,250 accepted steps), where the output settles with
     time constants of 9 to 33 ns;
@@ -32,7 +33,7 @@
     8,360 steps, 71 s of CPU against 150 s at tt. A plain 0.5 ns step moved the N decision time
     by 0.08 ns and was not taken.
   - cmp_10m: 0.5 ns. Residue 2.949 / 2.937 mV at tt and 6.706 / 6.698 mV at ss_hot; 65 s of
-    CPU against 125 to 155 s. (1 ns moved it 0.04 mV and was not taken.)
+    CPU against 126 s at ss_hot. (1 ns moved it 0.04 mV and was not taken.)
   - model ladder load: 0.5 ns (model.LOAD_TMAX). At 1 ns, tt and ss_hot: tau 18.919 / 18.921 ns
     and 33.205 / 33.198 ns, tau at RATE high 8.928 / 8.923 ns and 9.884 / 9.913 ns, settling
     within 0.03 ns; 0.5 ns lies between.
