@@ -248,7 +248,7 @@ Findings
      - tt, 6.5 mV before trim: RATE rises in the last 1.3 us of the search; the held code is worth 8.8 mV and nothing retrims
      - serious
      - A change of RATE, at any time, leaves a retrim pending; a running search ends first, then the retrim starts, so every held code was found at the present rate. The search keeps its 200 ns pace on the 10 MHz clock
-     - logic's bench around the model (row logic_failures): RATE toggled 1 ns before and after each falling edge of a power-up search and of a retrim, both directions, at both rates (192 cases) and while the code is held (12 cases): 0 cases (at most 0); worst RETRIM request to DONE, both rates (row retrim_time): 3.499 us (at most 4)
+     - logic's bench around the model (row logic_failures): RATE toggled 1 ns before and after each falling edge of a power-up search and of a retrim, both directions, at both rates (192 cases) and while the code is held (12 cases): 0 cases (at most 0); worst retrim request to DONE, the RETRIM pin or a change of RATE while the code is held, both rates (row retrim_time, `make rtl-test`): 3.999 us (at most 4); from the RETRIM pin alone 3.499 us
 
    * - D5
      - CI is near the specification's 30 minutes, and the second phase adds runs with nothing paid for them

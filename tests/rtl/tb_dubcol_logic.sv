@@ -728,7 +728,9 @@ module tb_dubcol_logic;
              worst_rate_search_ns / 1000.0, worst_rate_held_ns / 1000.0,
              "after a change while the code is held (worst)");
     $display("logic_failures = %0d", failures);
-    $display("retrim_time_us = %0.3f", worst_retrim_ns / 1000.0);
+    // a change of rate leaves a retrim pending (review D4): it is a retrim request too
+    $display("retrim_time_us = %0.3f",
+             (worst_retrim_ns > worst_rate_held_ns ? worst_retrim_ns : worst_rate_held_ns) / 1000.0);
     $finish(0);
   end
 
