@@ -82,9 +82,10 @@ datasheet: plots $(CORE_GDS)
 decks:
 	$(PYTHON) benches/gen_decks.py
 
-## plots: doc/img/*.png from the raw files of the last signoff run (build/signoff/dubcol/spec)
+## plots: doc/img/*.png from the raw files of the last signoff run (build/signoff/dubcol/spec);
+## DATASHEET_RUN names that run in each caption
 plots:
-	$(PYTHON) -m dubcol.plots
+	$(PYTHON) -m dubcol.plots $(if $(DATASHEET_RUN),--source "$(DATASHEET_RUN)")
 
 pytest:
 	$(PYTHON) -m pytest

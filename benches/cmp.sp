@@ -74,13 +74,13 @@ Cq7 q7 0 5f
 Cq8 q8 0 5f
 
 * STEP GUIDE
-* as in the comparator search decks (dubcol/searchdeck.py), on this deck's clock (first rise
-* through VDD/2 at 700.5 ns, 200 ns): two capacitors on sources that wiggle only from 2 ns before
-* each CLK edge to 30 ns after a rising and 14.5 ns after a falling one hold the step near 0.1 ns
-* there, where the latches decide and reset and the kick peaks; elsewhere it may grow to 1 ns.
-* No node of the circuit touches them. Against 0.1 ns everywhere, at tt, ss_hot and ff_hot:
-* decision times within 0.03 ns, kick within 0.01 mV, power within 0.3 uW, a third of the
-* steps (design note "Bench cost: steps where nothing moves").
+* searchdeck.step_guide(700.5, 200) of dubcol/searchdeck.py, this deck's clock (first rise through
+* VDD/2 at 700.5 ns, 200 ns; a pytest case holds the two equal): two capacitors on sources that
+* wiggle only from 2 ns before each CLK edge to 30 ns after a rising and 14.5 ns after a falling
+* one hold the step near 0.1 ns there, where the latches decide and reset and the kick peaks;
+* elsewhere it may grow to 1 ns. No node of the circuit touches them. Against 0.1 ns everywhere,
+* at tt, ss_hot and ff_hot: decision times within 0.03 ns, kick within 0.01 mV, power within 0.3
+* uW, a third of the steps (design note "Bench cost: steps where nothing moves").
 Bwr wr 0 V = 0.5*(1+tanh(60*(cos(2*pi*(time-714.5n)/200n)-cos(2*pi*16n/200n))))
 Bwf wf 0 V = 0.5*(1+tanh(60*(cos(2*pi*(time-806.75n)/200n)-cos(2*pi*8.25n/200n))))
 Bgs gs 0 V = 1 + 0.5*(v(wr)+v(wf))*sin(2*pi*time/0.8n)

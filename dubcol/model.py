@@ -142,6 +142,21 @@ def trim_decoder() -> list[str]:
 TRIM_PORTS = "TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0"
 
 
+def sweep_bridge() -> list[str]:
+    """An event-driven instance that reads CAL and drives nothing. In the HSPICE compatibility
+    the kit's models are read in, ngspice solves each point of a dc sweep from scratch (gmin
+    stepping); with an event-driven instance in the circuit it takes its XSPICE path, which
+    starts each point from the one before and falls back to the full solution only where that
+    fails (design note "Trim sweeps: each point from scratch"). A point started from the one
+    before may stop anywhere within the default tolerance (0.4 mV at 0.4 V): reltol 1e-5 holds it
+    within 0.01 uV of the solution from scratch. For decks without a transient: the instance also
+    sets trtol to 1."""
+    return ["* dc sweeps start each point from the one before (see sweep_bridge in dubcol/model.py)",
+            "Asweep [CAL] [cal_seen] sweep_bridge",
+            ".model sweep_bridge adc_bridge(in_low=0.5 in_high=1.0)",
+            ".option reltol=1e-5"]
+
+
 # ---------------------------------------------------------------- core and array at DC
 
 @dataclass
@@ -198,6 +213,7 @@ def core_deck(corner: Corner, fast: bool = False) -> Path:
         "Itest BL 0 0",
         f"Xcore VDD 0 BL REF OUT OUT IBIAS CAL {TRIM_PORTS} BIASP BIASN RATE dubcol_core",
         f"Xarr 0 BL SL {wl} {w} dubcol_array",
+        *sweep_bridge(),
         "* ACCESS DEVICES: two more columns, bitline held at REF, every row on",
         "Vwlon WLON 0 {vdd}",
         "Vwon WON 0 {vdd}",

@@ -11,7 +11,7 @@ import numpy as np
 from dubcol.measures import MeasureError
 from dubcol.model import (IBIAS, IREF, TRIM_PORTS, Corner, ModelError, block_parameters,
                           comparator_deck, compile_model, deck_head, figures, ngspice,
-                          read_offsets, report, run_tool)
+                          read_offsets, report, run_tool, sweep_bridge)
 from dubcol.raw import RawError, read_raw
 from dubcol.vectors import ROWS
 
@@ -27,28 +27,29 @@ CELL_UNITS = (1, 2, 4, 8, 16)   # TRIM1..TRIM5
 # ---------------------------------------------------------------- block spreads
 
 def core_mc_deck(corner: Corner) -> tuple[list[str], list[str]]:
-    """N_CORES cores in unity gain, each on its own bias current; the trim code is shared."""
+    """N_CORES cores in unity gain, each on its own bias current; the trim code is shared. One dc
+    sweep of a selector: step 0 is code zero, step k turns TRIMk on alone (k = 1..5)."""
     lines = deck_head("core mismatch: offset and trim cells", corner, [], mismatch=True) + [
         "Vdd VDD 0 {vdd}",
         "Vref REF 0 0.4",
         "Vcal CAL 0 0",
-        *[f"V{t} {t} 0 0" for t in TRIM_PORTS.split()],
+        "Vsel SEL 0 0",
+        *[f"Bt{k} TRIM{k} 0 V = {{vdd}} * (abs(V(SEL) - {k}) < 0.5 ? 1 : 0)" for k in range(1, 6)],
+        "Vt6 TRIM6 0 0",
+        "Vt0 TRIM0 0 0",
+        *sweep_bridge(),
     ]
     for c in range(N_CORES):
         lines += [f"Ib{c} 0 IB{c} {IBIAS:g}",
                   f"Xcore{c} VDD 0 O{c} REF O{c} O{c} IB{c} CAL {TRIM_PORTS} BP{c} BN{c} 0 dubcol_core"]
-    lines += [".control", "set num_threads=1"]
-    steps = [("code0", None)] + [(f"cell{k}", f"vtrim{k}") for k in range(1, 6)]
-    for name, source in steps:
-        if source:
-            lines.append(f"alter {source} dc = {{vdd}}")
-        lines.append("op")
+    steps = ["code0"] + [f"cell{k}" for k in range(1, 6)]
+    lines += [".control", "set num_threads=1", f"dc vsel 0 {len(steps) - 1} 1"]
+    for i, name in enumerate(steps):
         for c in range(N_CORES):
-            lines += [f"let {name}_{c} = v(o{c}) - v(ref)", f"echo \"{name}_{c} = $&{name}_{c}\""]
-        if source:
-            lines.append(f"alter {source} dc = 0")
+            lines += [f"let {name}_{c} = v(o{c})[{i}] - v(ref)[{i}]",
+                      f"echo \"{name}_{c} = $&{name}_{c}\""]
     lines += [".endc", ".end"]
-    return lines, [f"{name}_{c}" for name, _ in steps for c in range(N_CORES)]
+    return lines, [f"{name}_{c}" for name in steps for c in range(N_CORES)]
 
 
 def passive_mc_deck(corner: Corner) -> tuple[list[str], list[str]]:

@@ -16,10 +16,12 @@ from dubcol.schedule import READ_10M, READ_5M, Schedule  # noqa: E402
 from dubcol.vectors import ROWS, read_order  # noqa: E402
 
 OUT = Path("doc/img")
+RUN_NAME = ""   # which sign-off run, e.g. its commit (--source); the caption names it
 
 
 def _save(fig, name: str, source: str) -> None:
-    fig.text(0.01, 0.005, f"run: {source}", fontsize=6, color="0.4")
+    run = f"{source} ({RUN_NAME})" if RUN_NAME else source
+    fig.text(0.01, 0.005, f"run: {run}", fontsize=6, color="0.4")
     fig.tight_layout(rect=(0, 0.02, 1, 1))
     OUT.mkdir(parents=True, exist_ok=True)
     fig.savefig(OUT / name, dpi=90)
@@ -146,6 +148,11 @@ def trim_drift(run: Path) -> None:
 
 
 def main(argv: list[str]) -> int:
+    global RUN_NAME
+    if "--source" in argv:
+        i = argv.index("--source")
+        RUN_NAME = argv[i + 1]
+        argv = argv[:i] + argv[i + 2:]
     run = Path(argv[0]) if argv else Path("build/signoff/dubcol/spec")
     for f in (column, column_10m, loop, trim, settle, cal, trim_drift):
         f(run)

@@ -6,13 +6,15 @@ from pathlib import Path
 
 
 def run_seconds(folder: Path) -> float | None:
-    deck = folder / "run.sp"
-    if not deck.is_file():
+    """From the deck (run.sp), or for a command bench (model, rtl, flow) from the command line
+    that signoff writes first (command.log.cmd), to the last file of the run."""
+    start = next((folder / n for n in ("run.sp", "command.log.cmd") if (folder / n).is_file()), None)
+    if start is None:
         return None
-    outs = [p for p in folder.iterdir() if p.is_file() and p.name != "run.sp"]
+    outs = [p for p in folder.iterdir() if p.is_file() and p != start]
     if not outs:
         return None
-    return max(p.stat().st_mtime for p in outs) - deck.stat().st_mtime
+    return max(p.stat().st_mtime for p in outs) - start.stat().st_mtime
 
 
 def table(run: Path) -> list[tuple[str, int, float, float, float]]:

@@ -59,21 +59,22 @@ def search_subckt(kind: str, start_mv: float | None = None) -> list[str]:
     return lines
 
 
-def _window(first_edge_ns: float, after_ns: float) -> str:
+def _window(first_edge_ns: float, after_ns: float, period_ns: float = PERIOD_NS) -> str:
     """1 from GUIDE_BEFORE_NS before the edge to after_ns after it, 0 elsewhere, smooth; one
     window a period."""
     half = (GUIDE_BEFORE_NS + after_ns) / 2
     centre = first_edge_ns - GUIDE_BEFORE_NS + half
-    return (f"0.5*(1+tanh(60*(cos(2*pi*(time-{centre:g}n)/{PERIOD_NS:g}n)"
-            f"-cos(2*pi*{half:g}n/{PERIOD_NS:g}n))))")
+    return (f"0.5*(1+tanh(60*(cos(2*pi*(time-{centre:g}n)/{period_ns:g}n)"
+            f"-cos(2*pi*{half:g}n/{period_ns:g}n))))")
 
 
-def step_guide() -> list[str]:
+def step_guide(first_rise_ns: float = FIRST_RISE_NS, period_ns: float = PERIOD_NS) -> list[str]:
     """Two 1 pF capacitors on sources that wiggle only around the CLK edges, where the latches
     decide and reset: their truncation error holds the step near 0.1 ns there, and elsewhere the
-    step may grow to TMAX."""
-    rise = _window(FIRST_RISE_NS, GUIDE_AFTER_RISE_NS)
-    fall = _window(FIRST_RISE_NS + PERIOD_NS / 2, GUIDE_AFTER_FALL_NS)
+    step may grow to TMAX. The clock's first rise and period default to the search decks';
+    benches/cmp.sp holds the lines for its own clock (700.5 ns, 200 ns)."""
+    rise = _window(first_rise_ns, GUIDE_AFTER_RISE_NS, period_ns)
+    fall = _window(first_rise_ns + period_ns / 2, GUIDE_AFTER_FALL_NS, period_ns)
     return [
         "* STEP GUIDE",
         f"* {GUIDE_BEFORE_NS:g} ns before each CLK edge to {GUIDE_AFTER_RISE_NS:g} ns after a rising and "

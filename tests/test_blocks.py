@@ -526,3 +526,16 @@ def test_cmp_offset_garbled_header_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert blocks.main(["cmp_offset_n"]) == 1
     assert "=" not in capsys.readouterr().out
+
+
+def test_cmp_deck_step_guide_follows_the_search_decks():
+    """benches/cmp.sp is hand-written: its step guide is searchdeck.step_guide() on its own
+    clock (pulse from 700 ns with 1 ns edges, so through VDD/2 at 700.5 ns; 200 ns period)."""
+    from pathlib import Path
+
+    from dubcol.searchdeck import step_guide
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "cmp.sp").read_text().splitlines()
+    assert "Vck1 clk1 0 pulse(0 {vdd} 700n 1n 1n 99n 200n)" in deck
+    body = [line for line in step_guide(700.5, 200.0) if not line.startswith("*")]
+    start = deck.index(body[0])
+    assert deck[start:start + len(body)] == body

@@ -43,4 +43,5 @@
   decks), where every code ends in dynamic gmin stepping, about 375 Newton iterations a point
   (94,451 for the 252 points of trim_supply): neither more iterations (itl2 up to 500), nor a
   shunt to ground at every node, nor a larger gmin factor let the direct solve converge or made
-  the sweep cheaper. This is an open lever for the 30-minute CI.
+  the sweep cheaper. This was an open lever for the 30-minute CI (taken since: design note "Trim sweeps: each point
+  from scratch").
