@@ -253,5 +253,5 @@ Findings
    * - D5
      - CI is near the specification's 30 minutes, and the second phase adds runs with nothing paid for them
      - serious
-     - Open in part. The 10 MS/s additions are partly paid by measured cuts of largest steps where nothing moves (settle 0.5 ns, the comparator bench on the search decks' step guide, cmp_10m and the model's ladder load 0.5 ns; design note "Bench cost: steps where nothing moves"). Not yet paid: side by side at tt, nominal, every bench together still costs more than before the 10 MS/s work; the 30-minute CI is not reached
-     - ``signoff sim`` of every bench at tt, nominal, this design and commit 259ca36 side by side, four runs at a time each: 56.9 against 46.2 CPU minutes after the cuts (67.4 against 52.5 before them, another pair of runs); the 155 calibration runs cost the same on both designs. The CI of the last landing before the cuts (commit 930cef2) took 82 minutes; on this machine the old commit's decks ran several times slower than when the README's runtimes were taken
+     - Open in part. The 10 MS/s additions are partly paid by measured cuts: largest steps where nothing moves (settle 0.5 ns, the comparator bench on the search decks' step guide, cmp_10m and the model's ladder load 0.5 ns; design note "Bench cost: steps where nothing moves"), and DC sweeps that start each point from the one before instead of from scratch (trim, trim_drift, trim_supply, the model's core deck in model, model_dac and model_mc, model_mc's core mismatch deck; design note "Trim sweeps: each point from scratch"). Not yet paid: side by side at tt, nominal, every bench together still costs about a tenth more than before the 10 MS/s work; the 30-minute CI is not reached
+     - ``signoff sim`` of every bench at tt, nominal, this design and commit 259ca36 side by side, four runs at a time each (user CPU of the whole command): 54.3 against 48.9 CPU minutes at commit fa25f3d, after both cuts; 56.9 against 46.2 after the step cuts alone (commit 5719379) and 67.4 against 52.5 before them (other pairs of runs). The 155 calibration runs cost the same on both designs. The DC-sweep cut, on its own decks: the same figures at the five corners (one 1 nV apart), gmin-stepping runs 1,200 instead of 2,212 over trim, trim_drift and trim_supply, the model's core deck 45 s of CPU against 96 s alone. The clean-clone CI of commit fa25f3d (empty HOME, nothing else running) took 76.4 minutes on 8 cores, SIGNOFF PASS for both configurations. On this machine the old commit's decks ran several times slower than when the README's runtimes of commit 4787f38 were taken, so minutes are compared side by side, not with those

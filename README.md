@@ -31,132 +31,155 @@ d_cosim, trims the TIA's input offset with the noise gain raised tenfold.
 
 ## Results
 
-Figures of the full sign-off run of `.ci/run` on a clean clone (commit 4787f38, SIGNOFF OPEN, 28.0 minutes on 8 cores): `signoff run
-signoff/dubcol_core.toml` (DRC, LVS and extraction of the drawn core: SIGNOFF PASS), then `signoff
-run signoff/dubcol.toml`, whose table stands below as signoff printed it. Every bench of
-signoff/dubcol.toml simulates the extracted core; the comparators, ladder, interface block and
-the bench's array are on their schematics with the wire loads of doc/wire-loads.md, so signoff
-writes "met on the schematic" for the rows that include them.
+Figures of the full sign-off run of `.ci/run` on a clean clone with an empty HOME (commit
+fa25f3d, SIGNOFF PASS for both configurations, 76.4 minutes on 8 cores with nothing else running):
+`signoff run signoff/dubcol_core.toml` (DRC, LVS and extraction of the drawn core: SIGNOFF PASS),
+then `signoff run signoff/dubcol.toml` (SIGNOFF PASS), whose table stands below as signoff
+printed it. Every bench of signoff/dubcol.toml simulates the extracted core; the comparators,
+ladder, interface block and the bench's array are on their schematics with the wire loads of
+doc/wire-loads.md, so signoff writes "met on the schematic" for the rows that include them.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Vectors (31, all 16 sums) whose thermometer code is not exact, after trim | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| Output against the level set by the cell resistances, ideal access switches | at most 0.35 | 0.16357 | LSB | ss_hot | 0.005235 | 0.16357 | met on the schematic |
+| Output against the level set by the cell resistances, ideal access switches | at most 0.35 | 0.16831 | LSB | ss_hot | 0.0056019 | 0.16831 | met on the schematic |
 | Calibration done, from power-good, transistors with the logic | at most 4 | 3.1507 | us | ss_cold | 3.1504 | 3.1507 | met on the schematic |
-| Input-referred offset after trim, mismatch run | at most 2 | 0.84299 | mV | ff_cold sample 3 | 0.0011104 | 0.84299 | met on the schematic |
-| Input-referred offset before trim, mismatch run (printed) | no limit | 1.034 | mV | tt sample 1 | 0.027011 | 5.8953 | measured on the schematic (stretch) |
-| Trim reach from code zero, the smaller polarity | at least 20 | 22.009 | mV | ss_cold | 22.009 | 35.74 | met |
-| Largest trim step between adjacent codes | at most 1.3 | 1.1798 | mV | ff_hot | 0.72349 | 1.1798 | met |
-| Output within 0.25 LSB after a full-scale word-line step, worse edge | at most 150 | 138.92 | ns | ss_hot | 74.273 | 138.92 | met on the schematic |
-| Phase margin, all 15 rows on | at least 55 | 99.257 | deg | ff_hot | 99.257 | 114.96 | met on the schematic |
-| Phase margin, no row on | at least 55 | 60.04 | deg | ff_hot | 60.04 | 76.792 | met on the schematic |
-| Supply power at 5 MS/s, full scale | at most 2.5 | 1.6544 | mW | tt | 1.6544 | 1.6544 | met on the schematic |
-| Model output against the transistors, 31 vectors of the 16 sums | at most 6 | 0.70744 | mV | ff_hot | 0.20453 | 0.70744 | met |
-| DNL over 200 model Monte Carlo samples | at most 0.25 | 0.19024 | LSB | ff_hot | 0.12247 | 0.19024 | met (stretch) |
-| Vectors whose code is not exact when reading at 10 MS/s | at most 0 | 29 | codes | ss_hot | 1 | 29 | missed on the schematic (stretch) |
+| Input-referred offset after trim, mismatch run | at most 2 | 0.81107 | mV | ss_cold sample 25 | 0.00026108 | 0.81107 | met on the schematic |
+| Input-referred offset before trim, mismatch run (printed) | no limit | 0.36532 | mV | tt sample 1 | 0.019653 | 4.4114 | measured on the schematic (stretch) |
+| Trim reach from code zero, the smaller polarity | at least 20 | 22.014 | mV | ss_cold | 22.014 | 35.771 | met |
+| Largest trim step between adjacent codes | at most 1.3 | 1.1786 | mV | ff_hot | 0.72333 | 1.1786 | met |
+| Output within 0.25 LSB after a full-scale word-line step, worse edge | at most 150 | 140.93 | ns | ss_hot | 73.7 | 140.93 | met on the schematic |
+| Phase margin, all 15 rows on | at least 55 | 74.553 | deg | ff_hot | 74.553 | 86.806 | met on the schematic |
+| Phase margin, no row on | at least 55 | 57.974 | deg | ff_hot | 57.974 | 78.115 | met on the schematic |
+| Supply power at 5 MS/s, full scale | at most 2.5 | 1.6884 | mW | tt | 1.6884 | 1.6884 | met on the schematic |
+| Model output against the transistors, 31 vectors of the 16 sums | at most 6 | 0.83368 | mV | ss_cold | 0.31963 | 0.83368 | met |
+| DNL over 200 model Monte Carlo samples | at most 0.25 | 0.26365 | LSB | ff_cold | 0.16423 | 0.26365 | missed (stretch) |
+| Vectors whose code is not exact when reading at 10 MS/s | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic (stretch) |
 | Vectors (31, all 16 sums) whose code is not exact after trim, typical corner | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | Failed cases of the logic's self-checking testbench | at most 0 | 0 | cases | tt | 0 | 0 | met |
 | Outputs of the logic that are unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Routing and DRC violations of the logic through the stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 49.974 | ns | tt | 49.974 | 49.974 | met |
-| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.1108 | ns | tt | 0.1108 | 0.1108 | met |
-| Random offset of the P type, sigma over 30 comparators at each end of 0.43-0.79 V, the larger end, each mismatch run (review C2) | at most 2 | 2.0643 | mV | ff_hot sample 1 | 1.4727 | 2.0643 | missed on the schematic |
-| Random offset of the N type, sigma over 30 comparators at each end of 0.72-1.26 V, the larger end, each mismatch run (review C2) | at most 2 | 1.7093 | mV | ff_hot sample 1 | 1.3988 | 1.7093 | met on the schematic |
+| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 19.989 | ns | tt | 19.989 | 19.989 | met |
+| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.1065 | ns | tt | 0.1065 | 0.1065 | met |
+| Random offset of the P type, sigma over 30 comparators at each end of 0.43-0.79 V, the larger end, each mismatch run (review C2) | at most 2 | 1.9108 | mV | ff_hot sample 1 | 1.355 | 1.9108 | met on the schematic |
+| Random offset of the N type, sigma over 30 comparators at each end of 0.72-1.26 V, the larger end, each mismatch run (review C2) | at most 2 | 1.9773 | mV | ff_hot sample 2 | 1.5227 | 1.9773 | met on the schematic |
 | Outputs of comparators 2..15 that move while CAL is closed (review R8) | at most 0 | 0 | toggles | tt | 0 | 0 | met on the schematic |
-| Largest move of a ladder tap over the last four periods before DONE (review R7) | at most 0.3 | 0.0032305 | mV | ss_cold | 0.00091664 | 0.0032305 | met on the schematic |
-| Least margin of OUT to a comparator threshold over the 31 vectors, nominal (review R3; three sigma of comparator offset and the trim residual come on top) | at least 0.25 | 0.34075 | LSB | ss_hot | 0.34075 | 0.35701 | met on the schematic |
+| Largest move of a ladder tap over the last four periods before DONE (review R7) | at most 0.3 | 0.0030634 | mV | ss_cold | 0.00053828 | 0.0030634 | met on the schematic |
+| Least margin of OUT to a comparator threshold over the 31 vectors, nominal (review R3; three sigma of comparator offset and the trim residual come on top) | at least 0.25 | 0.3419 | LSB | ss_hot | 0.3419 | 0.35698 | met on the schematic |
 | Vectors (31) whose code is not exact after trim, in every mismatch sample | at most 0 | 0 | codes | tt sample 1 | 0 | 0 | met on the schematic |
-| Loop gain at low frequency with all 15 rows on (budget: amplifier, review R2) | at least 72 | 75.105 | dB | ss_hot | 75.105 | 80.108 | met on the schematic |
+| Loop gain at low frequency with all 15 rows on (budget: amplifier, review R2) | at least 72 | 74.903 | dB | ss_hot | 74.903 | 82.239 | met on the schematic |
 | Worst clock count from PG to DONE in the RTL bench (calibration within 4 us) | at most 16 | 16 | cycles | tt | 16 | 16 | met |
-| Worst time from a retrim request to done in the logic's RTL bench (review C1) | at most 4 | 3.499 | us | tt | 3.499 | 3.499 | met |
-| Largest step between adjacent trim codes against the mean step, less one, from the trim sweep the model takes its DAC cells from (trim DAC budget: 3 sigma step error at most 0.3 step) | at most 0.3 | 0.021416 | steps | ff_hot | 0.015928 | 0.021416 | met |
+| Worst time from a retrim request (the RETRIM pin, or a change of RATE while the code is held) to done in the logic's RTL bench (review C1, D4) | at most 4 | 3.999 | us | tt | 3.999 | 3.999 | met |
+| Largest step between adjacent trim codes against the mean step, less one, from the trim sweep the model takes its DAC cells from (trim DAC budget: 3 sigma step error at most 0.3 step) | at most 0.3 | 0.020312 | steps | ff_hot | 0.015773 | 0.020312 | met |
 | Share of the 200 model Monte Carlo samples with any wrong code (printed beside the transistor mismatch run) | no limit | 0 | share | tt | 0 | 0 | measured (stretch) |
-| Change from 0 C to 85 C of a trim code that cancels 12 mV at 0 C (review C1) | no limit | 2.5566 | mV | tt | 2.4729 | 2.5922 | measured (stretch) |
-| Temperature step after which that drift uses the 0.57 mV left after calibration: a retrim is due | no limit | 18.951 | K | tt | 18.691 | 19.592 | measured (stretch) |
-| Change of the trimmed offset when the code set at one end of 1.62-1.98 V is read at the other, both directions, +-12 mV at the pair (review C9) | no limit | 0.47013 | mV | tt | 0.43496 | 0.50568 | measured (stretch) |
-| rms noise at OUT with all 15 rows on, 1 kHz to 10 GHz, comparators idle as load: an estimate from .noise | no limit | 0.014201 | LSB | tt | 0.01214 | 0.017009 | measured on the schematic (stretch) |
+| Change from 0 C to 85 C of a trim code that cancels 12 mV at 0 C (review C1) | no limit | 2.5527 | mV | tt | 2.4723 | 2.6005 | measured (stretch) |
+| Temperature step after which that drift uses the 0.57 mV left after calibration: a retrim is due | no limit | 18.98 | K | tt | 18.631 | 19.597 | measured (stretch) |
+| Change of the trimmed offset when the code set at one end of 1.62-1.98 V is read at the other, both directions, +-12 mV at the pair (review C9) | no limit | 0.43441 | mV | tt | 0.43146 | 0.4575 | measured (stretch) |
+| rms noise at OUT with all 15 rows on, 1 kHz to 10 GHz, comparators idle as load: an estimate from .noise | no limit | 0.014518 | LSB | tt | 0.012353 | 0.017098 | measured on the schematic (stretch) |
 | rms noise of the P type's preamplifier referred to its input, 1 kHz to 10 GHz, at 0.61 V: an estimate from .noise, the latch not in it | no limit | 435.42 | uV | tt | 434.23 | 442.41 | measured on the schematic (stretch) |
 | rms noise of the N type's preamplifier referred to its input, 1 kHz to 10 GHz, at 0.99 V: an estimate from .noise, the latch not in it | no limit | 518.31 | uV | tt | 477.93 | 597.87 | measured on the schematic (stretch) |
-| Least Vds over Vdsat of the core's devices meant to be saturated (switches, inverters and the stacked half unit excluded), no row and full scale, trim codes 0 and +-31 (review C9) | at least 50 | 75.283 | mV | ff_hot | 75.283 | 139.35 | met on the schematic |
-| P-type decision through the latch at 0.5 mV overdrive, both ends of 0.43-0.79 V (review R4, R5) | at most 20 | 5.3528 | ns | ss_cold | 2.2828 | 5.3528 | met on the schematic |
-| N-type decision through the latch at 0.5 mV overdrive, both ends of 0.72-1.26 V (review R4, R5) | at most 20 | 3.2297 | ns | ss_hot | 1.0049 | 3.2297 | met on the schematic |
+| Least Vds over Vdsat of the core's devices meant to be saturated (switches, inverters and the stacked half unit excluded), no row and full scale, trim codes 0 and +-31 (review C9) | at least 50 | 71.551 | mV | ss_hot | 71.551 | 132.16 | met on the schematic |
+| P-type decision through the latch at 0.5 mV overdrive, both ends of 0.43-0.79 V (review R4, R5) | at most 20 | 5.3392 | ns | ss_cold | 2.2778 | 5.3392 | met on the schematic |
+| N-type decision through the latch at 0.5 mV overdrive, both ends of 0.72-1.26 V (review R4, R5) | at most 20 | 3.2377 | ns | ss_hot | 1.0057 | 3.2377 | met on the schematic |
 | Decisions at 0.5 mV overdrive that come out wrong once the bias has settled, both types | at most 0 | 0 | decisions | tt | 0 | 0 | met on the schematic |
-| Disturbance at a tap fed from 72 kOhm during the strobes (comparator line of the threshold budget) | at most 3 | 2.5856 | mV | ff_hot | 0.67755 | 2.5856 | met on the schematic |
-| The 15 comparators and latches at 5 MHz with their clock load (budget: power) | at most 200 | 150.03 | uW | tt | 150.03 | 150.03 | met on the schematic |
-| Largest ladder tap error against T_S at that corner's R_F (ladder line of the threshold budget) | at most 1 | 0.12675 | mV | ff_hot | 0.019893 | 0.12675 | met on the schematic |
+| Disturbance at a tap fed from 72 kOhm during the strobes (comparator line of the threshold budget) | at most 3 | 2.5884 | mV | ff_hot | 0.67759 | 2.5884 | met on the schematic |
+| The 15 comparators and latches at 5 MHz with their clock load (budget: power) | at most 200 | 150.09 | uW | tt | 150.09 | 150.09 | met on the schematic |
+| Largest ladder tap error against T_S at that corner's R_F (ladder line of the threshold budget) | at most 1 | 0.12483 | mV | ff_hot | 0.017408 | 0.12483 | met on the schematic |
 | Phase margin of the ladder's tap regulator, which holds T15 at the replica string | at least 55 | 65.744 | deg | ff_cold | 65.744 | 70.356 | met on the schematic |
-| Ladder taps' distance from final 3.4 us after the references ramp from zero (review R7) | at most 0.3 | 4.1266e-05 | mV | ss_cold | 1.2653e-05 | 4.1266e-05 | met on the schematic |
-| Largest shift of a ladder tap once all 15 comparators strobe (ladder line of the threshold budget, 1 mV) | at most 1 | 0.29102 | mV | ff_hot | 0.033965 | 0.29102 | met on the schematic |
+| Ladder taps' distance from final 3.4 us after the references ramp from zero (review R7) | at most 0.3 | 2.6636e-05 | mV | ff_hot | 1.4241e-06 | 2.6636e-05 | met on the schematic |
+| Supply power at 10 MS/s, full scale | no limit | 1.706 | mW | tt | 1.706 | 1.706 | measured on the schematic (stretch) |
+| Model output against the transistors at 10 MS/s, 31 vectors of the 16 sums (printed beside model_agreement) | no limit | 0.67745 | mV | tt | 0.46138 | 2.626 | measured (stretch) |
+| Comparator preamplifier residue at the strobe, referred to its input, after a full-scale step onto a level 0.357 LSB from the tap at the 10 MS/s timing, both types at both ends (review D1) | no limit | 2.9369 | mV | tt | 0.97872 | 6.6966 | measured on the schematic (stretch) |
+| Largest shift of a ladder tap once all 15 comparators strobe (ladder line of the threshold budget, 1 mV) | at most 1 | 0.28715 | mV | ff_hot | 0.033856 | 0.28715 | met on the schematic |
 
-The comparator offset benches run one deck a type, with smooth search and clock sources and a
-step guide that holds the step near 0.1 ns only around the clock edges (design notes "Comparator
-offset bench: stops on source breakpoints, and ten minutes a run" and "Comparator search decks: a
-0.1 ns step everywhere, where only the clock edges need it"); their new deck text drew new
-mismatch. The N type is met (1.43 to 1.71 mV). The P type reads 1.47 to 2.06 mV and is over
-2 mV in both ff_hot runs; at the ff corners its figure also follows the integration, so it stands
-in signoff/pending with its three recorded attempts.
-The no-row phase margin on the core's schematic, the second view the specification asks for, is
-65.05 deg at ff_hot and at least 68.1 deg elsewhere (`signoff sim signoff/dubcol.toml loop
---schematic`, the last step of `make test`).
+Both comparator offset rows are met on this draw (P type 1.91 mV and N type 1.98 mV at ff_hot,
+against 2 mV), close to the limit; the convergence run of the offset search and the sizing for
+room are the next issue's (design review, D3). Every code is exact at 10 MS/s at every corner on
+the extracted core (codes_10msps), and the 10 MS/s power is 1.71 mW at tt. The no-row phase
+margin on the core's schematic, the second view the specification asks for, is 62.6 deg at
+ff_hot and at least 65.5 deg elsewhere (`signoff sim signoff/dubcol.toml loop --schematic`, the
+last step of `make test`; doc/datasheet.md has both views side by side).
 
-Everything not met or not built stands in signoff/pending, which CI prints: the P-type offset
-row, the 10 MS/s stretch row and one missed crossing. The model (model/dubcol.sv, rows
-model_agreement and dnl_model_mc), the read-out logic with its self-checking bench around the
-model (tests/rtl/tb_dubcol_logic.sv, with the model bench's tt parameters) and its reset test
-and its OpenROAD flow (routed with no violation; setup slack 49.97 ns, hold 0.11 ns, slow and
-fast corners with a 5 % derate) and the noise estimate are built. doc/datasheet.md
-(`make datasheet`) has every row with its view, the curves and the core's area.
+Everything not met stands in signoff/pending, which CI prints: the model's DNL over its 200
+Monte Carlo samples (a stretch row: 0.264 LSB at ff_cold and 0.251 LSB at ff_hot against 0.25,
+every sample reading every code) and two rows at crossings outside CI (below). The model
+(model/dubcol.sv, rows model_agreement and dnl_model_mc, and its agreement at 10 MS/s), the
+read-out logic with its self-checking bench around the model (tests/rtl/tb_dubcol_logic.sv, with
+the model bench's tt parameters) and its reset test and its OpenROAD flow (routed with no
+violation; setup slack 19.99 ns at the 10 MHz clock, hold 0.11 ns, slow and fast corners with a
+5 % derate) and the noise estimate are built. doc/datasheet.md (`make datasheet`) has every row
+with its view, the curves, the energy of a read at both rates and the core's area.
 
 Mismatch and crossings, outside CI:
 
 - `make mc-column`: 30 fixed-seed mismatch samples of the whole column at each of the five
-  corners, 150 in all, run on commit 4787f38. Every sample gives all 31 codes exact; the least
-  margin to a threshold is 0.252 LSB (ss_hot). doc/mismatch.md has the table.
-- `make crossings`: each block's shortest bench at seven crossings of the supply, temperature and
-  process ranges that the five corners miss. Every row holds except the core's headroom at fs,
-  1.62 V, 85 C (1.7 mV against 50 mV); doc/crossings.md has the table and the reason.
+  corners, 150 in all, run on commit 4787f38, before the 10 MS/s changes to the core; not run
+  again on the present core. In CI the present core meets offset_after_trim over 30 samples a
+  corner (calibration bench) and codes_exact_mc over three samples of the whole column at tt and
+  at ss_hot. Every sample of that run gave all 31 codes exact;
+  the least margin to a threshold was 0.252 LSB (ss_hot). doc/mismatch.md has the table.
+- `make mc-column-10m`: the column at 10 MS/s over 30 fixed-seed samples at ss_hot, run on commit
+  3d95b62: one sample misreads one vector (full scale read right after zero), the other 29 read
+  every code; doc/mismatch.md has the table and the cause (the preamplifiers' pole, design review
+  D1).
+- `make crossings`: each block's shortest bench at nine crossings of the supply, temperature,
+  process and resistor ranges that the five corners miss, run on commit 3d95b62. The core's
+  headroom holds at all nine; two rows miss and stand in signoff/pending: loop_gain at fs, 1.62
+  V, 85 C (71.8 dB, 70.9 dB with resistors high, against 72 dB; every code exact there) and
+  cmp_kick at ff, 1.98 V, 85 C with resistors and capacitors high (4.81 mV against 3 mV; the
+  column's kick row 0.51 mV against 1 mV there). doc/crossings.md has the table.
 
 Power: the power row counts the read-out's supply (TIA, trim DAC, bias, reference switch, ladder
 regulator, comparators and their clocking). The calibration logic runs in Icarus and draws
 nothing in the simulation, so its share (a 21-flip-flop sequencer that is idle after DONE) is not
 in the figure.
 
-Curves of the same run at tt (made by `make plots`, dubcol/plots.py, from that run's raw files):
+Curves of the same run at tt (made by `make plots`, dubcol/plots.py, from that run's raw files;
+each names its run in its bottom line):
 
 | | |
 |---|---|
-| ![column](doc/img/column_tt.png) | ![loop gain](doc/img/loop_tt.png) |
-| ![trim](doc/img/trim_tt.png) | ![settling](doc/img/settle_tt.png) |
-| ![calibration](doc/img/cal_tt.png) | ![trim drift](doc/img/trim_drift_tt.png) |
+| ![column at 5 MS/s](doc/img/column_tt.png) | ![column at 10 MS/s](doc/img/column_10m_tt.png) |
+| ![loop gain](doc/img/loop_tt.png) | ![settling](doc/img/settle_tt.png) |
+| ![trim](doc/img/trim_tt.png) | ![trim drift](doc/img/trim_drift_tt.png) |
+| ![calibration](doc/img/cal_tt.png) | |
 
-Simulation cost of that run (dubcol/runtimes.py; wall-clock seconds from each run's deck to its
-last output, on 8 cores running the run's parallel jobs, so an upper bound of each bench's cost).
-The command benches (model, model_dac, model_mc, rtl, flow) are not in it; model and model_mc
-take about 1.8 and 3.3 minutes a corner, model_dac 15 s. The whole of `.ci/run` took 28.0
-minutes on 8 cores: 25.1 minutes of benches and 2.4 minutes for the four planted faults, which
-signoff runs side by side with two cores each. The run before the step guide and the shorter
-calibration bench took 32.6 minutes (design notes "Comparator search decks: a 0.1 ns step
-everywhere, where only the clock edges need it", "Planted DAC fault: the whole model bench five
-times, two at a time" and "Calibration bench: a fifth of its time before power-good").
+Simulation cost of that run (dubcol/runtimes.py; wall-clock seconds from each run's deck, or a
+command bench's command line, to its last output, on 8 cores running the run's parallel jobs, so
+an upper bound of each bench's cost). The whole of `.ci/run` took 76.4 minutes on 8 cores:
+70.2 minutes in the benches and 4.4 minutes for the four planted faults. On this machine the
+same decks run two to three times slower than when the earlier runtimes (28.0 minutes, commit
+4787f38) were taken, so the 10 MS/s work's cost is measured side by side on one machine
+instead: every bench at tt, nominal, user CPU 54.3 minutes against 48.9 for the design before the
+10 MS/s work (commit 259ca36), after the cuts of design notes "Bench cost: steps where nothing
+moves" and "Trim sweeps: each point from scratch" (design review, D5). CI is over the
+specification's 30 minutes; bringing it within them is the next issue.
 
 | bench | runs | mean s a run | longest s | core-minutes |
 |---|---|---|---|---|
-| cal | 155 | 30 | 38 | 76.7 |
-| cmp | 5 | 41 | 44 | 3.4 |
-| cmp_offset_n | 10 | 165 | 213 | 27.4 |
-| cmp_offset_p | 10 | 171 | 176 | 28.4 |
-| column | 11 | 88 | 109 | 16.1 |
-| column_10m | 5 | 82 | 92 | 6.8 |
-| headroom | 5 | 2 | 2 | 0.1 |
-| ladder | 5 | 1 | 1 | 0.1 |
-| loop | 5 | 12 | 14 | 1.0 |
-| noise | 5 | 11 | 14 | 0.9 |
-| power | 1 | 52 | 52 | 0.9 |
-| settle | 5 | 40 | 44 | 3.3 |
-| trim | 5 | 8 | 9 | 0.7 |
-| trim_drift | 5 | 17 | 18 | 1.4 |
-| trim_supply | 5 | 35 | 41 | 2.9 |
-| all | | | | 170.3 |
+| cal | 155 | 83 | 102 | 213.2 |
+| cmp | 5 | 116 | 121 | 9.7 |
+| cmp_10m | 5 | 114 | 124 | 9.5 |
+| cmp_offset_n | 10 | 311 | 394 | 51.9 |
+| cmp_offset_p | 10 | 311 | 341 | 51.8 |
+| column | 11 | 262 | 293 | 48.1 |
+| column_10m | 5 | 297 | 313 | 24.7 |
+| flow | 1 | 306 | 306 | 5.1 |
+| headroom | 5 | 5 | 5 | 0.4 |
+| ladder | 5 | 5 | 6 | 0.4 |
+| loop | 5 | 87 | 91 | 7.3 |
+| model | 5 | 500 | 513 | 41.7 |
+| model_dac | 5 | 58 | 75 | 4.9 |
+| model_mc | 5 | 638 | 684 | 53.1 |
+| noise | 5 | 37 | 47 | 3.1 |
+| power | 1 | 127 | 127 | 2.1 |
+| power_10m | 1 | 208 | 208 | 3.5 |
+| rtl | 1 | 23 | 23 | 0.4 |
+| settle | 5 | 71 | 82 | 5.9 |
+| trim | 5 | 26 | 33 | 2.2 |
+| trim_drift | 5 | 57 | 80 | 4.8 |
+| trim_supply | 5 | 108 | 140 | 9.0 |
+| all | | | | 552.6 |
 
 Documents: doc/datasheet.md, doc/design_review.rst (the review findings, each with its run and result),
 doc/calibration.md (the power-up search), doc/wire-loads.md, doc/mismatch.md, doc/crossings.md
@@ -167,9 +190,9 @@ and the design notes in doc/notes/, one a failure with its cause and fix.
 ![layout of dubcol_core](doc/img/layout.png)
 
 dubcol_core (TIA, trim DAC, calibration resistor and bias) is drawn by layout/dubcol_core.py
-(`make layout`): 141.8 x 195.6 um, 27,700 um^2. It passes the kit's DRC and LVS in `signoff run
-signoff/dubcol_core.toml`, and every bench of signoff/dubcol.toml simulates its extracted
-netlist. The other blocks are simulated on their schematics with the wire loads of
+(`make layout`): 154.0 x 256.6 um, 39,500 um^2, with the RATE switches and the cascode bias
+replica. It passes the kit's DRC and LVS in `signoff run signoff/dubcol_core.toml`, and every
+bench of signoff/dubcol.toml simulates its extracted netlist. The other blocks are simulated on their schematics with the wire loads of
 doc/wire-loads.md.
 
 ## Set-up and use
@@ -185,8 +208,8 @@ make test                                                 # pytest, then the sig
 
 `make typ` builds the logic (`make rtl`) and the drawn core's GDS, runs the column bench at tt,
 nominal, under `signoff sim` (signoff extracts the core first) and prints the 31 vectors' codes,
-levels and errors. Other targets: `make corners` (the column at all
-five corners), `make mc` (the calibration bench, 30 fixed-seed mismatch samples at each corner),
+levels and errors (4 min 08 s with the pip install on a fresh clone of commit fa25f3d, empty
+HOME). Other targets: `make corners` (the column at all five corners), `make mc` (the calibration bench, 30 fixed-seed mismatch samples at each corner),
 `make decks` (writes the generated decks again), `make rtl-test` and `make rtl-synth` (the
 logic's testbenches, reset test and synthesis check), `make flow` and `make flow-figures` (the
 logic through the stock OpenROAD flow on sky130hd, build/flow), `make model` and `make model-mc`

@@ -34,4 +34,6 @@
 - The model benches at tt (`signoff sim ... model model_mc model_dac --corner tt`): model_mc's
   output and its block sigmas (offset before trim 2.18918593 mV, trim unit 0.0628974497) the same;
   the model's agreement figures the same; the trim cells it fits within 0.011 uV (trim_dnl_steps
-  0.0171463 against 0.0171468). model_dac at the five corners: see the design-review row D5.
+  0.0171463 against 0.0171468). model_dac, model and model_mc were compared at tt only; the
+  clean-clone CI of commit fa25f3d met every row with them. model_mc's DNL at ff_cold and ff_hot
+  (0.263649 and 0.250665 LSB) is the same on the commit before (e966e91).
