@@ -93,8 +93,8 @@ doc/wire-loads.md, so signoff writes "met on the schematic" for the rows that in
 | Largest shift of a ladder tap once all 15 comparators strobe (ladder line of the threshold budget, 1 mV) | at most 1 | 0.28715 | mV | ff_hot | 0.033856 | 0.28715 | met on the schematic |
 
 Both comparator offset rows are met on this draw (P type 1.91 mV and N type 1.98 mV at ff_hot,
-against 2 mV), close to the limit; the convergence run of the offset search and the sizing for
-room are the next issue's (design review, D3). Every code is exact at 10 MS/s at every corner on
+against 2 mV), close to the limit; the convergence run of the offset search and a P-type size with room for
+its scatter are still open (design review, D3). Every code is exact at 10 MS/s at every corner on
 the extracted core (codes_10msps), and the 10 MS/s power is 1.71 mW at tt. The no-row phase
 margin on the core's schematic, the second view the specification asks for, is 62.6 deg at
 ff_hot and at least 65.5 deg elsewhere (`signoff sim signoff/dubcol.toml loop --schematic`, the
@@ -153,7 +153,7 @@ same decks run two to three times slower than when the earlier runtimes (28.0 mi
 instead: every bench at tt, nominal, user CPU 54.3 minutes against 48.9 for the design before the
 10 MS/s work (commit 259ca36), after the cuts of design notes "Bench cost: steps where nothing
 moves" and "Trim sweeps: each point from scratch" (design review, D5). CI is over the
-specification's 30 minutes; bringing it within them is the next issue.
+specification's 30 minutes, which is still open (design review, D5).
 
 | bench | runs | mean s a run | longest s | core-minutes |
 |---|---|---|---|---|
