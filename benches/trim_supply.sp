@@ -15,18 +15,8 @@ Bt3 TRIM3 0 V = V(VDD) * (floor(abs(V(CODE))/4 + 1e-3) - 2*floor(abs(V(CODE))/8 
 Bt2 TRIM2 0 V = V(VDD) * (floor(abs(V(CODE))/2 + 1e-3) - 2*floor(abs(V(CODE))/4 + 1e-3))
 Bt1 TRIM1 0 V = V(VDD) * (floor(abs(V(CODE)) + 1e-3) - 2*floor(abs(V(CODE))/2 + 1e-3))
 Xcore VDD 0 BL REF OUT OUT IBIAS CAL TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BIASP BIASN 0 dubcol_core
-* Sweep start: in the HSPICE compatibility the kit's models are read in, ngspice solves each point
-* of a dc sweep from scratch (gmin stepping, ~375 Newton iterations here). With an event-driven
-* instance in the circuit it takes its XSPICE path instead, which starts each point from the one
-* before and falls back to the full solution only where that fails. This bridge reads CAL and
-* drives nothing; it is here for that path alone (design note "Trim sweeps: each point from
-* scratch").
-Asweep [CAL] [cal_seen] sweep_bridge
-.model sweep_bridge adc_bridge(in_low=0.5 in_high=1.0)
-* A point started from the one before may stop anywhere within the default tolerance (0.4 mV at
-* 0.4 V; 40 uV was seen on one code at ff_cold): reltol 1e-5 holds each point within 0.01 uV of the
-* solution from scratch.
-.option reltol=1e-5
+* dc sweeps start each point from the one before (benches/sweep_start.spice)
+.include $ROOT/benches/sweep_start.spice
 .control
 set num_threads=1
 * SWEEPS: the 63 codes at 1.62 V and at 1.98 V, with the pair offset at +12 mV and at -12 mV

@@ -143,18 +143,10 @@ TRIM_PORTS = "TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0"
 
 
 def sweep_bridge() -> list[str]:
-    """An event-driven instance that reads CAL and drives nothing. In the HSPICE compatibility
-    the kit's models are read in, ngspice solves each point of a dc sweep from scratch (gmin
-    stepping); with an event-driven instance in the circuit it takes its XSPICE path, which
-    starts each point from the one before and falls back to the full solution only where that
-    fails (design note "Trim sweeps: each point from scratch"). A point started from the one
-    before may stop anywhere within the default tolerance (0.4 mV at 0.4 V): reltol 1e-5 holds it
-    within 0.01 uV of the solution from scratch. For decks without a transient: the instance also
-    sets trtol to 1."""
-    return ["* dc sweeps start each point from the one before (see sweep_bridge in dubcol/model.py)",
-            "Asweep [CAL] [cal_seen] sweep_bridge",
-            ".model sweep_bridge adc_bridge(in_low=0.5 in_high=1.0)",
-            ".option reltol=1e-5"]
+    """The lines that make a dc sweep start each point from the one before, shared with the trim
+    decks: benches/sweep_start.spice says why (for decks without a transient only)."""
+    return ["* dc sweeps start each point from the one before (benches/sweep_start.spice)",
+            f".include {ROOT / 'benches' / 'sweep_start.spice'}"]
 
 
 # ---------------------------------------------------------------- core and array at DC

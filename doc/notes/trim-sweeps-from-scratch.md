@@ -15,12 +15,12 @@
   made the direct solve converge only when it was within a few millivolts of the answer (0.849 V
   and 0.806 V converged on the extracted core at tt, 0.85 V and 0.80 V did not), so no guess
   holds over corners, supplies and temperatures.
-- Fix: ngspice takes another path through a dc sweep when the circuit holds an event-driven
-  (XSPICE) instance: each point starts from the one before, and the full procedure runs only where
-  that fails. The trim decks and the model's core deck carry one adc_bridge that reads CAL and
-  drives nothing (dubcol.model.sweep_bridge), and model_mc's six core solutions became one dc
-  sweep of a selector. Only decks without a transient carry it, because the instance also sets
-  trtol to 1.
+- Fix: ngspice takes another path through a dc sweep when the circuit holds an event-driven (XSPICE)
+  instance: each point starts from the one before, and the full procedure runs only where that
+  fails. The trim decks and the model's core deck carry one adc_bridge that reads CAL and drives
+  nothing (benches/sweep_start.spice, which the trim decks include and dubcol.model.sweep_bridge
+  adds to the model's decks), and model_mc's six core solutions became one dc sweep of a selector.
+  Only decks without a transient carry it, because the instance also sets trtol to 1.
 - Second failure, found at the five corners: a point started from the one before stops as soon as
   a Newton step is within the default tolerance (reltol 1e-3: 0.4 mV at 0.4 V), so trim's step_mv
   at ff_cold read 1.00694 mV against 0.982298 mV from scratch, one code 40 uV off. The decks that
@@ -37,3 +37,7 @@
   0.0171463 against 0.0171468). model_dac, model and model_mc were compared at tt only; the
   clean-clone CI of commit fa25f3d met every row with them. model_mc's DNL at ff_cold and ff_hot
   (0.263649 and 0.250665 LSB) is the same on the commit before (e966e91).
+- Looked at and left: the trim sweep as one transient stepping the code every 1 us or 0.5 us
+  (extracted core, tt): 100 to 580 uV off the DC offsets, the unit switched on from code zero
+  still settling after 0.5 us; `.option noopiter` on the loop bench's twelve operating points: 5 %
+  less time, not taken.
