@@ -4,12 +4,12 @@ XMCP clkb CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMCN clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * ---- PREAMPLIFIER
 * INP > INN: oP low, oN high
-XMTL cs VB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 6 uA: three times the core's 2 uA BIASP diode (same L)
+XMTL cs VB VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ 9 uA: 4.5 times the core's 2 uA BIASP diode (same L); 1.5 times the tail at two thirds of the load keeps the output level and gain and cuts the pole (D1)
 XM1 oP INP cs VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ WL = 128 um^2: 1.36 mV pair sigma, most of the offset; low Vt for headroom at 0.79 V, 1.62 V; area costs INP capacitance (1.7 fF/um^2)
 XM2 oN INN cs VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ same as XM1
-XRL1 oP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200  $ 200 kOhm: 0.6 V at 3 uA, gain 7, which divides the StrongARM's share; the pair keeps 0.4 V at 0.43 V, ss_cold
-XRL2 oN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200  $ same as XRL1
-XCP oP VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5  $ 40 fF: holds the StrongARM gates and the tap against the StrongARM's kick; preamp tau 16 ns (tt), 20 ns (ss_cold)
+XRL1 oP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=133  $ 133 kOhm: 0.6 V at 4.5 uA, gain 7, which divides the StrongARM's share; residue at the 10 MS/s strobe 1.5 mV at ss_hot against 6.7 at 200 kOhm and 6 uA
+XRL2 oN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=133  $ same as XRL1
+XCP oP VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5  $ 40 fF: holds the StrongARM gates and the tap against the StrongARM's kick (20 fF: 3.0 mV kick at ff_hot); preamp tau about 11 ns (tt) with 133 kOhm
 XCN oN VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5  $ same as XCP
 * ---- STRONGARM
 * PMOS, inputs at the preamplifier outputs (0.4 to 0.7 V); the lower gate wins and Z1 rises when INP > INN
