@@ -8,7 +8,7 @@ SPACE   := $(subst ,, )
 LAYOUT_PY := $(or $(PYTHON_EXE),python3)
 CORE_GDS  := build/gds/dubcol_core.gds
 
-.PHONY: typ corners mc mc-column mc-column-10m crossings layout layout-png pex model datasheet test decks plots pytest signoff clean
+.PHONY: typ corners mc mc-column mc-column-10m crossings offset-convergence cost layout layout-png pex model datasheet test decks plots pytest signoff clean
 
 -include rtl/rtl.mk
 -include flow/flow.mk
@@ -33,11 +33,11 @@ mc-column: rtl $(CORE_GDS)
 	signoff sim $(CONFIG) column --corner $(subst $(SPACE),$(COMMA),$(CORNERS)) --samples 30 -j $(MC_JOBS) --out build/mc-column
 	$(PYTHON) -m dubcol.mcsummary build/mc-column/spec/column
 
-## mc-column-10m: the column read at 10 MS/s over 30 fixed-seed mismatch samples at ss_hot, the corner
-## with the least nominal margin at that rate (outside CI)
-MC10_CORNER ?= ss_hot
+## mc-column-10m: the column read at 10 MS/s over 30 fixed-seed mismatch samples at every corner (outside
+## CI); MC10_CORNERS narrows it while designing
+MC10_CORNERS ?= $(CORNERS)
 mc-column-10m: rtl $(CORE_GDS)
-	signoff sim $(CONFIG) column_10m --corner $(MC10_CORNER) --samples 30 -j $(MC_JOBS) --out build/mc-column-10m
+	signoff sim $(CONFIG) column_10m --corner $(subst $(SPACE),$(COMMA),$(strip $(MC10_CORNERS))) --samples 30 -j $(MC_JOBS) --out build/mc-column-10m
 	$(PYTHON) -m dubcol.mcsummary build/mc-column-10m/spec/column_10m
 
 ## crossings: each block's shortest bench, nominal, at the crossings the five corners miss (outside CI);
@@ -52,6 +52,20 @@ crossings: rtl $(CORE_GDS)
 	  { echo; echo "## $$c (build/crossings/$$c, signoff sim exit status $$rc)"; echo; \
 	    cat build/crossings/$$c/spec/table.md || echo "no table: the run did not finish"; } >> build/crossings/table.md; \
 	done
+
+## offset-convergence: the offset benches of one range end (both types) at the present step guide and
+## at half its step (the guide's wiggle and the largest step halved), the same mismatch draws, at
+## ff_cold and ff_hot, 2 samples (outside CI, review D3); each offset within one search bracket and
+## the sigmas within 0.02 mV; the table in build/offset-convergence/table.md
+CONV_CORNERS := ff_cold,ff_hot
+CONV_BENCHES := $(foreach e,p_lo p_hi n_lo n_hi,conv_$(e) conv_$(e)_half)
+CONV_JOBS    ?= 3
+offset-convergence: $(CORE_GDS)
+	$(PYTHON) -m dubcol.convergence decks build/offset-convergence/decks
+	signoff sim benches/offset_convergence.toml $(CONV_BENCHES) --corner $(CONV_CORNERS) --samples 2 \
+	  -j $(CONV_JOBS) --out build/offset-convergence/run; rc=$$?; \
+	  $(PYTHON) -m dubcol.convergence table build/offset-convergence/run/spec > build/offset-convergence/table.md; st=$$?; \
+	  echo "signoff sim exit status $$rc" >> build/offset-convergence/table.md; cat build/offset-convergence/table.md; exit $$st
 
 ## layout: the drawn core, build/gds/dubcol_core.gds (kit device cells from Magic, placed by klayout.db)
 layout: $(CORE_GDS)
@@ -77,6 +91,17 @@ datasheet: plots $(CORE_GDS)
 	$(LAYOUT_PY) -c 'import klayout.db as k; l = k.Layout(); l.read("build/gds/dubcol_core.gds"); \
 	  b = l.top_cell().dbbox(); print(f"{b.width():.2f} {b.height():.2f}")' > build/core_area.txt
 	$(PYTHON) -m dubcol.datasheet --area $$(cat build/core_area.txt) $(if $(DATASHEET_RUN),--source "$(DATASHEET_RUN)")
+
+## cost: the bench cost side by side with commit BASE, on this machine now (dubcol/cost.py): every bench
+## once at tt in a work tree of BASE and in this tree at the same time, weighted by its runs in signoff run
+BASE ?= bad380b
+COST_JOBS ?= 4
+cost: rtl $(CORE_GDS)
+	rm -rf build/cost
+	git worktree remove --force build/cost-base 2>/dev/null || rm -rf build/cost-base
+	git worktree add --detach build/cost-base $(BASE)
+	$(MAKE) -C build/cost-base rtl layout
+	$(PYTHON) -m dubcol.cost build/cost-base --jobs $(COST_JOBS) | tee build/cost.md
 
 ## decks: write the generated top-cell decks again
 decks:

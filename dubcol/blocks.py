@@ -13,6 +13,9 @@ cmp_offset_n
             benches/cmp_offset_p.sp, cmp_offset_n.sp: random offset of one type at both ends of
             its range, the sigma over separate comparators of one mismatch run, each found by its
             own successive-approximation search.
+cmp_offset_p_lo, cmp_offset_p_hi, cmp_offset_n_lo, cmp_offset_n_hi
+            the same, one deck a range end (benches/cmp_offset_p_lo.sp ...): a quarter of the
+            kit's set-up each. offset_mv is that end's sigma.
 
 Every level is judged against half the supply read from the run. A damaged or missing raw file,
 a missing vector or a waveform the measure cannot decide ends the script with a non-zero exit
@@ -58,7 +61,7 @@ STEP_UNITS = 49.5            # mV a tap at R_F = 5 kOhm; the R_F copy (two units
 OFFSET_UNITS = 17.0          # mV below S x 49.5 (T_S = REF + (49.5 S - 17) mV x R_F / 5 kOhm)
 N_TAPS = 15
 
-# ---- offset benches (benches/cmp_offset_p.sp, cmp_offset_n.sp)
+# ---- offset benches (benches/cmp_offset_p.sp, cmp_offset_n.sp, and one deck an end: cmp_offset_p_lo.sp ...)
 OS_READ_AFTER = 70e-9        # Q read 70 ns after CLK rises: latched, and before the search moves D
 OS_RESOLUTION = 0.13e-3      # each search must close to its last step, 0.125 mV
 OS_MIN_INSTANCES = 30        # separate comparators at each end, at least
@@ -290,47 +293,82 @@ def instances(p: Plot, tag: str) -> list[int]:
     return nums
 
 
-def _cmp_offset(rundir: Path, kind: str) -> dict[str, float]:
-    p, t, half, tr, _ = _clocked_run(rundir / f"cmp_offset_{kind}.raw", "v(vdd)", "v(clk)", 0.0)
+def end_offsets(p: Plot, tr: np.ndarray, half: float, name: str) -> np.ndarray:
+    """Offsets found by the searches of one end (OS_ENDS name, e.g. p_lo), in instance order."""
+    tag = OS_ENDS[name][0]
+    t = p.scale
+    cm = p[f"v(cm_{tag})"]
+    offsets = []
+    for k in instances(p, tag):
+        diff = p[f"v(i_{tag}{k})"] - cm
+        d = np.array([value_at(t, diff, te) for te in tr])
+        q = [read_q(t, p[f"v(q_{tag}{k})"], te + OS_READ_AFTER, half) for te in tr]
+        try:
+            os_, width = search_offset(d, q)
+        except MeasureError as exc:
+            raise MeasureError(f"{name} comparator {k}: {exc}") from None
+        if width > OS_RESOLUTION:
+            raise MeasureError(f"{name} comparator {k}: the search closed only to "
+                               f"{width * 1e3:.3f} mV")
+        offsets.append(os_)
+    return np.array(offsets)
+
+
+def offset_run(rundir: Path, bench: str) -> tuple[Plot, np.ndarray, float]:
+    """The plot of an offset bench's raw file (BENCH.raw), its search strobes and half the supply;
+    the type's bias line must hold still over the strobes."""
+    kind = bench.split("_")[2]
+    p, t, half, tr, _ = _clocked_run(rundir / f"{bench}.raw", "v(vdd)", "v(clk)", 0.0)
     tr = tr[tr + OS_READ_AFTER <= t[-1]]
     if len(tr) < 3:
         raise MeasureError(f"only {len(tr)} strobes of the search in the run")
     bias_settled(p, tr, (f"v(bias{kind})",))
+    return p, tr, half
+
+
+def _cmp_offset(rundir: Path, bench: str) -> dict[str, float]:
+    """cmp_offset_p holds both ends of the P type, cmp_offset_p_lo its low end alone; the figure
+    offset_mv is the larger sigma of the ends the deck holds."""
+    kind, end = (bench.split("_") + [None])[2:4]
+    p, tr, half = offset_run(rundir, bench)
     out: dict[str, float] = {}
     sigma = []
-    for name, (tag, k_type) in OS_ENDS.items():
-        if k_type != kind:
+    for name, (_, k_type) in OS_ENDS.items():
+        if k_type != kind or end is not None and name[2:] != end:
             continue
-        end = name[2:]
-        cm = p[f"v(cm_{tag})"]
-        offsets = []
-        for k in instances(p, tag):
-            diff = p[f"v(i_{tag}{k})"] - cm
-            d = np.array([value_at(t, diff, te) for te in tr])
-            q = [read_q(t, p[f"v(q_{tag}{k})"], te + OS_READ_AFTER, half) for te in tr]
-            try:
-                os_, width = search_offset(d, q)
-            except MeasureError as exc:
-                raise MeasureError(f"{name} comparator {k}: {exc}") from None
-            if width > OS_RESOLUTION:
-                raise MeasureError(f"{name} comparator {k}: the search closed only to "
-                                   f"{width * 1e3:.3f} mV")
-            offsets.append(os_)
-        mean, sd = end_statistics(np.array(offsets))
-        out[f"sigma_{end}_mv"] = sd * 1e3
-        out[f"mean_{end}_mv"] = mean * 1e3
-        out[f"worst_{end}_mv"] = float(np.max(np.abs(offsets))) * 1e3
-        out[f"count_{end}"] = float(len(offsets))
+        offsets = end_offsets(p, tr, half, name)
+        mean, sd = end_statistics(offsets)
+        e = name[2:]
+        out[f"sigma_{e}_mv"] = sd * 1e3
+        out[f"mean_{e}_mv"] = mean * 1e3
+        out[f"worst_{e}_mv"] = float(np.max(np.abs(offsets))) * 1e3
+        out[f"count_{e}"] = float(len(offsets))
         sigma.append(sd)
     return {"offset_mv": max(sigma) * 1e3, **out}
 
 
 def cmp_offset_p(rundir: Path) -> dict[str, float]:
-    return _cmp_offset(rundir, "p")
+    return _cmp_offset(rundir, "cmp_offset_p")
 
 
 def cmp_offset_n(rundir: Path) -> dict[str, float]:
-    return _cmp_offset(rundir, "n")
+    return _cmp_offset(rundir, "cmp_offset_n")
+
+
+def cmp_offset_p_lo(rundir: Path) -> dict[str, float]:
+    return _cmp_offset(rundir, "cmp_offset_p_lo")
+
+
+def cmp_offset_p_hi(rundir: Path) -> dict[str, float]:
+    return _cmp_offset(rundir, "cmp_offset_p_hi")
+
+
+def cmp_offset_n_lo(rundir: Path) -> dict[str, float]:
+    return _cmp_offset(rundir, "cmp_offset_n_lo")
+
+
+def cmp_offset_n_hi(rundir: Path) -> dict[str, float]:
+    return _cmp_offset(rundir, "cmp_offset_n_hi")
 
 
 # ---------------------------------------------------------------- cmp_10m
@@ -371,7 +409,9 @@ def cmp_10m(rundir: Path) -> dict[str, float]:
         out[f"residue_{c}_mv"] = max(residues) * 1e3
     return {"residue_mv": max(out.values()), "wrong": wrong, **out}
 
-BENCHES = {"cmp_10m": cmp_10m, "cmp": cmp, "ladder": ladder, "cmp_offset_p": cmp_offset_p, "cmp_offset_n": cmp_offset_n}
+BENCHES = {"cmp_10m": cmp_10m, "cmp": cmp, "ladder": ladder, "cmp_offset_p": cmp_offset_p, "cmp_offset_n": cmp_offset_n,
+           "cmp_offset_p_lo": cmp_offset_p_lo, "cmp_offset_p_hi": cmp_offset_p_hi,
+           "cmp_offset_n_lo": cmp_offset_n_lo, "cmp_offset_n_hi": cmp_offset_n_hi}
 
 
 def main(argv: list[str]) -> int:

@@ -68,24 +68,75 @@ def _window(first_edge_ns: float, after_ns: float, period_ns: float = PERIOD_NS)
             f"-cos(2*pi*{half:g}n/{period_ns:g}n))))")
 
 
-def step_guide(first_rise_ns: float = FIRST_RISE_NS, period_ns: float = PERIOD_NS) -> list[str]:
+def step_guide(first_rise_ns: float = FIRST_RISE_NS, period_ns: float = PERIOD_NS,
+               scale: float = 1.0) -> list[str]:
     """Two 1 pF capacitors on sources that wiggle only around the CLK edges, where the latches
     decide and reset: their truncation error holds the step near 0.1 ns there, and elsewhere the
     step may grow to TMAX. The clock's first rise and period default to the search decks';
-    benches/cmp.sp holds the lines for its own clock (700.5 ns, 200 ns)."""
+    benches/cmp.sp holds the lines for its own clock (700.5 ns, 200 ns). scale multiplies the
+    wiggle's period and the TMAX it names (0.5: the convergence run's half step; the deck's tran
+    line takes tmax(scale))."""
     rise = _window(first_rise_ns, GUIDE_AFTER_RISE_NS, period_ns)
     fall = _window(first_rise_ns + period_ns / 2, GUIDE_AFTER_FALL_NS, period_ns)
+    wiggle = GUIDE_PERIOD_NS * scale
     return [
         "* STEP GUIDE",
         f"* {GUIDE_BEFORE_NS:g} ns before each CLK edge to {GUIDE_AFTER_RISE_NS:g} ns after a rising and "
         f"{GUIDE_AFTER_FALL_NS:g} ns after a falling one,",
-        f"* two capacitors on sources with a {GUIDE_PERIOD_NS:g} ns wiggle (sine and cosine) hold the step "
-        "near 0.1 ns;",
-        f"* elsewhere it may grow to {TMAX_NS:g} ns. No node of the circuit touches them.",
+        f"* two capacitors on sources with a {wiggle:g} ns wiggle (sine and cosine) hold the step "
+        f"near {0.1 * scale:g} ns;",
+        f"* elsewhere it may grow to {TMAX_NS * scale:g} ns. No node of the circuit touches them.",
         f"Bwr wr 0 V = {rise}",
         f"Bwf wf 0 V = {fall}",
-        f"Bgs gs 0 V = 1 + 0.5*(v(wr)+v(wf))*sin(2*pi*time/{GUIDE_PERIOD_NS:g}n)",
+        f"Bgs gs 0 V = 1 + 0.5*(v(wr)+v(wf))*sin(2*pi*time/{wiggle:g}n)",
         "Cgs gs 0 1p",
-        f"Bgc gc 0 V = 1 + 0.5*(v(wr)+v(wf))*cos(2*pi*time/{GUIDE_PERIOD_NS:g}n)",
+        f"Bgc gc 0 V = 1 + 0.5*(v(wr)+v(wf))*cos(2*pi*time/{wiggle:g}n)",
         "Cgc gc 0 1p",
     ]
+
+
+def tmax(scale: float = 1.0) -> str:
+    """The largest step outside the guide's windows, as the tran line writes it."""
+    return f"{TMAX_NS * scale:g}n"
+
+
+# ---- keeping the mismatch draws of a split deck
+# ngspice draws every AGAUSS of the kit's mismatch models from one sequence seeded by signoff's
+# `.option seed`, in the order the instances are expanded; the text around them (sources, step
+# guide, comments, .control) draws nothing. So an instance's draw depends only on how many
+# gaussians the instances before it took. Measured with ngspice 45 on this kit (a probe device
+# after one instance against one after K placeholder gaussians, design note
+# doc/notes/cmp-offset-bench-cost.md): each instance of these subcircuits takes this many.
+GAUSS_DRAWS = {
+    "sky130_fd_pr__nfet_01v8": 4,
+    "sky130_fd_pr__pfet_01v8": 4,
+    "sky130_fd_pr__nfet_01v8_lvt": 3,
+    "sky130_fd_pr__pfet_01v8_lvt": 3,
+    "sky130_fd_pr__res_high_po": 8,
+    "sky130_fd_pr__cap_mim_m3_1": 4,
+}
+
+
+def gauss_draws(cell_text: str) -> int:
+    """Gaussians that one instance of a leaf cell (its .subckt text, kit devices only) takes."""
+    total = 0
+    for line in cell_text.splitlines():
+        words = line.split("$")[0].split()
+        if not words or not words[0][0] in "xX":
+            continue
+        device = next((w for w in words[1:] if w.startswith("sky130_fd_pr__")), None)
+        if device is None or device not in GAUSS_DRAWS:
+            raise ValueError(f"{words[0]}: no known gaussian count for {device or words[-1]}")
+        total += GAUSS_DRAWS[device]
+    return total
+
+
+def draw_placeholder(name: str, draws: int) -> list[str]:
+    """A subcircuit that takes `draws` gaussians and loads nothing (1 TOhm to ground): its
+    instances stand for comparators left out of a deck, so the ones after them keep the draws
+    they had. A .param takes its draw only where something uses it, hence the resistor."""
+    terms = "+".join(f"g{i}" for i in range(1, draws + 1))
+    return [f".subckt {name} a",
+            *(f".param g{i} = {{agauss(0,1,1)}}" for i in range(1, draws + 1)),
+            f"R1 a 0 {{1e12*(1+0*({terms}))}}",
+            ".ends"]

@@ -502,6 +502,30 @@ def test_cmp_offset_moving_bias_fails(tmp_path):
         blocks.cmp_offset_n(tmp_path)
 
 
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_cmp_offset_one_end_a_deck(tmp_path, kind):
+    """The decks of one end: each figure is that end's sigma, and the larger of the two is the
+    figure of the deck of both ends, so the rows of one end gate as the row of both did."""
+    offs = two_ends(kind, lo=(0.3e-3, 1.7e-3), hi=(-0.2e-3, 0.9e-3))
+    both = run_offset(tmp_path, kind, offs)
+    ends = {}
+    for end in ("lo", "hi"):
+        bench = f"cmp_offset_{kind}_{end}"
+        _write(tmp_path / f"{bench}.raw", offset_raw({f"{kind}_{end}": offs[f"{kind}_{end}"]}))
+        ends[end] = blocks.BENCHES[bench](tmp_path)
+        assert ends[end]["offset_mv"] == pytest.approx(np.std(offs[f"{kind}_{end}"], ddof=1) * 1e3, rel=1e-9)
+        assert ends[end][f"sigma_{end}_mv"] == ends[end]["offset_mv"]
+        assert not any(k.endswith(("_lo_mv", "_hi_mv")) and end not in k for k in ends[end])
+    assert max(f["offset_mv"] for f in ends.values()) == pytest.approx(both["offset_mv"], rel=1e-12)
+
+
+def test_cmp_offset_one_end_reads_its_own_end(tmp_path):
+    """The high end's bench finds none of its vectors in a raw file of the low end."""
+    _write(tmp_path / "cmp_offset_p_hi.raw", offset_raw({"p_lo": two_ends("p")["p_lo"]}))
+    with pytest.raises((MeasureError, RawError)):
+        blocks.cmp_offset_p_hi(tmp_path)
+
+
 def test_search_contradiction_fails():
     with pytest.raises(MeasureError, match="contradict"):
         blocks.search_offset(np.array([0, 8e-3, 4e-3, 2e-3]), [0, 1, 0, 1])
