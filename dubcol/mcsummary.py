@@ -5,7 +5,8 @@ import re
 import sys
 from pathlib import Path
 
-FIGURES = ("codes_wrong", "margin_lsb", "level_error_lsb")
+FIGURES = ("codes_wrong", "margin_lsb", "level_error_lsb", "margin_readout_lsb", "array_shift_lsb",
+           "tap_strobe_mv")
 FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)(?:_sample_(?P<sample>\d+))?$")
 
 
@@ -47,6 +48,10 @@ def summary(run: Path) -> dict[str, dict[str, float]]:
             "vectors_wrong": sum(r["codes_wrong"] for r in runs),
             "least_margin_lsb": min(r["margin_lsb"] for r in runs),
             "worst_level_error_lsb": max(r["level_error_lsb"] for r in runs),
+            # the read-out's own least margin: the array's move of each level taken out
+            "least_margin_readout_lsb": min(r["margin_readout_lsb"] for r in runs),
+            "worst_array_shift_lsb": max(r["array_shift_lsb"] for r in runs),
+            "worst_tap_strobe_mv": max(r["tap_strobe_mv"] for r in runs),
         }
     return out
 
@@ -61,11 +66,14 @@ def main(argv: list[str]) -> int:
         print(f"mcsummary: {exc}", file=sys.stderr)
         return 1
     print("| corner | samples | samples with a wrong code | wrong vectors | least margin (LSB) "
-          "| largest level error (LSB) |")
-    print("|---|---|---|---|---|---|")
+          "| least margin of the read-out alone (LSB) | largest move of a level by the array (LSB) "
+          "| largest level error (LSB) | largest tap distance at a strobe (mV) |")
+    print("|---|---|---|---|---|---|---|---|---|")
     for corner, r in rows.items():
         print(f"| {corner} | {r['samples']} | {r['samples_wrong']} | {r['vectors_wrong']:.0f} "
-              f"| {r['least_margin_lsb']:.3f} | {r['worst_level_error_lsb']:.3f} |")
+              f"| {r['least_margin_lsb']:.3f} | {r['least_margin_readout_lsb']:.3f} "
+              f"| {r['worst_array_shift_lsb']:.3f} | {r['worst_level_error_lsb']:.3f} "
+              f"| {r['worst_tap_strobe_mv']:.2f} |")
     return 0
 
 

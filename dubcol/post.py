@@ -14,7 +14,7 @@ from dubcol.measures import (MeasureError, digital, first_crossing, loop_margin,
 from dubcol.raw import Plot, RawError, read_raw
 from dubcol.schedule import (EDGE, I_TEST, OFFSET_AFTER_DONE, PG_RISE, READ_10M, READ_5M,
                              SEARCH_PERIOD, Schedule)
-from dubcol.vectors import ROWS, lsb, read_order
+from dubcol.vectors import ROWS, V_REF, V_SL, lsb, read_order
 
 
 def _env_float(name: str) -> float:
@@ -57,9 +57,17 @@ def column(rundir: Path, sch: Schedule) -> dict[str, float]:
     def taps_at(tq: float) -> np.ndarray:
         return np.array([value_at(t, p[f"v(xtop.t{j})"], tq) for j in range(1, ROWS + 1)])
 
+    # Each tap's settled value: after the reads, with the word lines off for two periods and the
+    # comparators still strobing (so the mean shift of their kick is in it), before the R_F probe
+    settled = taps_at(t1)
+    isl = p["i(vsl)"]
     wrong = 0
+    array_shift = 0.0               # largest move of a level by the bench array's own mismatch
+    margin_readout = np.inf         # the margin with that move taken out: the read-out's own
     worst_err = 0.0
     margin = np.inf
+    tap_far = np.zeros(ROWS)        # each tap's largest distance from settled at a read strobe
+    tap_far_at = [""] * ROWS
     rows = []
     for k, v in enumerate(vecs):
         lvl = value_at(t, vout, sch.level_sample(k))
@@ -71,9 +79,19 @@ def column(rundir: Path, sch: Schedule) -> dict[str, float]:
         ok = bool(np.all(bits == want))
         wrong += 0 if ok else 1
         taps = taps_at(sch.level_sample(k))
+        dist = np.abs(taps - settled)
+        for j in np.nonzero(dist > tap_far)[0]:
+            tap_far[j], tap_far_at[j] = dist[j], v.name
         sign = np.where(want == 1, 1.0, -1.0)
         vmargin = float(np.min(sign * (lvl - taps)) / one)
         margin = min(margin, vmargin)
+        # the array's own level: its conductance, read from its current and the bitline's
+        # distance from SL, at the nominal bias (V_REF - V_SL) through R_F
+        tl = sch.level_sample(k)
+        g = value_at(t, isl, tl) / (value_at(t, vbl, tl) - V_SL)
+        shift = (V_REF + rf * (V_REF - V_SL) * g - v.ideal_level(rf)) / one
+        array_shift = max(array_shift, abs(shift))
+        margin_readout = min(margin_readout, float(np.min(sign * (lvl - shift * one - taps)) / one))
         rows.append((v.name, "".join(str(b) for b in bits[::-1]), lvl, v.ideal_level(rf), err,
                      vmargin, ok))
     # How far each tap moved over the last four search periods before DONE, both samples 2 ns
@@ -87,9 +105,13 @@ def column(rundir: Path, sch: Schedule) -> dict[str, float]:
     for name, code, lvl, ideal, err, vm, ok in rows:
         print(f"{name:>7} {code:>16} {lvl:10.5f} {ideal:10.5f} {err:10.4f} {vm:10.4f}  "
               f"{'yes' if ok else 'NO'}")
+    print("tap distance from settled at the read strobes (1 ns before each), largest, mV:")
+    print("  " + "  ".join(f"T{j + 1} {tap_far[j] * 1e3:.3f} ({tap_far_at[j]})" for j in range(ROWS)))
     return {"codes_wrong": wrong, "level_error_lsb": worst_err, "margin_lsb": margin,
             "rf_ohm": rf, "lsb_mv": one * 1e3, "done_us": t_done * 1e6,
-            "tap_settle_mv": tap_dist * 1e3, "tap_kick_mv": tap_kick * 1e3}
+            "tap_settle_mv": tap_dist * 1e3, "tap_kick_mv": tap_kick * 1e3,
+            "tap_strobe_mv": float(np.max(tap_far)) * 1e3,
+            "array_shift_lsb": array_shift, "margin_readout_lsb": margin_readout}
 
 
 def cal(rundir: Path) -> dict[str, float]:
@@ -111,7 +133,9 @@ def cal(rundir: Path) -> dict[str, float]:
     mag = int(sum(int(bits[b]) << (b - 1) for b in range(1, 6)))
     return {"time_us": (t_done - t_pg) * 1e6, "offset_before_mv": before * 1e3,
             "offset_after_mv": after * 1e3, "cal_toggles": toggles,
-            "trim_code": (-mag if bits[6] else mag), "trim_half": int(bits[0])}
+            "trim_code": (-mag if bits[6] else mag), "trim_half": int(bits[0]),
+            # the polarity alone: at magnitude zero the half unit still takes its sign from it
+            "trim_polarity": int(bits[6])}
 
 
 def power(rundir: Path, sch: Schedule) -> dict[str, float]:

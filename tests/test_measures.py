@@ -86,9 +86,10 @@ def test_nan_in_raw_fails(tmp_path):
 # ---------------------------------------------------------------- column
 
 def _column_raw(path, rf: float, level_err_lsb: dict[str, float], wrong: set[str],
-                done_at: float, sch: Schedule = READ_5M, tap_at_done: dict[int, float] = {}) -> None:
+                done_at: float, sch: Schedule = READ_5M, tap_at_done: dict[int, float] = {},
+                tap_at_read: dict[tuple[int, str], float] = {}, array_gain: float = 1.0) -> None:
     vecs = read_order()
-    _, t1, t2, t3 = sch.rf_window(len(vecs))
+    t0, t1, t2, t3 = sch.rf_window(len(vecs))
     t = np.arange(0, t3 + 4e-9, 0.5e-9)
     one = lsb(rf)
     out_edges, bit_edges = [], {j: [] for j in range(1, ROWS + 1)}
@@ -100,11 +101,14 @@ def _column_raw(path, rf: float, level_err_lsb: dict[str, float], wrong: set[str
             code[v.s if v.s < ROWS else ROWS - 1] ^= 1
         for j in range(1, ROWS + 1):
             bit_edges[j].append((sch.read_strobe(k) + 2e-9, VDD * code[j - 1]))
-    t0 = sch.rf_window(len(vecs))[0]
     out_edges += [(t0 + 5e-9, 0.4), (t2, 0.4 + I_TEST * rf)]   # word lines off, then the R_F probe
     out = _steps(t, out_edges, start=0.4)
     bl = np.full_like(t, 0.4)
-    data = {"time": t, "v(xtop.out)": out, "v(bl)": bl, "v(ref)": np.full_like(t, 0.4),
+    # the array's current: each vector's ideal conductance, times array_gain (its own mismatch)
+    isl = _steps(t, [(sch.vector_start(k) + 5e-9 if k else 0.0,
+                      (v.ideal_level(rf) - 0.4) / rf * array_gain) for k, v in enumerate(vecs)]
+                 + [(t0 + 5e-9, 0.0)], start=0.0)
+    data = {"time": t, "v(xtop.out)": out, "v(bl)": bl, "v(ref)": np.full_like(t, 0.4), "i(vsl)": isl,
             "v(done)": _steps(t, [(done_at, VDD)]), "v(clk)": np.zeros_like(t)}
     for j in range(1, ROWS + 1):
         data[f"v(d{j})"] = _steps(t, bit_edges[j])
@@ -112,6 +116,11 @@ def _column_raw(path, rf: float, level_err_lsb: dict[str, float], wrong: set[str
         tap = 0.4 + (49.5 * j - 17) * 1e-3 * rf / 5e3
         # a tap that moves by tap_at_done[j] over the last 0.8 us before DONE
         data[f"v(xtop.t{j})"] = tap + tap_at_done.get(j, 0.0) * (t > done_at - 0.5e-6)
+    # a tap kicked by tap_at_read[(j, vector)] over the 10 ns before that vector's read strobe
+    for (j, name), dv in tap_at_read.items():
+        k = [v.name for v in vecs].index(name)
+        ts = sch.read_strobe(k)
+        data[f"v(xtop.t{j})"] = data[f"v(xtop.t{j})"] + dv * ((t > ts - 10e-9) & (t < ts))
     write_raw(path / "column.raw", [_plot("Transient Analysis", data)])
 
 
@@ -140,6 +149,40 @@ def test_column_tap_distance_at_done_takes_the_worse_tap(tmp_path, monkeypatch, 
     fig = post.column(tmp_path, READ_5M)
     assert fig["tap_settle_mv"] == pytest.approx(0.12, abs=1e-6)
     assert fig["codes_wrong"] == 0
+
+
+@pytest.mark.parametrize("sch", [READ_5M, READ_10M])
+def test_column_tap_distance_at_the_strobes_takes_the_worse_tap_and_sign(tmp_path, monkeypatch, sch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    _column_raw(tmp_path, 5e3, {}, set(), done_at=3.9e-6, sch=sch,
+                tap_at_read={(12, "S15a"): 2.5e-3, (3, "S0b"): -3.1e-3, (8, "S7b"): 0.4e-3})
+    fig = post.column(tmp_path, sch)
+    assert fig["tap_strobe_mv"] == pytest.approx(3.1, abs=1e-6)
+    assert fig["codes_wrong"] == 0
+
+
+def test_column_taps_still_at_the_strobes_give_zero(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    _column_raw(tmp_path, 5e3, {}, set(), done_at=4.15e-6)
+    assert post.column(tmp_path, READ_5M)["tap_strobe_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_column_array_share_of_the_margin(tmp_path, monkeypatch):
+    # OUT follows an array whose cells conduct 2 % less than nominal: the levels of that sample
+    # are right for its array, and the read-out's own margin is the nominal one
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    rf = 5e3
+    _column_raw(tmp_path, rf, {}, set(), done_at=4.15e-6, array_gain=1.0)
+    nominal = post.column(tmp_path, READ_5M)
+    assert nominal["array_shift_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert nominal["margin_readout_lsb"] == pytest.approx(nominal["margin_lsb"], abs=1e-9)
+    one = lsb(rf)
+    shifted = {v.name: -(v.ideal_level(rf) - 0.4) * 0.02 / one for v in read_order()}
+    _column_raw(tmp_path, rf, shifted, set(), done_at=4.15e-6, array_gain=0.98)
+    fig = post.column(tmp_path, READ_5M)
+    assert fig["array_shift_lsb"] == pytest.approx(max(abs(x) for x in shifted.values()), rel=1e-6)
+    assert fig["margin_readout_lsb"] == pytest.approx(nominal["margin_lsb"], abs=1e-6)
+    assert fig["margin_lsb"] < nominal["margin_lsb"] - 0.1
 
 
 def test_column_at_10msps_reads_its_own_strobes(tmp_path, monkeypatch):
@@ -187,12 +230,13 @@ def test_undecided_logic_level_fails():
 
 # ---------------------------------------------------------------- cal and power
 
-def _cal_raw(path, done_at: float, before: float, after: float, toggles: bool = False) -> None:
+def _cal_raw(path, done_at: float, before: float, after: float, toggles: bool = False,
+             code: tuple[int, ...] = (1, 1, 0, 1, 0, 0, 1)) -> None:
     t = np.arange(0, done_at + 0.6e-6, 0.5e-9)
     out = np.where(t < done_at, 0.4 + before, 0.4 + after)
     data = {"time": t, "v(xtop.out)": out, "v(ref)": np.full_like(t, 0.4),
             "v(done)": _steps(t, [(done_at, VDD)]), "v(xtop.cal)": np.zeros_like(t)}
-    code = [1, 1, 0, 1, 0, 0, 1]            # half unit, magnitude 0b00101 = 5, polarity 1
+    # code, TRIM0..TRIM6: by default half unit, magnitude 0b00101 = 5, polarity 1
     for b in range(7):
         data[f"v(xtop.trim{b})"] = _steps(t, [(done_at - 50e-9, VDD * code[b])])
     for j in range(1, ROWS + 1):
@@ -210,7 +254,15 @@ def test_cal_figures(tmp_path, monkeypatch):
     assert fig["offset_before_mv"] == pytest.approx(7.5, abs=1e-6)
     assert fig["offset_after_mv"] == pytest.approx(0.6, abs=1e-6)
     assert fig["cal_toggles"] == 0
-    assert fig["trim_code"] == -5 and fig["trim_half"] == 1
+    assert fig["trim_code"] == -5 and fig["trim_half"] == 1 and fig["trim_polarity"] == 1
+
+
+@pytest.mark.parametrize("pol", [0, 1])
+def test_cal_polarity_is_printed_at_magnitude_zero(tmp_path, monkeypatch, pol):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    _cal_raw(tmp_path, 4.2e-6, 1e-3, 0.3e-3, code=(1, 0, 0, 0, 0, 0, pol))
+    fig = post.cal(tmp_path)
+    assert fig["trim_code"] == 0 and fig["trim_polarity"] == pol
 
 
 def test_cal_counts_strobes_during_calibration(tmp_path, monkeypatch):
