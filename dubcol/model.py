@@ -121,8 +121,22 @@ def figures(text: str, names: list[str], where: str) -> dict[str, float]:
     return out
 
 
-def deck_head(title: str, corner: Corner, cells: list[str], mismatch: bool = False) -> list[str]:
-    lines = [f"dubcol model: {title}", f".include {corner.header}"]
+def header_seed(corner: Corner) -> int:
+    """The mismatch seed signoff gave this run (its header's .option seed)."""
+    m = re.search(r"^\.option seed=(\d+)", corner.header.read_text(), re.M)
+    if not m:
+        raise ModelError(f"{corner.header}: no '.option seed'")
+    return int(m.group(1))
+
+
+def deck_head(title: str, corner: Corner, cells: list[str], mismatch: bool = False,
+              seed: int | None = None) -> list[str]:
+    """seed: a mismatch seed of this deck's own, ahead of the header's (ngspice takes the first
+    .option seed), so that decks of the same text draw apart."""
+    lines = [f"dubcol model: {title}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines.append(f".include {corner.header}")
     if mismatch:
         lines += ["* each instance draws its own mismatch", ".param MC_MM_SWITCH=1"]
     lines.append(f".include {corner.netlist}")
@@ -485,9 +499,10 @@ SEARCH_END = 1.79e-6
 
 
 def comparator_deck(corner: Corner, cases: list[tuple[str, str, float]], title: str,
-                    mismatch: bool = False) -> Path:
+                    mismatch: bool = False, stem: str | None = None,
+                    seed: int | None = None) -> Path:
     """One search instance a case (name, type, common mode in V)."""
-    lines = deck_head(title, corner, ["dubcol_cmp_p", "dubcol_cmp_n"], mismatch) + [
+    lines = deck_head(title, corner, ["dubcol_cmp_p", "dubcol_cmp_n"], mismatch, seed) + [
         "* bias lines from the core in unity gain, trim code zero; DC from the start",
         "Vdd vdd 0 {vdd}",
         f"Ibias 0 ibias {IBIAS:g}",
@@ -510,7 +525,7 @@ def comparator_deck(corner: Corner, cases: list[tuple[str, str, float]], title: 
     lines += [".control", "set num_threads=1", "option method=gear"]
     for i in range(0, len(save), 12):
         lines.append("save " + " ".join(save[i:i + 12]))
-    stem = "cmp_mc" if mismatch else "cmp"
+    stem = stem or ("cmp_mc" if mismatch else "cmp")
     lines += [
         f"* {searchdeck.TMAX_NS:g} ns steps at most outside the step guide's windows",
         f"tran 0.05n {SEARCH_END * 1e9:g}n 0 {searchdeck.TMAX}",
@@ -645,6 +660,10 @@ def reference_deck(corner: Corner, vvp: Path, tap1_mv: float, sch: Schedule = RE
         "xref vdd 0 bl ref t1 clk pg rate d1 done reference",
         ".control",
         "set num_threads=1",
+        "* KLU, as the top-cell decks: at tt the same trim code and DONE, the 31 levels within",
+        "* 0.5 uV (5 MS/s) and 0.035 mV (10 MS/s), 18 and 14 % less CPU (design note on the",
+        "* calibration bench's cost)",
+        "option klu",
         "save v(xref.out) v(done) " + " ".join(f"v(xref.trim{b})" for b in range(7)),
         f"tran 0.5n {(sch.read_strobe(len(read_order()) - 1) + 2e-9) * 1e9:.1f}n 0 5n",
         f"write reference{tag(sch)}.raw v(xref.out) v(done) "

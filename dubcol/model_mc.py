@@ -10,26 +10,38 @@ import numpy as np
 
 from dubcol.measures import MeasureError
 from dubcol.model import (IBIAS, IREF, TRIM_PORTS, Corner, ModelError, block_parameters,
-                          comparator_deck, compile_model, deck_head, figures, ngspice,
-                          read_offsets, report, run_tool, sweep_bridge)
+                          comparator_deck, compile_model, deck_head, figures, header_seed,
+                          ngspice, read_offsets, report, run_tool, sweep_bridge)
 from dubcol.raw import RawError, read_raw
 from dubcol.vectors import ROWS
 
 SAMPLES = 200
 N_CORES = 10            # cores in unity gain: offset before trim, trim cells
+CORES_A_DECK = 2        # set-up grows with the square of the instances in a deck: 10 in one took
+                        # 156 s of CPU, five decks of two 40 s (ff_cold)
 N_RF = 20               # copies of R_F (two units in series)
 N_LADDERS = 4           # ladders: top tap and segments (14 segments each)
-N_CMP = 8               # comparators of each type
+N_CMP = 30              # comparators of each type: a sigma from 8 scatters by 27 % (one standard
+                        # error), from 30 by 13 % (design note "Model Monte Carlo: the DNL rose
+                        # with a new draw of eight comparators")
+CMP_A_DECK = 15         # comparators of one type in a deck
 CMP_CM = {"p": 0.6, "n": 1.0}   # middle of each type's range
 CELL_UNITS = (1, 2, 4, 8, 16)   # TRIM1..TRIM5
 
 
 # ---------------------------------------------------------------- block spreads
 
-def core_mc_deck(corner: Corner) -> tuple[list[str], list[str]]:
-    """N_CORES cores in unity gain, each on its own bias current; the trim code is shared. One dc
+def deck_seed(corner: Corner, k: int) -> int | None:
+    """Deck k of a split run draws with a seed of its own; deck 0 keeps the run's."""
+    return None if k == 0 else 100 * header_seed(corner) + k
+
+
+def core_mc_deck(corner: Corner, cores: range, seed: int | None = None
+                 ) -> tuple[list[str], list[str]]:
+    """Cores in unity gain, each on its own bias current; the trim code is shared. One dc
     sweep of a selector: step 0 is code zero, step k turns TRIMk on alone (k = 1..5)."""
-    lines = deck_head("core mismatch: offset and trim cells", corner, [], mismatch=True) + [
+    lines = deck_head("core mismatch: offset and trim cells", corner, [], mismatch=True,
+                      seed=seed) + [
         "Vdd VDD 0 {vdd}",
         "Vref REF 0 0.4",
         "Vcal CAL 0 0",
@@ -39,17 +51,17 @@ def core_mc_deck(corner: Corner) -> tuple[list[str], list[str]]:
         "Vt0 TRIM0 0 0",
         *sweep_bridge(),
     ]
-    for c in range(N_CORES):
+    for c in cores:
         lines += [f"Ib{c} 0 IB{c} {IBIAS:g}",
                   f"Xcore{c} VDD 0 O{c} REF O{c} O{c} IB{c} CAL {TRIM_PORTS} BP{c} BN{c} 0 dubcol_core"]
     steps = ["code0"] + [f"cell{k}" for k in range(1, 6)]
     lines += [".control", "set num_threads=1", f"dc vsel 0 {len(steps) - 1} 1"]
     for i, name in enumerate(steps):
-        for c in range(N_CORES):
+        for c in cores:
             lines += [f"let {name}_{c} = v(o{c})[{i}] - v(ref)[{i}]",
                       f"echo \"{name}_{c} = $&{name}_{c}\""]
     lines += [".endc", ".end"]
-    return lines, [f"{name}_{c}" for name in steps for c in range(N_CORES)]
+    return lines, [f"{name}_{c}" for name in steps for c in cores]
 
 
 def passive_mc_deck(corner: Corner) -> tuple[list[str], list[str]]:
@@ -124,12 +136,20 @@ def ladder_spread(f: dict[str, float]) -> tuple[float, float, float]:
 
 
 def comparator_spread(corner: Corner) -> tuple[float, float]:
-    cases = [(f"{kind}{i}", kind, cm) for kind, cm in CMP_CM.items() for i in range(N_CMP)]
-    deck = comparator_deck(corner, cases, "comparator mismatch, a handful of each type",
-                           mismatch=True)
-    ngspice(deck, corner)
-    (plot,) = read_raw(corner.rundir / "cmp_mc.raw")
-    off = read_offsets(plot, [c[0] for c in cases])
+    """N_CMP comparators of each type, CMP_A_DECK of one type a deck, each deck its own seed."""
+    off: dict[str, float] = {}
+    k = 0
+    for kind, cm in CMP_CM.items():
+        for first in range(0, N_CMP, CMP_A_DECK):
+            cases = [(f"{kind}{i}", kind, cm) for i in range(first, min(first + CMP_A_DECK, N_CMP))]
+            stem = f"cmp_mc{k}"
+            deck = comparator_deck(corner, cases, f"comparator mismatch, {kind.upper()} type, "
+                                   f"{first + 1} to {first + len(cases)}", mismatch=True,
+                                   stem=stem, seed=deck_seed(corner, k))
+            ngspice(deck, corner)
+            (plot,) = read_raw(corner.rundir / f"{stem}.raw")
+            off.update(read_offsets(plot, [c[0] for c in cases]))
+            k += 1
     return tuple(sigma([off[f"{kind}{i}"] for i in range(N_CMP)]) * 1e3 for kind in CMP_CM)
 
 
@@ -140,8 +160,12 @@ def run_deck(corner: Corner, name: str, lines: list[str], names: list[str]) -> d
 
 
 def spreads(corner: Corner) -> dict[str, float]:
-    lines, names = core_mc_deck(corner)
-    vos, unit = core_spread(run_deck(corner, "core_mc", lines, names))
+    found: dict[str, float] = {}
+    for k, first in enumerate(range(0, N_CORES, CORES_A_DECK)):
+        lines, names = core_mc_deck(corner, range(first, min(first + CORES_A_DECK, N_CORES)),
+                                    deck_seed(corner, k))
+        found.update(run_deck(corner, f"core_mc{k}", lines, names))
+    vos, unit = core_spread(found)
     lines, names = passive_mc_deck(corner)
     rf, top, seg = ladder_spread(run_deck(corner, "passive_mc", lines, names))
     cmp_p, cmp_n = comparator_spread(corner)
