@@ -3,8 +3,8 @@ at one time, weighted by the runs that `signoff run` makes of it (`make cost BAS
 
 Machines of this kind differ in speed by up to three times, so a bench's cost is only compared
 with itself at another commit, measured here and now; never with a time taken elsewhere. Each
-bench runs once at tt (nominal, or its first mismatch sample where its rows take samples only) in
-both trees at the same moment. The run count of each bench in a sign-off run comes from each
+bench runs once at tt in both trees at the same moment (nominal; a bench whose rows take samples
+only: the mean of its first two). The run count of each bench in a sign-off run comes from each
 tree's own configuration, so a bench that is split or added counts as it runs. Every other
 corner is taken to cost what tt costs: the estimate says so where it prints.
 """
@@ -90,11 +90,17 @@ def _cpu_of(cmd: list[str], cwd: Path, log: Path) -> float:
     return ru.ru_utime
 
 
+SAMPLE_RUNS = 2   # signoff sim takes no single sample: 0, or two or more
+
+
 def measure(root: Path, plan: Plan, out: Path) -> float:
+    """User CPU of one run: the nominal run, or for a bench of samples only the mean of its
+    first SAMPLE_RUNS samples."""
     folder = out / plan.bench
     cmd = ["signoff", "sim", CONFIG, plan.bench, "--corner", "tt",
-           "--samples", "1" if plan.samples else "0", "--out", str(folder)]
-    return _cpu_of(cmd, root, out / f"{plan.bench}.log")
+           "--samples", str(SAMPLE_RUNS) if plan.samples else "0", "--out", str(folder)]
+    cpu = _cpu_of(cmd, root, out / f"{plan.bench}.log")
+    return cpu / SAMPLE_RUNS if plan.samples else cpu
 
 
 def main(argv: list[str]) -> int:
