@@ -24,6 +24,7 @@ and no figure.
 from __future__ import annotations
 
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -268,6 +269,14 @@ def search_offset(d: np.ndarray, q: list[int | None]) -> tuple[float, float]:
     return (lo + hi) / 2, hi - lo
 
 
+def searched_offset(t: np.ndarray, diff: np.ndarray, q: np.ndarray, strobes: np.ndarray,
+                    read_after: float, half: float) -> tuple[float, float]:
+    """One comparator's search: its input difference at each strobe and Q read read_after it,
+    to the offset and bracket of search_offset."""
+    d = np.array([value_at(t, diff, te) for te in strobes])
+    return search_offset(d, [read_q(t, q, te + read_after, half) for te in strobes])
+
+
 def end_statistics(offsets: np.ndarray) -> tuple[float, float]:
     """Mean and sigma (about the mean, n - 1) of one end's offsets."""
     offsets = np.asarray(offsets, dtype=float)
@@ -300,11 +309,9 @@ def end_offsets(p: Plot, tr: np.ndarray, half: float, name: str) -> np.ndarray:
     cm = p[f"v(cm_{tag})"]
     offsets = []
     for k in instances(p, tag):
-        diff = p[f"v(i_{tag}{k})"] - cm
-        d = np.array([value_at(t, diff, te) for te in tr])
-        q = [read_q(t, p[f"v(q_{tag}{k})"], te + OS_READ_AFTER, half) for te in tr]
         try:
-            os_, width = search_offset(d, q)
+            os_, width = searched_offset(t, p[f"v(i_{tag}{k})"] - cm, p[f"v(q_{tag}{k})"], tr,
+                                         OS_READ_AFTER, half)
         except MeasureError as exc:
             raise MeasureError(f"{name} comparator {k}: {exc}") from None
         if width > OS_RESOLUTION:
@@ -347,28 +354,10 @@ def _cmp_offset(rundir: Path, bench: str) -> dict[str, float]:
     return {"offset_mv": max(sigma) * 1e3, **out}
 
 
-def cmp_offset_p(rundir: Path) -> dict[str, float]:
-    return _cmp_offset(rundir, "cmp_offset_p")
-
-
-def cmp_offset_n(rundir: Path) -> dict[str, float]:
-    return _cmp_offset(rundir, "cmp_offset_n")
-
-
-def cmp_offset_p_lo(rundir: Path) -> dict[str, float]:
-    return _cmp_offset(rundir, "cmp_offset_p_lo")
-
-
-def cmp_offset_p_hi(rundir: Path) -> dict[str, float]:
-    return _cmp_offset(rundir, "cmp_offset_p_hi")
-
-
-def cmp_offset_n_lo(rundir: Path) -> dict[str, float]:
-    return _cmp_offset(rundir, "cmp_offset_n_lo")
-
-
-def cmp_offset_n_hi(rundir: Path) -> dict[str, float]:
-    return _cmp_offset(rundir, "cmp_offset_n_hi")
+# the decks of both ends (benches/gen_decks.py writes them on request: the draws' reference) and
+# the benches of one end each
+OFFSET_BENCHES = ("cmp_offset_p", "cmp_offset_n", "cmp_offset_p_lo", "cmp_offset_p_hi",
+                  "cmp_offset_n_lo", "cmp_offset_n_hi")
 
 
 # ---------------------------------------------------------------- cmp_10m
@@ -409,9 +398,8 @@ def cmp_10m(rundir: Path) -> dict[str, float]:
         out[f"residue_{c}_mv"] = max(residues) * 1e3
     return {"residue_mv": max(out.values()), "wrong": wrong, **out}
 
-BENCHES = {"cmp_10m": cmp_10m, "cmp": cmp, "ladder": ladder, "cmp_offset_p": cmp_offset_p, "cmp_offset_n": cmp_offset_n,
-           "cmp_offset_p_lo": cmp_offset_p_lo, "cmp_offset_p_hi": cmp_offset_p_hi,
-           "cmp_offset_n_lo": cmp_offset_n_lo, "cmp_offset_n_hi": cmp_offset_n_hi}
+BENCHES = {"cmp_10m": cmp_10m, "cmp": cmp, "ladder": ladder,
+           **{name: partial(_cmp_offset, bench=name) for name in OFFSET_BENCHES}}
 
 
 def main(argv: list[str]) -> int:

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from dubcol import searchdeck
-from dubcol.blocks import read_q, search_offset
+from dubcol.blocks import searched_offset
 from dubcol.measures import MeasureError, crossings, settling_time, value_at
 from dubcol.raw import Plot, RawError, read_raw
 from dubcol.schedule import EDGE, PG_RISE, RAMP, CLK_DELAY, READ_5M, READ_10M, Schedule
@@ -548,11 +548,9 @@ def read_offsets(plot: Plot, names: list[str]) -> dict[str, float]:
         raise ModelError(f"{len(strobes)} strobes in the search run, not {SEARCH_STROBES}")
     out = {}
     for name in names:
-        diff = plot[f"v(i_{name})"] - plot[f"v(cm_{name})"]
-        d = np.array([value_at(t, diff, te) for te in strobes])
-        q = [read_q(t, plot[f"v(q_{name})"], te + SEARCH_READ, half) for te in strobes]
         try:
-            offset, width = search_offset(d, q)
+            offset, width = searched_offset(t, plot[f"v(i_{name})"] - plot[f"v(cm_{name})"],
+                                            plot[f"v(q_{name})"], strobes, SEARCH_READ, half)
         except MeasureError as exc:
             raise ModelError(f"comparator {name}: {exc}") from None
         if width > 1.01 * SEARCH_LAST:

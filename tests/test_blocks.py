@@ -468,7 +468,7 @@ def test_cmp_offset_other_type_fails(tmp_path):
     """The N deck's raw file read as the P bench's has none of its vectors."""
     _write(tmp_path / "cmp_offset_p.raw", offset_raw(two_ends("n")))
     with pytest.raises((MeasureError, RawError)):
-        blocks.cmp_offset_p(tmp_path)
+        blocks.BENCHES["cmp_offset_p"](tmp_path)
 
 
 def test_cmp_offset_missing_decision_vector_fails(tmp_path):
@@ -476,7 +476,7 @@ def test_cmp_offset_missing_decision_vector_fails(tmp_path):
     del data["v(q_nhi17)"]
     _write(tmp_path / "cmp_offset_n.raw", data)
     with pytest.raises(RawError):
-        blocks.cmp_offset_n(tmp_path)
+        blocks.BENCHES["cmp_offset_n"](tmp_path)
 
 
 def test_cmp_offset_gap_in_instances_fails(tmp_path):
@@ -484,7 +484,7 @@ def test_cmp_offset_gap_in_instances_fails(tmp_path):
     data["v(i_plo31)"], data["v(q_plo31)"] = data.pop("v(i_plo5)"), data.pop("v(q_plo5)")
     _write(tmp_path / "cmp_offset_p.raw", data)
     with pytest.raises(MeasureError, match="not 1..n"):
-        blocks.cmp_offset_p(tmp_path)
+        blocks.BENCHES["cmp_offset_p"](tmp_path)
 
 
 def test_cmp_offset_out_of_range_fails(tmp_path):
@@ -499,7 +499,7 @@ def test_cmp_offset_moving_bias_fails(tmp_path):
     data["v(biasn)"] = data["v(biasn)"] + _ramp(data["time"], 0, 1.6e-6, 0, 3e-3)
     _write(tmp_path / "cmp_offset_n.raw", data)
     with pytest.raises(MeasureError, match="bias"):
-        blocks.cmp_offset_n(tmp_path)
+        blocks.BENCHES["cmp_offset_n"](tmp_path)
 
 
 @pytest.mark.parametrize("kind", ["p", "n"])
@@ -523,7 +523,7 @@ def test_cmp_offset_one_end_reads_its_own_end(tmp_path):
     """The high end's bench finds none of its vectors in a raw file of the low end."""
     _write(tmp_path / "cmp_offset_p_hi.raw", offset_raw({"p_lo": two_ends("p")["p_lo"]}))
     with pytest.raises((MeasureError, RawError)):
-        blocks.cmp_offset_p_hi(tmp_path)
+        blocks.BENCHES["cmp_offset_p_hi"](tmp_path)
 
 
 def test_search_contradiction_fails():
