@@ -156,11 +156,7 @@ OS_ENDS = {   # type: ((tag, common mode) at each end, bias line)
     "n": ((("nlo", 0.72), ("nhi", 1.26)), "biasn"),
 }
 OS_SPLIT = ("lo", "hi")   # one deck a range end: cmp_offset_p_lo, _p_hi, _n_lo, _n_hi
-# each type's step guide, against searchdeck's (0.8 ns wiggle, 1 ns largest step): the P type's
-# decisions near balance follow the integration at that step (6 to 17 of 30 offsets 0.25 to 1 mV
-# apart at half of it) and hold at half of it against a quarter; the N type's hold at the guide's
-# (design note "Comparator offset benches: the offsets do not converge in the time step")
-OS_STEP = {"p": 0.5, "n": 1.0}
+OS_STEP = searchdeck.TYPE_STEP   # each type's step against the guide's
 END_WORD = {"lo": "low", "hi": "high"}
 
 

@@ -500,8 +500,9 @@ SEARCH_END = 1.79e-6
 
 def comparator_deck(corner: Corner, cases: list[tuple[str, str, float]], title: str,
                     mismatch: bool = False, stem: str | None = None,
-                    seed: int | None = None) -> Path:
-    """One search instance a case (name, type, common mode in V)."""
+                    seed: int | None = None, step: float = 1.0) -> Path:
+    """One search instance a case (name, type, common mode in V); step scales the step guide
+    (searchdeck.TYPE_STEP for a deck of one type)."""
     lines = deck_head(title, corner, ["dubcol_cmp_p", "dubcol_cmp_n"], mismatch, seed) + [
         "* bias lines from the core in unity gain, trim code zero; DC from the start",
         "Vdd vdd 0 {vdd}",
@@ -514,7 +515,7 @@ def comparator_deck(corner: Corner, cases: list[tuple[str, str, float]], title: 
         searchdeck.search_source(380.0, SEARCH_STROBES - 1, SEARCH_FIRST),
         *searchdeck.search_subckt("p", SEARCH_LAST / 2 * 1e3),
         *searchdeck.search_subckt("n", SEARCH_LAST / 2 * 1e3),
-        *searchdeck.step_guide(),
+        *searchdeck.step_guide(scale=step),
     ]
     save = ["v(clk)", "v(vdd)"]
     for name, kind, cm in cases:
@@ -527,8 +528,8 @@ def comparator_deck(corner: Corner, cases: list[tuple[str, str, float]], title: 
         lines.append("save " + " ".join(save[i:i + 12]))
     stem = stem or ("cmp_mc" if mismatch else "cmp")
     lines += [
-        f"* {searchdeck.TMAX_NS:g} ns steps at most outside the step guide's windows",
-        f"tran 0.05n {SEARCH_END * 1e9:g}n 0 {searchdeck.TMAX}",
+        f"* {searchdeck.TMAX_NS * step:g} ns steps at most outside the step guide's windows",
+        f"tran 0.05n {SEARCH_END * 1e9:g}n 0 {searchdeck.tmax(step)}",
         f"write {stem}.raw",
         ".endc",
         ".end",

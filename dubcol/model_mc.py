@@ -8,6 +8,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from dubcol import searchdeck
 from dubcol.measures import MeasureError
 from dubcol.model import (IBIAS, IREF, TRIM_PORTS, Corner, ModelError, block_parameters,
                           comparator_deck, compile_model, deck_head, figures, header_seed,
@@ -145,7 +146,8 @@ def comparator_spread(corner: Corner) -> tuple[float, float]:
             stem = f"cmp_mc{k}"
             deck = comparator_deck(corner, cases, f"comparator mismatch, {kind.upper()} type, "
                                    f"{first + 1} to {first + len(cases)}", mismatch=True,
-                                   stem=stem, seed=deck_seed(corner, k))
+                                   stem=stem, seed=deck_seed(corner, k),
+                                   step=searchdeck.TYPE_STEP[kind])
             ngspice(deck, corner)
             (plot,) = read_raw(corner.rundir / f"{stem}.raw")
             off.update(read_offsets(plot, [c[0] for c in cases]))

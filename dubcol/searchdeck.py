@@ -10,6 +10,11 @@ FIRST_RISE_NS = 100.5
 CLOCK = (f"Bck clk 0 V = {{vdd}}*0.25*(1+tanh(70*sin(2*pi*{1e3 / PERIOD_NS:g}e6*(time-{FIRST_RISE_NS:g}n))))"
          "*(1+tanh((time-50n)/1n))")
 
+# each comparator type's step against the guide's: the P type's decisions near balance follow the
+# integration at the guide's step and converge at half of it; the N type's converge at the guide's
+# (design note "Comparator offset benches: the offsets do not converge in the time step")
+TYPE_STEP = {"p": 0.5, "n": 1.0}
+
 # maximum step outside the guide's windows
 TMAX_NS = 1.0
 TMAX = f"{TMAX_NS:g}n"
