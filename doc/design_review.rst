@@ -7,7 +7,9 @@ under mismatch, added C1 to C9. The change to a regulated ladder, bias lines fro
 an interface block was reviewed once more against the specification alone (P1 to P6). The second
 phase (reading at 10 MS/s, the sign-off closed, every block drawn) was reviewed against the design
 as built (D1 to D5); the rows below hold D1, D2 and D4, which the 10 MS/s mode closes, and D5 as far as the 10 MS/s
-work has paid for its runs.
+work has paid for its runs. The review of commit bad380b (E1 to E6) and the third-phase review
+(F1 to F5, of which F1, F3 and F4 bear on the single column) follow, with D3; F2 and F5 come with
+the second column.
 
 Every result below names its run. "Full run" is the ``signoff run`` of both configurations by
 ``.ci/run`` on a clean clone (signoff/dubcol.toml on the extracted core, all five corners);
@@ -35,6 +37,76 @@ and the sampling) give at most 0.017 LSB rms at OUT and 0.6 mV rms at an N-type 
 input (0.015 LSB at the smallest LSB): three sigma of their root sum of squares is 0.067 LSB. The least nominal margin
 measured, 0.341 LSB at ss_hot (column bench of the full run), leaves 0.091 LSB over the gate, so
 it holds the noise as well, with 0.024 LSB to spare; a design at exactly 0.25 LSB would not.
+
+Random terms, vector by vector (review F3, F4)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The two terms above are not all that mismatch takes, and they are not the same on every vector.
+Two more grow with the vector:
+
+- the gain of R_F against the ladder's replica (F3). The thresholds are the replica's, the
+  levels R_F's, so a relative error e between them moves level S against its tap by S e LSB.
+  R_F is two units and the replica 29.3125, so e has a sigma of sqrt(1 + 2 / 29.3) times R_F's
+  own: 0.537 % with the 0.518 % that the model's Monte Carlo measured on 20 copies of R_F at
+  ff_cold (model_mc bench, sigma_rf). Three sigma of it is 0.24 LSB at full scale. The taps'
+  spacing of 49.5 mV against the levels' 50 mV gives the higher sums 0.01 S LSB more nominal
+  margin, which pays for 0.6 of it;
+- the offset left after trim times each vector's own noise gain (F4): 1 + R_F G_rows at 5 MS/s,
+  four units more with the 10 MS/s floor (R_F / 4 from BL to REF).
+
+Each at three sigma and at the smallest LSB (ff_cold, R_F 4.19 kOhm), with the comparator's
+sigma at its row's limit (2 mV) and the offset left after trim at its worst over the 150
+calibration runs of the full run of commit fa25f3d (0.811 mV, ss_cold sample 25). Comparator
+offset and gain add as a root sum of squares, the trim term linearly; "left" is what remains for
+the systematic terms (level error, taps, kicks, the preamplifier's lag). Printed by
+``python3 -m dubcol.budget --rf 4190 --sigma-cmp 2.0 --trim 0.811 --sigma-rf 0.00518``
+(generated; the generator is dubcol/budget.py)::
+
+   R_F 4190 Ohm, LSB 41.06 mV; comparator sigma 2 mV; offset left after trim 0.811 mV; R_F sigma 0.52 %, against the replica 0.535 %
+   | vector | nominal margin | 3 sigma comparator | 3 sigma R_F against replica | trim left x noise gain, 5 MS/s | 10 MS/s | left, 5 MS/s | left, 10 MS/s |
+   |---|---|---|---|---|---|---|---|
+   | S0a | 0.663 | 0.146 | 0.000 | 0.020 | 0.099 | 0.497 | 0.418 |
+   | S0b | 0.357 | 0.146 | 0.000 | 0.021 | 0.100 | 0.190 | 0.111 |
+   | S1a | 0.357 | 0.146 | 0.016 | 0.024 | 0.103 | 0.186 | 0.107 |
+   | S1b | 0.367 | 0.146 | 0.016 | 0.025 | 0.104 | 0.195 | 0.116 |
+   | S2a | 0.367 | 0.146 | 0.032 | 0.028 | 0.107 | 0.190 | 0.111 |
+   | S2b | 0.378 | 0.146 | 0.032 | 0.029 | 0.108 | 0.199 | 0.120 |
+   | S3a | 0.378 | 0.146 | 0.048 | 0.032 | 0.111 | 0.192 | 0.113 |
+   | S3b | 0.388 | 0.146 | 0.048 | 0.033 | 0.112 | 0.201 | 0.122 |
+   | S4a | 0.388 | 0.146 | 0.064 | 0.036 | 0.115 | 0.192 | 0.113 |
+   | S4b | 0.398 | 0.146 | 0.064 | 0.037 | 0.116 | 0.201 | 0.122 |
+   | S5a | 0.398 | 0.146 | 0.080 | 0.040 | 0.119 | 0.191 | 0.112 |
+   | S5b | 0.408 | 0.146 | 0.080 | 0.041 | 0.120 | 0.200 | 0.121 |
+   | S6a | 0.408 | 0.146 | 0.096 | 0.045 | 0.124 | 0.189 | 0.110 |
+   | S6b | 0.418 | 0.146 | 0.096 | 0.045 | 0.124 | 0.198 | 0.119 |
+   | S7a | 0.418 | 0.146 | 0.112 | 0.049 | 0.128 | 0.185 | 0.106 |
+   | S7b | 0.429 | 0.146 | 0.112 | 0.049 | 0.128 | 0.195 | 0.116 |
+   | S8a | 0.429 | 0.146 | 0.128 | 0.053 | 0.132 | 0.181 | 0.102 |
+   | S8b | 0.439 | 0.146 | 0.128 | 0.053 | 0.132 | 0.191 | 0.112 |
+   | S9a | 0.439 | 0.146 | 0.145 | 0.057 | 0.136 | 0.176 | 0.097 |
+   | S9b | 0.449 | 0.146 | 0.145 | 0.057 | 0.136 | 0.186 | 0.107 |
+   | S10a | 0.449 | 0.146 | 0.161 | 0.061 | 0.140 | 0.171 | 0.092 |
+   | S10b | 0.459 | 0.146 | 0.161 | 0.062 | 0.141 | 0.181 | 0.102 |
+   | S11a | 0.459 | 0.146 | 0.177 | 0.065 | 0.144 | 0.165 | 0.086 |
+   | S11b | 0.469 | 0.146 | 0.177 | 0.066 | 0.145 | 0.175 | 0.096 |
+   | S12a | 0.469 | 0.146 | 0.193 | 0.069 | 0.148 | 0.158 | 0.079 |
+   | S12b | 0.480 | 0.146 | 0.193 | 0.070 | 0.149 | 0.168 | 0.089 |
+   | S13a | 0.480 | 0.146 | 0.209 | 0.074 | 0.153 | 0.151 | 0.072 |
+   | S13b | 0.490 | 0.146 | 0.209 | 0.074 | 0.153 | 0.161 | 0.082 |
+   | S14a | 0.490 | 0.146 | 0.225 | 0.078 | 0.157 | 0.144 | 0.065 |
+   | S14b | 0.500 | 0.146 | 0.225 | 0.078 | 0.157 | 0.154 | 0.075 |
+   | S15a | 0.500 | 0.146 | 0.241 | 0.082 | 0.161 | 0.136 | 0.057 |
+   least left: 0.136 LSB at 5 MS/s (S15a), 0.057 LSB at 10 MS/s (S15a); it holds the systematic terms (level error, taps, kick, the preamplifier's lag)
+
+So the least room is at full scale, not at the small sums where the nominal margin is least: at
+5 MS/s 0.136 LSB remain on S15a for the level error (0.17 LSB nominal at ss_hot at worst, in a
+larger LSB) and the taps, and at 10 MS/s 0.057 LSB, less than the preamplifier's lag and the
+taps' kick at that rate take (E1, D1). An R_F of four series pairs of units (eight units, the
+same value) would halve the gain term to 0.12 LSB at full scale; it costs four times R_F's area
+and parasitic capacitance at BL and FB, against the no-row phase margin (58 deg at ff_hot on the
+extracted core, 55 deg the row), and a redrawn core. It is weighed here, not taken in this
+build; the column's mismatch runs (make mc-column) already carry the term, since their margins
+are taken against the simulated taps.
 
 Reading at 10 MS/s
 ------------------
@@ -235,14 +307,20 @@ Findings
    * - D1
      - 10 MS/s: the budget left out R_F C_F and the preamplifiers' R_L C; ss_cold, S = 15 then 0, the P preamplifier 5.7 to 12 mV off at the strobe
      - serious
-     - A 10 MS/s mode (RATE): noise-gain floor R_F / 4, Cc's and C_F's parts B switched out (C_F 16 x 16 um at 10 MS/s), word lines 15 ns after the strobe; each pole budgeted on its own (above). Open: the preamplifier pole is not halved yet
-     - cmp_10m bench at every corner (row cmp_residue_10msps): 6.7 mV worst, at ss_hot (printed); column_10m at every corner, nominal (row codes_10msps): 0 codes (at most 0); mc-column-10m, 30 samples at ss_hot: 1 sample with one wrong vector (doc/mismatch.md)
+     - A 10 MS/s mode (RATE): noise-gain floor R_F / 4, Cc's and C_F's parts B switched out (C_F 16 x 16 um at 10 MS/s), word lines 15 ns after the strobe; each pole budgeted on its own (above). The P preamplifier at 1.5 times the tail into two thirds of the load (9 uA, 133 kOhm): the same output level and gain 6.5 against 7.0 at tt, its pole about two thirds, and the clipped swing recovering through the lower load (design note "Comparators: the kick of OUT's full swing on the taps, and the preamplifier pole at 10 MS/s"). The N type's residue was 0.2 mV at most and is unchanged
+     - cmp_10m bench at every corner (row cmp_residue_10msps): 6.70 mV worst, at ss_hot, before; 1.48 mV worst, at ss_hot, after (full run of commit 4c92e82) after; column_10m at every corner, nominal (row codes_10msps): 0 codes at every corner (at most 0), full run of commit 4c92e82; mc-column-10m over 30 samples at every corner: not run on this cell (E2)
 
    * - D2
      - The cascode bias drop follows the res_high_po sheet: ff 1.98 V 85 C, resistors high, MPC3 8.5 mV over Vdsat; fs 1.62 V 85 C, resistors high, -28.3 mV
      - serious
      - The drop is 0.4 Vsg of a low-Vt PMOS, set by that Vsg across a string matched to R_B; mirror L 2 to 2.5 um for 22 mV more window at fs (design note "Core: the cascode bias drop followed the resistor sheet")
      - headroom bench at the five corners (row core_headroom): 71.6 mV worst, at ss_hot (at least 50); make crossings at nine crossings with both new ones (doc/crossings.md)
+
+   * - D3
+     - A 0.1 mV hysteresis bar is finer than the offset search resolves, and the P type's figure moves with the time step: at ff_cold and ff_hot 10 to 17 of 30 P offsets move 0.25 to 1 mV between the search decks' step and half of it, and a sigma by up to 0.10 mV
+     - serious
+     - The cause is the integration, not the comparator: a P comparator deciding test levels 0.1 mV apart gives decisions that are not monotone over a band 0.3 to 1 mV wide at the decks' step, and monotone at half of it or at reltol 1e-4; the preamplifier keeps 0.008 mV of the last decision at its input and the comparator at most about 0.1 mV of hysteresis. The N type converges at the decks' step. The P type's offset decks now run at half the step guide's step (design notes "Comparator offset benches: the offsets do not converge in the time step" and "Comparator offset benches: one deck a range end"). A P cell that the step does not decide (more gain ahead of the latch) is the next step
+     - make offset-convergence (outside CI): each offset deck of one range end against its twin at half its step, the same draws, ff_cold and ff_hot, two samples. On the cells of commit bad380b at the guide's step: P missed in all 8 (type, end, corner, sample), N met in all 8 (every offset within one bracket, sigmas within 0.018 mV). P at half the step against a quarter (low end, ff_cold, both samples): 0 and 1 offsets beyond one bracket, sigmas 0.016 and 0.021 mV apart. On the present cells (commit 47087a7; the P type's decks at half the guide's step against a quarter, the N type's at the guide's step against half): N met in all 8; P within 0.0226 mV in every sigma (0.02 mV the gate) and 0 to 4 of 30 offsets beyond one bracket, at most 0.5 mV apart (correlation 0.996 to 0.999), missed in 6 of 8 by those few comparators. The sigmas at ff: P 1.54 to 1.94 mV, N 1.53 to 1.97 mV against 2 mV: met, with 0.03 to 0.06 mV of room, more than the 0.02 mV scatter the run shows between steps but not the 1.7 mV aimed at; the offset rows stay without real room until the StrongARM's share is cut
 
    * - D4
      - tt, 6.5 mV before trim: RATE rises in the last 1.3 us of the search; the held code is worth 8.8 mV and nothing retrims
@@ -255,3 +333,57 @@ Findings
      - serious
      - Open in part. The 10 MS/s additions are partly paid by measured cuts: largest steps where nothing moves (settle 0.5 ns, the comparator bench on the search decks' step guide, cmp_10m and the model's ladder load 0.5 ns; design note "Bench cost: steps where nothing moves"), and DC sweeps that start each point from the one before instead of from scratch (trim, trim_drift, trim_supply, the model's core deck in model, model_dac and model_mc, model_mc's core mismatch deck; design note "Trim sweeps: each point from scratch"). Not yet paid: side by side at tt, nominal, every bench together still costs about a tenth more than before the 10 MS/s work; the 30-minute CI is not reached
      - ``signoff sim`` of every bench at tt, nominal, this design and commit 259ca36 side by side, four runs at a time each (user CPU of the whole command): 54.3 against 48.9 CPU minutes at commit fa25f3d, after both cuts; 56.9 against 46.2 after the step cuts alone (commit 5719379) and 67.4 against 52.5 before them (other pairs of runs). The 155 calibration runs cost the same on both designs. The DC-sweep cut, on its own decks: the same figures at the five corners (one 1 nV apart), gmin-stepping runs 1,200 instead of 2,212 over trim, trim_drift and trim_supply, the model's core deck 45 s of CPU against 96 s alone. The clean-clone CI of commit fa25f3d (empty HOME, nothing else running) took 76.4 minutes on 8 cores, SIGNOFF PASS for both configurations. On this machine the old commit's decks ran several times slower than when the README's runtimes of commit 4787f38 were taken, so minutes are compared side by side, not with those
+
+   * - E1
+     - OUT's full-scale swing kicks every tap through the comparators' input pairs; ss_hot, 10 MS/s, the taps 0.8 to 6.8 mV off at the strobe, and one sample of 30 misreads S15a
+     - serious
+     - A row, tap_at_strobe: each tap's largest distance from its settled value at the read strobes of the column bench (binding at 5 MS/s, stretch at 10 MS/s as the 10 MS/s read is). Cut at the preamplifier input first: most of the charge is the N type's (31 to 64 fC a step against 7 to 16 fC for the P type; the kit's NMOS has 1.3 to 3.2 fF/um^2 of subthreshold gate capacitance, the PMOS 0.1 to 0.8). Tried and not kept, each with its figures in the design note "Comparators: the kick of OUT's full swing on the taps, and the preamplifier pole at 10 MS/s": loads halved (offset over 2 mV), PMOS bleeds (3 codes wrong at 10 MS/s), bleeds with cross-coupled dummies (5 codes wrong), input followers (offset 2.2 mV, 204 to 222 uW), tap capacitors from 0.2 to 5 pF (no better). Open: the offset rows need room from the StrongARM's share (about 1.5 mV of it) before the tap side can be isolated
+     - column bench, row tap_at_strobe: 2.80 mV worst, at ss_hot (1.43 to 1.81 mV at the other corners; at most 2), missed, full run of commit 4c92e82; column_10m, row tap_at_strobe_10msps: 9.30 mV worst, at ss_hot (1.89 to 4.88 mV elsewhere; stretch, missed); every code exact at both rates at every corner, nominal. Listed in signoff/pending
+
+   * - E2
+     - The 10 MS/s floor multiplies the offset left after trim by up to 9.4; the 10 MS/s mismatch run covered ss_hot alone
+     - serious
+     - Budgeted vector by vector at each rate (threshold budget, random terms): at the worst offset left after trim (0.811 mV) the 10 MS/s floor takes 0.10 to 0.16 LSB at ff_cold against 0.02 to 0.08 at 5 MS/s. make mc-column-10m now runs every corner. A smaller floor or a finer last trim step at 10 MS/s: not weighed in this build
+     - make mc-column-10m at every corner, 30 samples each: not run on the present cells (about 150 column runs of 4 to 5 CPU minutes each on this machine); open
+
+   * - E3
+     - The taps' shift after the strobes is over its 1 mV line at 10 MS/s at two crossings (1.62 and 1.56 mV)
+     - moderate
+     - Part of E1's tap work; the row tap_at_strobe holds the shift and the kick together
+     - make crossings: not run again on the present cells; open
+
+   * - E4
+     - The column over mismatch was not run again after the core changed; part of the least margin is the bench array's own mismatch
+     - moderate
+     - The column bench saves the array's current (i(vsl)) and prints, beside the margin, the largest move of a level by the array's own mismatch (array_shift_lsb) and the margin with that move taken out (margin_readout_lsb); make mc-column's table gives both a corner
+     - tests of the measure (tests/test_measures.py, tests/test_mcsummary.py); make mc-column on the present cells: not run in this build (150 column runs); open
+
+   * - E5
+     - dnl_model_mc rose from 0.190 to 0.264 LSB with no change to either comparator
+     - moderate
+     - Cause: the core's new RATE devices shifted the kit's mismatch draws, so the model bench's eight comparators of each type drew anew, and a sigma of eight scatters by 27 %: 1.58 / 1.35 mV (P / N) at commit 259ca36, 2.20 / 1.88 mV at bad380b, both at ff_cold. The row follows it at 0.13 LSB a millivolt (design note "Model Monte Carlo: the DNL rose with a new draw of eight comparators"). Fix in the bench: 30 comparators of each type, 15 a deck, each deck its own seed (13 % scatter), the cores in decks of two for the cost. Fix in the design: a comparator sigma with room, which this build does not have
+     - model_mc at ff_cold with 30 of each type (cells of commit bad380b): 2.25 / 1.56 mV, dnl 0.270 LSB, 356 s of CPU against 370 s with eight; full run of commit 4c92e82 (P decks of the model still at the guide's step): 0.279 LSB worst, at ff_hot, 0.277 at ff_cold, 0.164 to 0.222 elsewhere, missed; the model's P sigma at 0.6 V over 30 read 1.87 to 2.45 mV there, over the 2 mV the offset rows hold at the range ends. With the model's P decks at the P type's converged step too (commit after 4c92e82; signoff sim model_mc at three corners, run folders build/work-me/mmc3_*): 0.271 LSB at ff_hot, 0.272 at ff_cold, 0.220 at tt, the P sigma at 0.6 V 2.38, 2.27 and 2.17 mV. So the P type's middle reads above 2 mV where its ends read 1.80 to 1.94: the offset rows, which hold the ends as the plan set them, do not see it. A P comparator with room at every common mode is the open step. Listed in signoff/pending (stretch row)
+
+   * - E6
+     - CI time compared across machines (cal 27 s a run on one, 83 s on another)
+     - moderate
+     - Cost compared side by side only: make cost runs every bench once at tt in a work tree of a base commit and in this tree at the same time, and weights each by its runs in signoff run (dubcol/cost.py). Cuts: offset decks one a range end; model_mc's cores in decks of two; KLU in the model's reference decks. The calibration bench was not cut: every faster setting tried changed a trim code in at least one of 25 runs, and tighter references side with the bench as it is (design note "Calibration bench cost: bypass, trtol, step and clock, none kept"); the P offset decks at half the step cost 1.8 times their run (D3)
+     - make cost against commit bad380b, every bench once at tt in both trees at the same time on one machine, weighted by its runs in signoff run (doc/cost.md): 268.0 against 260.1 core-minutes, 1.03 of bad380b; the issue's 0.75 is not met. Clean-clone .ci/run of commit 4c92e82 (empty HOME, 8 cores): SIGNOFF PASS for dubcol_core, SIGNOFF OPEN for dubcol (tap_at_strobe alone open), 38.7 minutes on 8 cores, 288 CPU-minutes of user time; the 76 to 82 minutes of earlier clean-clone runs were taken on slower machines of this kind and are not compared with it
+
+   * - F1
+     - In two columns the other column's swing kicks the tap a still level is read against
+     - serious
+     - As E1: the row tap_at_strobe holds the single column's part; the crosstalk sequence comes with dubcol2
+     - as E1
+
+   * - F3
+     - The gain of each column against the shared taps has a random term from R_F's units against the replica
+     - moderate
+     - In the threshold budget's random terms, vector by vector: three sigma 0.24 LSB at full scale with R_F's 0.518 % (model_mc, 20 copies, ff_cold); an R_F of eight units weighed against the no-row phase margin and a redrawn core, not taken in this build
+     - python3 -m dubcol.budget (threshold budget above): 0.136 LSB left for the systematic terms at 5 MS/s and 0.057 LSB at 10 MS/s, both on S15a; make mc-column carries the term (margins against the simulated taps)
+
+   * - F4
+     - The 10 MS/s floor's noise gain on the offset left after trim
+     - serious
+     - As E2
+     - as E2

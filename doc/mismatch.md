@@ -1,5 +1,14 @@
 # The column over mismatch
 
+**Status.** Neither table below is of the present circuit. The core changed for 10 MS/s after
+the 5 MS/s run (commit 4787f38), and the P comparator's preamplifier changed at commit 97b872e
+after both; `make mc-column` and `make mc-column-10m` (now 30 samples at every corner) have not
+been run since, so the read-out's mismatch behaviour on this build rests on the calibration
+bench's 150 samples and the three column samples at tt and ss_hot of each CI run. From the next
+run the summary (`python3 -m dubcol.mcsummary`) also gives, a corner, the least margin of the
+read-out alone (each level's move by the bench array's own mismatch, read from the array's
+current, taken out), that largest move, and the largest tap distance from settled at a strobe.
+
 `make mc-column` runs the whole column (calibration by the logic, then the 31 read vectors at
 5 MS/s) at each of the five corners over 30 fixed-seed mismatch samples, with the core
 extracted. The table is from its run on a clean clone at commit 4787f38 (build/mc-column,
