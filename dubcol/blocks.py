@@ -10,12 +10,13 @@ cmp_10m     benches/cmp_10m.sp: each type at both ends of its range, at the 10 M
             level 0.357 LSB from the tap, and the decisions that come out wrong.
 cmp_offset_p
 cmp_offset_n
-            benches/cmp_offset_p.sp, cmp_offset_n.sp: random offset of one type at both ends of
-            its range, the sigma over separate comparators of one mismatch run, each found by its
-            own successive-approximation search.
+            a deck of one type at both ends of its range (benches/gen_decks.py's offset_deck with
+            no end; no bench of signoff/dubcol.toml runs one now): random offset, the sigma over
+            separate comparators of one mismatch run, each found by its own successive-
+            approximation search; offset_mv is the larger end's sigma.
 cmp_offset_p_lo, cmp_offset_p_hi, cmp_offset_n_lo, cmp_offset_n_hi
-            the same, one deck a range end (benches/cmp_offset_p_lo.sp ...): a quarter of the
-            kit's set-up each. offset_mv is that end's sigma.
+            the same, one deck a range end (benches/cmp_offset_p_lo.sp ...), the benches of
+            signoff/dubcol.toml. offset_mv is that end's sigma.
 
 Every level is judged against half the supply read from the run. A damaged or missing raw file,
 a missing vector or a waveform the measure cannot decide ends the script with a non-zero exit
@@ -62,7 +63,7 @@ STEP_UNITS = 49.5            # mV a tap at R_F = 5 kOhm; the R_F copy (two units
 OFFSET_UNITS = 17.0          # mV below S x 49.5 (T_S = REF + (49.5 S - 17) mV x R_F / 5 kOhm)
 N_TAPS = 15
 
-# ---- offset benches (benches/cmp_offset_p.sp, cmp_offset_n.sp, and one deck an end: cmp_offset_p_lo.sp ...)
+# ---- offset benches (one deck a range end: benches/cmp_offset_p_lo.sp ...; or both ends in one deck)
 OS_READ_AFTER = 70e-9        # Q read 70 ns after CLK rises: latched, and before the search moves D
 OS_RESOLUTION = 0.13e-3      # each search must close to its last step, 0.125 mV
 OS_MIN_INSTANCES = 30        # separate comparators at each end, at least

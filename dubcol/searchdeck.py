@@ -15,9 +15,8 @@ CLOCK = (f"Bck clk 0 V = {{vdd}}*0.25*(1+tanh(70*sin(2*pi*{1e3 / PERIOD_NS:g}e6*
 # (design note "Comparator offset benches: the offsets do not converge in the time step")
 TYPE_STEP = {"p": 0.5, "n": 1.0}
 
-# maximum step outside the guide's windows
+# maximum step outside the guide's windows (a deck's tran line: tmax())
 TMAX_NS = 1.0
-TMAX = f"{TMAX_NS:g}n"
 
 # guide windows: from this long before a CLK edge to this long after it
 GUIDE_BEFORE_NS = 2.0
@@ -77,10 +76,10 @@ def step_guide(first_rise_ns: float = FIRST_RISE_NS, period_ns: float = PERIOD_N
                scale: float = 1.0) -> list[str]:
     """Two 1 pF capacitors on sources that wiggle only around the CLK edges, where the latches
     decide and reset: their truncation error holds the step near 0.1 ns there, and elsewhere the
-    step may grow to TMAX. The clock's first rise and period default to the search decks';
+    step may grow to TMAX_NS. The clock's first rise and period default to the search decks';
     benches/cmp.sp holds the lines for its own clock (700.5 ns, 200 ns). scale multiplies the
-    wiggle's period and the TMAX it names (0.5: the convergence run's half step; the deck's tran
-    line takes tmax(scale))."""
+    wiggle's period and the largest step it names (TYPE_STEP of a comparator type; the
+    convergence run halves it again); the deck's tran line takes tmax(scale)."""
     rise = _window(first_rise_ns, GUIDE_AFTER_RISE_NS, period_ns)
     fall = _window(first_rise_ns + period_ns / 2, GUIDE_AFTER_FALL_NS, period_ns)
     wiggle = GUIDE_PERIOD_NS * scale
