@@ -21,7 +21,7 @@ import argparse
 import math
 import sys
 
-from dubcol.vectors import R_OFF, R_ON, ROWS, V_REF, V_SL, lsb, read_order
+from dubcol.vectors import ROWS, V_REF, lsb, read_order
 
 REPLICA_UNITS = 29.3125     # cells/dubcol_ladder.spice: 1 + 3 || 5 + 28 R_F units
 RF_UNITS = 2
@@ -34,8 +34,7 @@ def tap(s: int, rf: float) -> float:
 
 
 def noise_gain(v, rf: float, rate10: bool) -> float:
-    g = sum(x * (1 / R_ON if w else 1 / R_OFF) for x, w in zip(v.wl, v.w))
-    return 1 + rf * g + (FLOOR_GAIN if rate10 else 0.0)
+    return 1 + rf * v.conductance + (FLOOR_GAIN if rate10 else 0.0)
 
 
 def rows(rf: float, sigma_cmp_mv: float, trim_mv: float, sigma_rf: float):

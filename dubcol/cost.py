@@ -138,6 +138,8 @@ def main(argv: list[str]) -> int:
             for tree, n, sec in pool.map(one, jobs):
                 cpu[(tree, n)] = sec
         except CostError as exc:
+            # the runs not started yet would only be thrown away: leave them
+            pool.shutdown(wait=True, cancel_futures=True)
             print(f"cost: {exc}", file=sys.stderr)
             return 1
     print(f"| bench | runs, base | runs, this tree | user CPU s a run at tt, base | this tree "

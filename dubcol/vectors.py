@@ -21,10 +21,14 @@ class Vector:
     def name(self) -> str:
         return f"S{self.s}{'b' if self.all_on and self.s < ROWS else 'a'}"
 
+    @property
+    def conductance(self) -> float:
+        """sum_i x_i / R_i: the rows on, through ideal access switches."""
+        return sum(x * (1 / R_ON if wi else 1 / R_OFF) for x, wi in zip(self.wl, self.w))
+
     def ideal_level(self, rf: float) -> float:
         """V_ideal = V_REF + R_F * sum_i x_i (V_REF - V_SL) / R_i (ideal access switches)."""
-        g = sum(x * (1 / R_ON if wi else 1 / R_OFF) for x, wi in zip(self.wl, self.w))
-        return V_REF + rf * (V_REF - V_SL) * g
+        return V_REF + rf * (V_REF - V_SL) * self.conductance
 
 
 def vector(s: int, all_on: bool) -> Vector:
