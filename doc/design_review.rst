@@ -387,3 +387,9 @@ Findings
      - serious
      - As E2
      - as E2
+
+   * - I1
+     - IREF and REF given without tolerance; REF's sunk current not given
+     - moderate
+     - Interface tables state IREF within 2 % of the read current and REF's 50 uA sink
+     - threshold_margin 0.342 LSB (full run) over the top threshold's 14.5 LSB

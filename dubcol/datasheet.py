@@ -31,9 +31,12 @@ CURVES = [
 PORTS = [
     ("VDD, VSS", "supply", "1.62 to 1.98 V; the read-out's power is drawn from VDD"),
     ("BL", "analog in", "bitline; held at REF by the TIA"),
-    ("REF", "reference in", "0.4 V bitline reference (bench)"),
+    ("REF", "reference in", "0.4 V bitline reference (bench). It sinks the ladder's return of about 50 uA, "
+     "and V_REF - V_SL must hold 0.2 V within about 2 % (4 mV)"),
     ("IBIAS", "current in", "10 uA into the core's bias (bench, at most 10 uA)"),
-    ("IREF", "current in", "9.9 uA into the ladder's replica (bench, at most 10 uA)"),
+    ("IREF", "current in", "9.9 uA into the ladder's replica (bench, at most 10 uA). The thresholds follow "
+     "IREF and the levels follow the cells' read current (V_REF - V_SL)/R_on, so the two must agree "
+     "within about 2 %: an IREF 5 % low misreads codes"),
     ("CLK", "digital in", "read clock, 5 MHz (RATE low) or 10 MHz (RATE high); comparators strobe at its rising edge"),
     ("PG", "digital in", "power-good; low resets the logic; calibration starts after it rises"),
     ("RATE", "digital in", "static: low 5 MS/s, high 10 MS/s (noise-gain floor in, faster compensation); "
@@ -44,8 +47,9 @@ PORTS = [
 OPERATING = [
     ("Supply VDD", "1.62 to 1.98 V"),
     ("Temperature", "0 to 85 C"),
-    ("Bitline reference REF", "0.4 V"),
-    ("Source lines SL (test column)", "0.2 V"),
+    ("Bitline reference REF", "0.4 V, sinking the ladder's return of about 50 uA"),
+    ("Source lines SL (test column)", "0.2 V; V_REF - V_SL within about 2 % (4 mV)"),
+    ("Ladder reference IREF", "9.9 uA, tracking the cells' read current (V_REF - V_SL)/R_on within about 2 %"),
     ("Read rate", "5 MS/s (CLK 5 MHz, RATE low) or 10 MS/s (CLK 10 MHz, RATE high)"),
     ("Corners of the sign-off run", "tt 1.80 V 27 C; ss 1.62 V 0 C and 85 C; ff 1.98 V 0 C and 85 C, "
      "resistors and capacitors at their high (ss) and low (ff) corners"),

@@ -259,9 +259,9 @@ signoff/pending, which CI prints.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, the read-out's supply (the power row draws on it alone) |
 | BL | analog | the column's bitline, held at REF |
-| REF | analog in | bitline reference, 0.4 V (bench) |
+| REF | analog in | bitline reference, 0.4 V (bench). It sinks the ladder's return of about 50 uA, and V_REF - V_SL must hold 0.2 V within about 2 % (4 mV) |
 | IBIAS | current in | amplifier bias, 10 uA pushed in (bench) |
-| IREF | current in | ladder reference, 9.9 uA pushed into the ladder's replica of R_F (bench) |
+| IREF | current in | ladder reference, 9.9 uA pushed into the ladder's replica of R_F (bench, at most 10 uA). The thresholds follow IREF and the levels follow the cells' read current (V_REF - V_SL)/R_on, so the two must agree within about 2 %: an IREF 5 % low misreads codes |
 | CLK | in | read clock, 5 MHz (RATE low) or 10 MHz (RATE high): comparators strobe at the rising edge, outputs read at the falling edge |
 | PG | in | power-good; low resets the logic (trim code zero); calibration starts 2 falling edges after it rises |
 | RATE | in | static: low 5 MS/s, high 10 MS/s; a change starts a retrim (pending until a running search ends) |
